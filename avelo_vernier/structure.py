@@ -1,0 +1,108 @@
+"""Structural rules of the core netlist: equal tap loads and shared bias."""
+
+from .spice_netlist import read
+
+RINGS = {"s": "xring_s", "f": "xring_f"}
+
+
+class StructureError(Exception):
+    """A netlist that breaks a structural rule of the core."""
+
+
+def _size(device):
+    return (device.model, device.params.get("w"), device.params.get("l"), device.params.get("ng"))
+
+
+def _leaf(device):
+    # xschem writes kit devices as subcircuit calls, so their names gain an X
+    name = device.path.rsplit(".", 1)[-1]
+    return name[1:] if name.startswith("X") else name
+
+
+def tap_loads(devices, cells):
+    """Problems with the loads of the ring nodes; an empty list means every tap is alike."""
+    problems = []
+    gates = {}
+    for device in devices:
+        gates.setdefault(device.pins.get("g"), []).append(device)
+
+    signatures = {}
+    buffers = {}
+    for ring, prefix in RINGS.items():
+        for index in range(cells):
+            node = f"{prefix}.n{index}"
+            loads = gates.get(node, [])
+            own = f"{prefix}.xc{index}."
+            buffer = sorted(_leaf(d) for d in loads if d.path.startswith(own))
+            if buffer != ["MNB1", "MPB1"]:
+                problems.append(f"{node}: drives {buffer or 'no'} tap buffer devices of its own cell, "
+                                "not exactly one buffer (MNB1, MPB1)")
+            if index < cells - 1:
+                reader = f"{prefix}.xc{index + 1}."
+                expected_readers = ["MNI", "MPI"]
+            else:
+                reader = f"{prefix}."
+                expected_readers = ["MNC", "MPC"]
+            readers = sorted(_leaf(d) for d in loads
+                             if d.path.startswith(reader) and not d.path.startswith(own)
+                             and _leaf(d) in expected_readers)
+            if readers != expected_readers:
+                problems.append(f"{node}: next-stage input is {readers}, expected {expected_readers}")
+            others = [d.path for d in loads if _leaf(d) not in ("MNB1", "MPB1") and _leaf(d) not in expected_readers]
+            if others:
+                problems.append(f"{node}: extra gate loads {others}")
+            signatures[node] = sorted(_size(d) for d in loads)
+            buffers[node] = sorted(_size(d) for d in devices
+                                   if d.path.startswith(own) and _leaf(d) in ("MNB1", "MPB1", "MNB2", "MPB2"))
+
+    for table, what in ((signatures, "gate load"), (buffers, "tap buffer")):
+        reference = next(iter(table.values()), None)
+        for node, signature in table.items():
+            if signature != reference:
+                problems.append(f"{node}: {what} {signature} differs from {reference}")
+
+    for ring, prefix in RINGS.items():
+        for index in range(cells):
+            port = f"tap_{ring}{index}"
+            readers = [d.path for d in gates.get(port, [])]
+            if readers:
+                problems.append(f"{port}: read inside the core by {readers}")
+            drivers = sorted(_leaf(d) for d in devices
+                             if port in (d.pins.get("d"), d.pins.get("s")) and _leaf(d) not in ("MCN", "MCP"))
+            if drivers != ["MNB2", "MPB2"]:
+                problems.append(f"{port}: driven by {drivers}, expected one tap buffer (MNB2, MPB2)")
+    return problems
+
+
+def shared_bias(devices):
+    """Problems with the bias of the starving devices; empty when both rings share vbn and vbp."""
+    problems = []
+    starving = {"MNS": "vbn", "MPS": "vbp"}
+    seen = {"s": 0, "f": 0}
+    for device in devices:
+        leaf = _leaf(device)
+        if leaf in starving:
+            ring = device.path.split(".", 1)[0].removeprefix("xring_")
+            if ring not in seen:
+                problems.append(f"{device.path}: starving device outside a ring")
+                continue
+            seen[ring] += 1
+            if device.pins["g"] != starving[leaf]:
+                problems.append(f"{device.path}: gate on {device.pins['g']}, not the shared {starving[leaf]}")
+    for ring, count in seen.items():
+        if count == 0:
+            problems.append(f"ring {ring}: no starving devices found")
+    diode = {"vbn": "MN1", "vbp": "MP3"}
+    for net, leaf in diode.items():
+        found = [d for d in devices if d.path.startswith("xbias.") and d.path.count(".") == 1 and _leaf(d) == leaf]
+        if not found or found[0].pins["d"] != net or found[0].pins["g"] != net:
+            problems.append(f"{net}: not set by the bias generator's diode {leaf}")
+    return problems
+
+
+def check(path, cells=8, top="vernier_core"):
+    ports, devices = read(path, top)
+    problems = tap_loads(devices, cells) + shared_bias(devices)
+    if problems:
+        raise StructureError(f"{path}:\n  " + "\n  ".join(problems))
+    return devices

@@ -1,0 +1,25 @@
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+os.environ["PDK"] = "ihp-sg13g2"
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def core_netlist(tmp_path_factory):
+    """Schematics written from the committed sizing file, netlisted by xschem."""
+    from avelo_vernier import netlist, schematic
+
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    folder = tmp_path_factory.mktemp("xschem")
+    schematic.write(ROOT / "sizing" / "vernier_core.toml", folder)
+    shutil.copy(ROOT / "xschem" / "xschemrc", folder / "xschemrc")
+    return netlist.write(folder / "vernier_core.sch", folder / "vernier_core.spice")
