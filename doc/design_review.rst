@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+This table follows the findings R1 to R10 of the Design review of the
+architecture plan. For each finding it gives the failing case, the severity,
+the fix and the test or run that covers it in this repository. Where the test
+does not exist yet, the entry says "not yet built" and names the build step of
+the architecture plan (section Build order) that will add it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Taps reset low and the lap count was formed from the level and the
+       rising edges of STOP tap 7, so a 5 ns interval (code 71) read 95, and
+       every cell-7 code read 8 high.
+     - Blocks DNL, INL and full scale.
+     - Count every tap-7 transition, saturate at 31 with a sticky overflow
+       bit, and sample the count at STOP tap 3 for cells 4 to 7.
+     - Not yet built. Build step 3 (behavioural race model driving the
+       Verilog counter and encoder at all 256 mid-code intervals) adds it,
+       and build step 7 adds a true conversion at a cell-7 code.
+   * - R2
+     - With a 26.4 ns START lap, a 30 ns interval let START tap 0 toggle
+       twice before STOP, so the code read 0 with no flag. A missing STOP
+       also read 0.
+     - Breaks the transfer function.
+     - A latch set by the first START tap-7 transition before STOP launches
+       blocks the hit and sets overflow. The counter saturates.
+     - Not yet built. Build step 3 (behavioural conversions at 256.5 LSB,
+       one START lap plus 1 ns, 30 ns and no STOP) and build step 7 (the
+       same as true conversions).
+   * - R3
+     - STOP taps also drove the arbiter references and tap 7 the lap port.
+       One extra 2 fF gate per STOP tap cut delta by 32 ps at the typical
+       corner.
+     - Blocks LSB and DNL.
+     - One identical tap buffer on every tap of both rings, with all
+       readers on the buffer. The closing inverter of each ring has the
+       size of a cell input, so tap 7 sees the same load.
+     - ``tests/test_structure.py``: every ring node of the xschem netlist
+       drives exactly the next stage and one tap buffer of the common size,
+       and a case with an extra gate on one STOP tap is found. The
+       conversion bench prints ``delta_tapN_ps`` for each tap and
+       ``tap_spread_ps``. The case with 2 fF added on one STOP tap against
+       the tool's prediction is not yet built: build step 2 (the tool's cell
+       delay model) adds it.
+   * - R4
+     - Each ring's rise-fall asymmetry was bounded to 1 % of tau, which
+       still allows a 66 ps alternation between laps and INL near 3.8 LSB.
+     - Blocks INL.
+     - Bound \|delta_even - delta_odd\| to 7 ps at every trim code, and
+       apply the ring ratio and the trim equally to NMOS and PMOS.
+     - ``tests/test_schematic.py``: the fast ring's starving NMOS and PMOS
+       widths carry the same ratio within one 5 nm step. The conversion
+       bench prints ``delta_even_ps``, ``delta_odd_ps`` and
+       ``even_odd_ps`` at every corner and temperature. At every trim code:
+       not yet built, build step 4 (trim). The race-model case just past
+       7 ps: not yet built, build step 3.
+   * - R5
+     - The calibration window leaves 3.7 ps below and 5.6 ps above inside
+       the LSB row, while one trim step is up to 4.8 ps and the proof allows
+       15 %. A one-code error fails the row.
+     - Blocks LSB.
+     - Measure delta at two trim codes in one transient and let the tool's
+       calibration model pick the code. Print the tool's pre-simulation code
+       beside it.
+     - Not yet built. Build step 4 (calibration model and trim table) and
+       build step 7 (conversion bench at two trim codes).
+   * - R6
+     - With the fast ring's W doubled, the build stopped before sign-off,
+       which counts as no catch. With tau_s and tau_f swapped the search ran
+       off its end.
+     - Fails the faults check.
+     - Faults are patched after the search into the sizing file that both
+       writers read. The calibration model returns the nearest code with a
+       flag. The ten sizings are pinned, and ngspice's delta comes from tap
+       times.
+     - The schematic and layout writers read only the sizing file
+       (``avelo_vernier/schematic.py``, ``layout/vernier_core.py``). The
+       conversion bench takes delta from tap times. The four faults are not
+       yet built: build step 2 adds the swapped delta equation, build
+       step 7 the others.
+   * - R7
+     - 20 aF from a tap of one ring into a 50 fF starved node of the other
+       moved the later edge by about 2.7 ps per stage, about 1.7 LSB of INL,
+       and the edge method disagreed with true conversions.
+     - Blocks INL.
+     - A grounded shield between the rings, decoupled bias lines, a large
+       starved-node capacitance, and true conversions that gate the
+       linearity rows.
+     - ``tests/test_layout.py``: the grounded shield lies between the two
+       rings along their whole length. The linearity bench with early-lap
+       and late-lap code widths and three true conversions is not yet
+       built: build steps 5 and 7.
+   * - R8
+     - The plan's 124 core-minutes left out several runs, about 155 in all,
+       or 78 minutes on 2 cores.
+     - Schedule.
+     - Supply steps inside one transient, a short-form ripple bench, true
+       conversions at short codes, and a measured budget.
+     - The timing report (Timing of the sign-off run, in ``timing.rst``)
+       times the whole ``signoff run`` and each kind of bench run in
+       core-minutes and projects CI time on 2 cores.
+   * - R9
+     - With small starving devices the kit's mismatch models give sigma of
+       delta of 25 ps, and a separate bias mirror for the slow ring adds
+       44 ps. A 4-bit trim cannot absorb it.
+     - Blocks lsb_sigma (stretch).
+     - One shared bias node pair for both rings, trim by small legs in
+       every slow cell, and starving devices of roughly 100 um2 (NMOS) and
+       20 um2 (PMOS) per cell.
+     - ``tests/test_structure.py``: every starving device of both rings
+       takes its gate from the same vbn and vbp nodes, set by the bias
+       generator's diodes, and a case with a separate bias for one ring is
+       found. The mismatch bench (all 40 samples calibrate into the window)
+       is not yet built: build steps 4 and 9.
+   * - R10
+     - The cell alone gives S near +0.33 with an ideal current, -0.7 with a
+       plain rppd reference and -0.5 with a VDD-proportional current, so the
+       suggested reference gave about 2.8 LSB of ripple error.
+     - Blocks ripple (stretch).
+     - A constant-gm reference with a VDD-proportional part sized by the
+       tool for S near zero, S modelled with the starving devices' output
+       conductance, and S in the ten-sizing comparison within 0.1.
+     - Not yet built. Build step 2 (S in the tool and in the ten-sizing
+       comparison) and build step 5 (the supply bench's measured S).
