@@ -1,0 +1,242 @@
+# Tests of the converter core layout
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+WRITER = ROOT / "layout" / "vernier_core.py"
+SIZING = ROOT / "sizing" / "vernier_core.toml"
+
+METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0)}
+VIAS = {("metal1", "metal2"): (19, 0), ("metal2", "metal3"): (29, 0)}
+LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+SHIELD = METALS["metal2"]
+PORTS = (["start", "stop", "enable"] + [f"tap_s{i}" for i in range(8)] + [f"tap_f{i}" for i in range(8)]
+         + ["vdda", "vssa"])
+
+
+def write_layout(out, sizing=SIZING):
+    print(f"writing {out} from {sizing}")
+    return subprocess.run([sys.executable, str(WRITER), "--sizing", str(sizing), "--out", str(out)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=300)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def connectivity(layout):
+    """Nets of Metal1 to Metal3 with their vias and labels."""
+    top = layout.cell("vernier_core")
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: netlist.make_polygon_layer(layout.layer(*spec), name) for name, spec in METALS.items()}
+    for name, spec in LABELS.items():
+        text = netlist.make_text_layer(layout.layer(*spec), name + "_label")
+        netlist.connect(layers[name])
+        netlist.connect(layers[name], text)
+    for (lower, upper), spec in VIAS.items():
+        cut = netlist.make_polygon_layer(layout.layer(*spec), f"via_{lower}")
+        netlist.connect(layers[lower], cut)
+        netlist.connect(cut, layers[upper])
+    netlist.extract_netlist()
+    return netlist, layers
+
+
+def ring_boxes(layout):
+    top = layout.cell("vernier_core")
+    boxes = {}
+    for instance in top.each_inst():
+        name = instance.cell.name
+        if name in ("vdl_ring_s", "vdl_ring_f"):
+            assert name not in boxes, f"{name} is placed twice"
+            boxes[name] = instance.bbox()
+    assert set(boxes) == {"vdl_ring_s", "vdl_ring_f"}, f"ring instances found: {sorted(boxes)}"
+    return boxes
+
+
+def gap_band(boxes):
+    lower, upper = sorted(boxes.values(), key=lambda box: box.bottom)
+    left = min(box.left for box in boxes.values())
+    right = max(box.right for box in boxes.values())
+    return lower, upper, db.Box(left, lower.top, right, upper.bottom)
+
+
+def shield_problems(layout):
+    """What keeps the Metal2 shield from lying whole between the rings, along them, on vssa."""
+    boxes = ring_boxes(layout)
+    lower, upper, band = gap_band(boxes)
+    if band.height() <= 0:
+        return [f"the ring instances overlap in y ({lower} and {upper})"]
+
+    # Find the Metal2 pieces inside the gap
+    top = layout.cell("vernier_core")
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*SHIELD))).merged()
+    inside = db.Box(band.left, band.bottom + 1, band.right, band.top - 1)
+    pieces = [piece for piece in metal2.each() if piece.bbox().overlaps(inside)]
+    if len(pieces) != 1:
+        return [f"the gap between the rings holds {len(pieces)} pieces of Metal2, not one shield"]
+    shield = pieces[0].bbox()
+
+    # One piece projects onto x as an interval, so its box tells its length
+    problems = []
+    if shield.bottom < lower.top or shield.top > upper.bottom:
+        problems.append(f"the shield {shield} reaches into a ring (gap {band.bottom} to {band.top})")
+    if shield.left > band.left or shield.right < band.right:
+        problems.append(f"the shield spans x {shield.left} to {shield.right}, the rings {band.left} to {band.right}")
+
+    # Follow the shield's net to its label and into both rings
+    netlist, layers = connectivity(layout)
+    probe = pieces[0].decompose_trapezoids()[0].bbox().center()
+    net = netlist.probe_net(layers["metal2"], probe)
+    if net is None or net.expanded_name() != "vssa":
+        problems.append(f"the shield is on net {net.expanded_name() if net else None}, not vssa")
+    reach = db.Region()
+    for layer in layers.values():
+        reach += netlist.shapes_of_net(net, layer, True) if net else db.Region()
+    for name, box in boxes.items():
+        if not reach.overlapping(db.Region(box)).count():
+            problems.append(f"the shield's net does not reach into {name}")
+    return problems
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("layout") / "vernier_core.gds"
+    result = write_layout(out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def without_shield(layout):
+    """The top cell's own Metal2 shape in the gap, removed; returns its box."""
+    _, _, band = gap_band(ring_boxes(layout))
+    shapes = layout.cell("vernier_core").shapes(layout.layer(*SHIELD))
+    found = [shape for shape in shapes.each() if shape.bbox().overlaps(band)]
+    assert len(found) == 1
+    box = found[0].bbox()
+    shapes.erase(found[0])
+    return shapes, box
+
+
+# Shield between the rings
+
+def test_hierarchy(built):
+    layout = read(built)
+    names = {cell.name for cell in layout.each_cell()}
+    assert {"vdl_cell_s", "vdl_cell_f", "vdl_ring_s", "vdl_ring_f", "vdl_bias", "vernier_core"} <= names
+    assert [cell.name for cell in layout.top_cells()] == ["vernier_core"]
+
+
+def test_shield_lies_between_the_rings(built):
+    print("checking the shield of the built layout")
+    assert shield_problems(read(built)) == []
+
+
+def test_short_shield_is_found(built):
+    layout = read(built)
+    shapes, box = without_shield(layout)
+    band = gap_band(ring_boxes(layout))[2]
+    shapes.insert(db.Box(band.left + 10, box.bottom, box.right, box.top))
+    problems = shield_problems(layout)
+    assert any("spans x" in problem for problem in problems), problems
+
+
+def test_split_shield_is_found(built):
+    layout = read(built)
+    shapes, box = without_shield(layout)
+    middle = box.center().x
+    shapes.insert(db.Box(box.left, box.bottom, middle - 500, box.top))
+    shapes.insert(db.Box(middle + 500, box.bottom, box.right, box.top))
+    problems = shield_problems(layout)
+    assert any("2 pieces" in problem for problem in problems), problems
+
+
+def test_shield_inside_a_ring_is_found(built):
+    layout = read(built)
+    shapes, box = without_shield(layout)
+    lower, upper, _ = gap_band(ring_boxes(layout))
+    shapes.insert(db.Box(box.left, box.bottom, box.right, upper.bottom + 10))
+    problems = shield_problems(layout)
+    assert any("reaches into a ring" in problem for problem in problems), problems
+
+
+def test_floating_shield_is_found(built):
+    layout = read(built)
+    _, box = without_shield(layout)
+    layout.cell("vernier_core").shapes(layout.layer(*SHIELD)).insert(box)
+    vias = layout.cell("vernier_core").shapes(layout.layer(*VIAS[("metal1", "metal2")]))
+    for shape in [shape for shape in vias.each() if shape.bbox().overlaps(box)]:
+        vias.erase(shape)
+    problems = shield_problems(layout)
+    assert any("does not reach" in problem for problem in problems), problems
+
+
+# Ports and tap wires
+
+def test_every_port_has_one_label_on_metal(built):
+    layout = read(built)
+    top = layout.cell("vernier_core")
+    found = {}
+    for name, spec in LABELS.items():
+        for shape in top.shapes(layout.layer(*spec)).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append(name)
+    assert sorted(found) == sorted(PORTS)
+    assert all(len(layers) == 1 for layers in found.values()), found
+    netlist, _ = connectivity(layout)
+    named = {net.expanded_name() for circuit in netlist.netlist().each_circuit_top_down() for net in circuit.each_net()}
+    assert set(PORTS) <= named
+
+
+def test_tap_wires_are_alike(built):
+    layout = read(built)
+    netlist, layers = connectivity(layout)
+    circuit = next(netlist.netlist().each_circuit_top_down())
+    areas = {}
+    for port in PORTS:
+        if port.startswith("tap_"):
+            net = circuit.net_by_name(port)
+            areas[port] = tuple(netlist.shapes_of_net(net, layer, True).area() for layer in layers.values())
+    print(f"tap wire areas (Metal1, Metal2, Metal3 in nm2): {sorted(set(areas.values()))}")
+    assert len(set(areas.values())) == 1, areas
+
+
+# Faulty sizing files
+
+def edited_sizing(tmp_path, old, new):
+    text = SIZING.read_text()
+    assert re.search(old, text, re.M), old
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path
+
+
+def assert_refused(tmp_path, sizing, key):
+    out = tmp_path / "out" / "vernier_core.gds"
+    result = write_layout(out, sizing)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert str(sizing) in result.stderr
+    assert key in result.stderr
+    assert not out.parent.exists() or not any(out.parent.iterdir())
+
+
+def test_missing_sizing_file_is_refused(tmp_path):
+    assert_refused(tmp_path, tmp_path / "absent.toml", "not found")
+
+
+def test_missing_key_is_refused(tmp_path):
+    sizing = edited_sizing(tmp_path, r"^rest_n = .*\n", "")
+    assert_refused(tmp_path, sizing, "cell.rest_n")
+
+
+def test_garbled_value_is_refused(tmp_path):
+    sizing = edited_sizing(tmp_path, r"^(\[fast\]\nstarve_n = \{ w = )[0-9.]+", r'\g<1>"20.4x"')
+    assert_refused(tmp_path, sizing, "fast.starve_n.w")
