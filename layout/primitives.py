@@ -18,10 +18,12 @@ VIA1 = (19, 0)
 SALBLOCK = (28, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 NWELL = (31, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # Rules used below, in nm
 CONT_SIZE = 160
@@ -161,15 +163,18 @@ def contact_column(sheet, x_left, bottom, top):
     return start, start + span
 
 
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3}
+
+
 def via(sheet, level, x, y):
-    """A Via1 (level 1) or Via2 (level 2) cut centred at x, y; the metals around it are the caller's."""
+    """A cut from Metal(level) to the metal above, centred at x, y; the metals around it are the caller's."""
     half = VIA_SIZE // 2
-    sheet.box({1: VIA1, 2: VIA2}[level], x - half, y - half, x + half, y + half)
+    sheet.box(VIAS[level], x - half, y - half, x + half, y + half)
 
 
 def via_array(sheet, level, box):
     """Vias of one level spread over a box that both metals already cover with margin."""
-    cut = {1: VIA1, 2: VIA2}[level]
+    cut = VIAS[level]
     pitch = VIA_SIZE + VIA_SPACE + 10
     margin = VIA_ENDCAP + 10
     columns = max(1, (box.width() - 2 * margin - VIA_SIZE) // pitch + 1)
@@ -180,6 +185,24 @@ def via_array(sheet, level, box):
         for row in range(rows):
             x, y = x0 + column * pitch, y0 + row * pitch
             sheet.box(cut, x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+
+def net_metal(sheet, layer, point):
+    """Metal1 to Metal3 of the net that holds point on layer, traced through the sheet and its instances."""
+    layout, metals = sheet.layout, [METAL1, METAL2, METAL3]
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, sheet.cell, []))
+    regions = {metal: tracer.make_layer(layout.layer(*metal), f"m{index}") for index, metal in enumerate(metals, 1)}
+    for metal in metals:
+        tracer.connect(regions[metal])
+    for level, (lower, upper) in enumerate(zip(metals, metals[1:]), 1):
+        cut = tracer.make_layer(layout.layer(*VIAS[level]), f"v{level}")
+        tracer.connect(regions[lower], cut)
+        tracer.connect(cut, regions[upper])
+    tracer.extract_netlist()
+    net = tracer.probe_net(regions[layer], point)
+    if net is None:
+        raise LayoutError(f"{sheet.cell.name}: no {layer} metal at {point}")
+    return {metal: tracer.shapes_of_net(net, regions[metal], True) for metal in metals}
 
 
 # MOS transistors

@@ -27,6 +27,10 @@ PAIR_GAP = 600
 TAP_INSET = 250
 SHIELD_WIDTH = 1000
 SHIELD_CLEARANCE = 500
+COVER_MARGIN = 300
+COVER_CLOSING = 300
+STACK_HALF = 400
+STACK_INSET = 50
 REACH = p.COLUMN_PITCH
 HALF_COLUMN = p.M2_WIDTH // 2
 VIA_REACH = p.VIA_SIZE // 2 + p.VIA_ENDCAP
@@ -262,9 +266,29 @@ def draw_cell(layout, devices, plan, sizes, ring):
     route.segment("in", "chain", 0, in_x, to_left=True)
     route.segment("out", "chain", out_x, width, to_right=True)
     route.check()
+    cover_starved_node(part.sheet, plan, sn_end)
 
     part.sheet.marks.update({"gate_x": gate_x, "tap": db.Point(tap_x, plan.height - 100)})
     return part.sheet
+
+
+def cover_starved_node(sheet, plan, x):
+    """Metal4 over every metal of the starved node, tied down to the vssa rail under the column at x."""
+    metal = db.Region()
+    for region in p.net_metal(sheet, p.METAL3, db.Point(x, plan.tracks["sn"])).values():
+        metal += region
+
+    # Grow the metal, then close gaps narrower than the Metal4 spacing
+    plate = metal.sized(COVER_MARGIN + COVER_CLOSING).sized(-COVER_CLOSING)
+
+    # Drop a via stack from the plate to the rail
+    stack = sheet.box(p.METAL2, x - STACK_HALF, STACK_INSET, x + STACK_HALF, RAIL - STACK_INSET)
+    sheet.box(p.METAL3, stack.left, stack.bottom, stack.right, stack.top)
+    for level in (1, 2, 3):
+        p.via_array(sheet, level, stack)
+    plate += db.Region(db.Box(stack.left, stack.bottom, stack.right, plan.tracks["sn"]))
+    for polygon in plate.merged().each():
+        sheet.shapes(p.METAL4).insert(polygon)
 
 
 def draw_launch(layout, devices, plan, logic, ring):

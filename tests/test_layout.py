@@ -8,16 +8,28 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from avelo_vernier.sizing_file import load
+
 ROOT = Path(__file__).resolve().parent.parent
 WRITER = ROOT / "layout" / "vernier_core.py"
 SIZING = ROOT / "sizing" / "vernier_core.toml"
 
-METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0)}
-VIAS = {("metal1", "metal2"): (19, 0), ("metal2", "metal3"): (29, 0)}
-LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0)}
+VIAS = {("metal1", "metal2"): (19, 0), ("metal2", "metal3"): (29, 0), ("metal3", "metal4"): (49, 0)}
+LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
 SHIELD = METALS["metal2"]
-PORTS = (["start", "stop", "enable"] + [f"tap_s{i}" for i in range(8)] + [f"tap_f{i}" for i in range(8)]
-         + ["vdda", "vssa"])
+COVER = METALS["metal4"]
+WIRING = ["metal1", "metal2", "metal3"]
+FRONT = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0)}
+
+
+def ring_cells(sizing=SIZING):
+    return load(sizing)["ring"]["cells"]
+
+
+def ports(cells):
+    return (["start", "stop", "enable"] + [f"tap_s{i}" for i in range(cells)] + [f"tap_f{i}" for i in range(cells)]
+            + ["vdda", "vssa"])
 
 
 def write_layout(out, sizing=SIZING):
@@ -178,21 +190,172 @@ def test_floating_shield_is_found(built):
     assert any("does not reach" in problem for problem in problems), problems
 
 
+# Cover over the starved nodes
+
+def delay_cell_boxes(layout):
+    """Boxes of the delay cells in the top cell, slow ring first, in the order placed."""
+    boxes = []
+    for ring in ("vdl_ring_s", "vdl_ring_f"):
+        for placed in layout.cell("vernier_core").each_inst():
+            if placed.cell.name == ring:
+                cells = [inner for inner in placed.cell.each_inst() if inner.cell.name.startswith("vdl_cell_")]
+                cells.sort(key=lambda inner: inner.bbox().left)
+                boxes += [inner.bbox().transformed(placed.trans) for inner in cells]
+    return boxes
+
+
+def flat_netlist(layout):
+    """The flattened core's MOS devices and nets, through poly, diffusion and Metal1 to Metal4."""
+    top = layout.cell("vernier_core")
+    layout.flatten(top.cell_index(), -1, True)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    front = {name: netlist.make_polygon_layer(layout.layer(*spec), name) for name, spec in FRONT.items()}
+    rppd_body = netlist.make_polygon_layer(layout.layer(128, 0), "rppd_body")
+
+    # Split the active into gates and diffusion, PMOS inside the NWell
+    gate = front["activ"] & front["gatpoly"]
+    diffusion = front["activ"] - front["gatpoly"]
+    poly = front["gatpoly"] - rppd_body
+    derived = {"pgate": gate & front["nwell"], "ngate": gate - front["nwell"],
+               "pdiff": diffusion & front["nwell"], "ndiff": diffusion - front["nwell"], "poly": poly}
+    for name, region in derived.items():
+        netlist.register(region, name)
+    for kind, side in (("PMOS", "p"), ("NMOS", "n")):
+        netlist.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
+                                {"SD": derived[side + "diff"], "G": derived[side + "gate"], "P": poly})
+
+    # Connect the front end to the metal stack
+    layers = {name: netlist.make_polygon_layer(layout.layer(*spec), name) for name, spec in METALS.items()}
+    for name in ("poly", "pdiff", "ndiff"):
+        netlist.connect(derived[name])
+        netlist.connect(derived[name], front["cont"])
+    netlist.connect(front["cont"], layers["metal1"])
+    for name, spec in LABELS.items():
+        netlist.connect(layers[name])
+        netlist.connect(layers[name], netlist.make_text_layer(layout.layer(*spec), name + "_label"))
+    for (lower, upper), spec in VIAS.items():
+        cut = netlist.make_polygon_layer(layout.layer(*spec), f"via_{lower}")
+        netlist.connect(layers[lower], cut)
+        netlist.connect(cut, layers[upper])
+    netlist.extract_netlist()
+    return netlist, layers
+
+
+def starved_nodes(netlist):
+    """Nets that gate both a NMOS and a PMOS with source and drain tied, as the load capacitors of a cell do."""
+    circuit = netlist.netlist().circuit_by_name("vernier_core")
+    gated = {"NMOS": set(), "PMOS": set()}
+    for device in circuit.each_device():
+        terminal = {name: device.net_for_terminal(device.device_class().terminal_id(name)) for name in "SDG"}
+        if None not in terminal.values() and terminal["S"].cluster_id == terminal["D"].cluster_id:
+            gated[device.device_class().name].add(terminal["G"].cluster_id)
+    return circuit, [circuit.net_by_cluster_id(cluster) for cluster in sorted(gated["NMOS"] & gated["PMOS"])]
+
+
+def cover_problems(layout, cells):
+    """Starved nodes whose Metal1 to Metal3 does not lie wholly under Metal4 on vssa."""
+    netlist, layers = flat_netlist(layout)
+    circuit, nodes = starved_nodes(netlist)
+    problems = []
+    if len(nodes) != 2 * cells:
+        problems.append(f"found {len(nodes)} starved nodes, not {2 * cells}")
+    ground = circuit.net_by_name("vssa")
+    if ground is None:
+        return problems + ["no net is labelled vssa"]
+    cover = netlist.shapes_of_net(ground, layers["metal4"], True)
+    metal4 = layers["metal4"]
+    for net in nodes:
+        wiring = db.Region()
+        for name in WIRING:
+            wiring += netlist.shapes_of_net(net, layers[name], True)
+        centre = wiring.bbox().center()
+        where = f"x = {centre.x / 1000:.2f} um, y = {centre.y / 1000:.2f} um"
+        if (wiring - metal4).is_empty() and not (wiring - cover).is_empty():
+            problems.append(f"the starved node near {where} lies under Metal4 that is not on vssa")
+        elif not (wiring - cover).is_empty():
+            bare = (wiring - cover).area() / 1e6
+            problems.append(f"the starved node near {where} has {bare:.3f} um2 of metal outside the cover")
+    return problems
+
+
+def test_starved_nodes_lie_under_the_cover(built):
+    cells = ring_cells()
+    print(f"checking the cover over {2 * cells} starved nodes")
+    assert cover_problems(read(built), cells) == []
+
+
+def planted(built, index, layer):
+    """The built core, flattened, with the shapes of one layer removed from one delay cell."""
+    layout = read(built)
+    box = delay_cell_boxes(layout)[index]
+    layout.flatten(layout.cell("vernier_core").cell_index(), -1, True)
+    shapes = layout.cell("vernier_core").shapes(layout.layer(*layer))
+    doomed = [shape for shape in shapes.each() if box.contains(shape.bbox().center())]
+    assert doomed, f"no shape on {layer} in delay cell {index}"
+    for shape in doomed:
+        shapes.erase(shape)
+    return layout, box
+
+
+def located_in(problem, box):
+    x, y = (float(value) for value in re.search(r"x = (\S+) um, y = (\S+) um", problem).groups())
+    return box.contains(db.Point(round(x * 1000), round(y * 1000)))
+
+
+def test_missing_cover_is_found(built):
+    cells = ring_cells()
+    layout, box = planted(built, cells + cells // 2, COVER)
+    print(f"removed the cover of the fast ring's cell {cells // 2} at {box}")
+    problems = cover_problems(layout, cells)
+    assert len(problems) == 1 and "outside the cover" in problems[0], problems
+    assert located_in(problems[0], box), problems
+
+
+def test_floating_cover_is_found(built):
+    cells = ring_cells()
+    layout, box = planted(built, 1, VIAS[("metal3", "metal4")])
+    print(f"cut the cover of the slow ring's cell 1 at {box} from vssa")
+    problems = cover_problems(layout, cells)
+    assert len(problems) == 1 and "not on vssa" in problems[0], problems
+    assert located_in(problems[0], box), problems
+
+
 # Ports and tap wires
 
-def test_every_port_has_one_label_on_metal(built):
-    layout = read(built)
+def port_problems(layout, cells):
+    """Ports without exactly one label on metal in the top cell, and labels that name no port."""
+    expected = ports(cells)
     top = layout.cell("vernier_core")
     found = {}
     for name, spec in LABELS.items():
         for shape in top.shapes(layout.layer(*spec)).each():
             if shape.is_text():
                 found.setdefault(shape.text.string, []).append(name)
-    assert sorted(found) == sorted(PORTS)
-    assert all(len(layers) == 1 for layers in found.values()), found
+    problems = [f"port {port} has no label" for port in expected if port not in found]
+    problems += [f"label {text} names no port" for text in found if text not in expected]
+    problems += [f"port {text} has {len(layers)} labels" for text, layers in found.items() if len(layers) > 1]
     netlist, _ = connectivity(layout)
     named = {net.expanded_name() for circuit in netlist.netlist().each_circuit_top_down() for net in circuit.each_net()}
-    assert set(PORTS) <= named
+    problems += [f"label {port} lies on no metal" for port in expected if port in found and port not in named]
+    return problems
+
+
+def test_every_port_has_one_label_on_metal(built):
+    cells = ring_cells()
+    print(f"checking {len(ports(cells))} port labels for {cells} cells a ring")
+    assert port_problems(read(built), cells) == []
+
+
+def test_port_labels_follow_the_cell_count(tmp_path):
+    sizing = edited_sizing(tmp_path, r"^cells = \d+$", "cells = 5")
+    out = tmp_path / "vernier_core.gds"
+    result = write_layout(out, sizing)
+    assert result.returncode == 0, result.stderr
+    layout = read(out)
+    assert port_problems(layout, ring_cells(sizing)) == []
+    problems = port_problems(layout, 8)
+    print(f"five-cell core checked as eight cells: {problems}")
+    assert "port tap_s5 has no label" in problems and "port tap_f7 has no label" in problems
 
 
 def test_tap_wires_are_alike(built):
@@ -200,11 +363,11 @@ def test_tap_wires_are_alike(built):
     netlist, layers = connectivity(layout)
     circuit = next(netlist.netlist().each_circuit_top_down())
     areas = {}
-    for port in PORTS:
+    for port in ports(ring_cells()):
         if port.startswith("tap_"):
             net = circuit.net_by_name(port)
             areas[port] = tuple(netlist.shapes_of_net(net, layer, True).area() for layer in layers.values())
-    print(f"tap wire areas (Metal1, Metal2, Metal3 in nm2): {sorted(set(areas.values()))}")
+    print(f"tap wire areas (Metal1 to Metal4 in nm2): {sorted(set(areas.values()))}")
     assert len(set(areas.values())) == 1, areas
 
 
