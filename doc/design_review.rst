@@ -85,8 +85,10 @@ the architecture plan (section Build order) that will add it.
      - The schematic and layout writers read only the sizing file
        (``avelo_vernier/schematic.py``, ``layout/vernier_core.py``). The
        conversion bench takes delta from tap times. The four faults are not
-       yet built: build step 2 adds the swapped delta equation, build
-       step 7 the others.
+       yet built except the layout one: ``tests/faults/tap_short.patch``
+       shorts tap_f3 and tap_f4 in the layout and ``signoff run`` catches it
+       in LVS on every run. Build step 2 adds the swapped delta equation and
+       build step 7 the others.
    * - R7
      - 20 aF from a tap of one ring into a 50 fF starved node of the other
        moved the later edge by about 2.7 ps per stage, about 1.7 LSB of INL,
@@ -96,7 +98,15 @@ the architecture plan (section Build order) that will add it.
        starved-node capacitance, and true conversions that gate the
        linearity rows.
      - ``tests/test_layout.py``: the grounded shield lies between the two
-       rings along their whole length. The linearity bench with early-lap
+       rings along their whole length, and a vssa-tied Metal4 cover lies over
+       the starved-node wiring of every cell. In signoff's extracted netlist
+       of this layout (``signoff run --only pex``, read once by a script
+       that is not kept in the repository, and the node capacitance from an
+       ngspice AC run on that netlist at the typical corner), the worst coupling from the other ring into a
+       starved node was 11.2 aF against at least 185 fF on that node
+       (6.0e-5, the rule is 3e-4). It is poly-to-poly coupling between the
+       load capacitors of cell i in both rings, which the Metal4 cover does
+       not change. The linearity bench with early-lap
        and late-lap code widths and three true conversions is not yet
        built: build steps 5 and 7.
    * - R8
