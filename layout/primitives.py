@@ -42,6 +42,7 @@ M2_WIDTH = 200
 M3_WIDTH = 200
 STRIP = 210
 M1_AREA = 95000
+M1_SPACE = 180
 BAR = 260
 DOGBONE = 300
 SOURCE_BAR_GAP = 260
@@ -56,6 +57,10 @@ COLUMN_PITCH = 510
 # Reach of the gate bar above the active top and of the source bar below the active
 GATE_BAR_REACH = GATE_BAR_GAP + CONT_SIZE + 2 * POLY_OVER_CONT - 20
 SOURCE_BAR_REACH = SOURCE_BAR_GAP + BAR
+
+# A two-row MOS reaches from its lower source bar to its upper one; it fits a row if its upper
+# source bar stays under the gate bar of the row's tallest device, so if 2 * active + FOLD_HEIGHT <= row
+FOLD_HEIGHT = 2 * (GATE_BAR_GAP + CONT_SIZE // 2 + POLY_OVER_CONT) + SOURCE_BAR_REACH - GATE_BAR_REACH
 
 
 class LayoutError(Exception):
@@ -220,16 +225,30 @@ def finger_widths(width, fingers):
 
 def active_height(w, nf):
     """Height of a MOS active in nm, w in um; fingers under 300 nm get wider contact regions."""
-    widths = finger_widths(nm(w), nf)
+    return active_height_nm(finger_widths(nm(w), nf))
+
+
+def active_height_nm(widths):
     return max(widths + [DOGBONE]) if min(widths) < DOGBONE else max(widths)
 
 
-def mos(layout, kind, w, l, nf, tie=False, reach=0):
+def fold_fits(w, nf, row_top):
+    """Whether a MOS drawn in two rows with a shared gate bar stays within a row whose active is row_top nm tall.
+
+    Both rows need an even finger count, so only multiples of 4 fold.
+    """
+    return nf >= 4 and nf % 4 == 0 and 2 * active_height(w, nf) + FOLD_HEIGHT <= row_top
+
+
+def mos(layout, kind, w, l, nf, tie=False, reach=0, rows=1):
     """An sg13_lv MOS, w the total width in um over nf fingers.
 
     The gate bar lies above the active, the source bar below it and the drain
     strap (Metal2) across it. With tie, source and drain both go to the source
     bar. reach (nm) stretches the gate bar left, clear of the source column.
+    With rows = 2 the fingers are split over two rows that share the gate bar,
+    the upper row mirrored, so its drain strap and source bar face away from
+    the lower row.
     """
     if kind not in ("n", "p"):
         raise LayoutError(f"kind {kind!r} is not n or p")
@@ -237,9 +256,28 @@ def mos(layout, kind, w, l, nf, tie=False, reach=0):
     if length < 130:
         raise LayoutError(f"l = {l} um is below 0.13 um")
     widths = finger_widths(width, nf)
-    dogbone = min(widths) < DOGBONE
-    gap = CONT_TO_GATE_DOGBONE if dogbone else CONT_TO_GATE
     name = f"{kind}mos_w{width}_l{length}_nf{nf}" + ("_tie" if tie else "") + (f"_r{reach}" if reach else "")
+    if rows == 1:
+        return _mos_row(layout, name, kind, widths, length, tie, reach)
+    if rows != 2 or nf % 4:
+        raise LayoutError(f"{name}: {nf} fingers do not fold into {rows} rows")
+    return _mos_folded(layout, name + "_folded", kind, widths, length, tie, reach)
+
+
+def _steps(widths):
+    """Strip indices where the finger width changes."""
+    return {index for index in range(1, len(widths)) if widths[index] != widths[index - 1]}
+
+
+def _mos_row(layout, name, kind, widths, length, tie, reach, steps=None, top=None, dogbone=None, gate=True,
+             clear_right=False):
+    """One row of fingers. steps, top and dogbone may be forced so that two rows line up;
+    without gate the row draws no gate contacts nor Metal1 over its poly bar; clear_right
+    keeps the gate bar's Metal1 clear of a Metal1 tie over the last strip."""
+    nf = len(widths)
+    steps = _steps(widths) if steps is None else steps
+    dogbone = min(widths) < DOGBONE if dogbone is None else dogbone
+    gap = CONT_TO_GATE_DOGBONE if dogbone else CONT_TO_GATE
     sheet = Sheet.new(layout, name)
 
     # Place strips and gates along x; the strip where the finger width steps is longer, for Act.c
@@ -247,8 +285,8 @@ def mos(layout, kind, w, l, nf, tie=False, reach=0):
     centres = [ACTIV_OVER_CONT + half]
     gates = []
     for index in range(nf):
-        before = STEP_TO_GATE if index > 0 and widths[index] != widths[index - 1] else gap
-        after = STEP_TO_GATE if index < nf - 1 and widths[index] != widths[index + 1] else gap
+        before = STEP_TO_GATE if index in steps else gap
+        after = STEP_TO_GATE if index + 1 in steps else gap
         left = centres[-1] + half + before
         gates.append((left, left + length))
         centres.append(left + length + after + half)
@@ -266,7 +304,7 @@ def mos(layout, kind, w, l, nf, tie=False, reach=0):
             heights.append(DOGBONE)
         else:
             heights.append(min(near))
-    top = max(heights + widths)
+    top = max(heights + widths + ([top] if top else []))
 
     # Draw gate fingers and the poly bar that joins them
     bar_bottom = top + GATE_BAR_GAP
@@ -278,10 +316,15 @@ def mos(layout, kind, w, l, nf, tie=False, reach=0):
         middle = (poly_left + poly_right) // 2
         poly_left, poly_right = snap_down(middle - 150), snap_down(middle - 150) + 300
     sheet.box(GATPOLY, poly_left, bar_bottom, poly_right, bar_top)
-    contact_row(sheet, poly_left + POLY_OVER_CONT, poly_right - POLY_OVER_CONT, bar_bottom + POLY_OVER_CONT)
-    gate_bar = sheet.box(METAL1, min(poly_left + 20, centres[0] - reach - 150), bar_bottom + 20,
-                         max(poly_right - 20, centres[0] - reach + 150), bar_top - 20)
-    sheet.pin("g", METAL1, gate_bar)
+    bar_right = max(poly_right - 20, centres[0] - reach + 150)
+    if clear_right:
+        bar_right = min(bar_right, centres[-1] - STRIP // 2 - M1_SPACE)
+    gate_bar = db.Box(min(poly_left + 20, centres[0] - reach - 150), bar_bottom + 20, bar_right, bar_top - 20)
+    if gate:
+        contact_right = min(poly_right - POLY_OVER_CONT, bar_right)
+        contact_row(sheet, poly_left + POLY_OVER_CONT, contact_right, bar_bottom + POLY_OVER_CONT)
+        sheet.box(METAL1, gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
+        sheet.pin("g", METAL1, gate_bar)
 
     # Contact the strips; sources (even strips) reach down to the source bar
     source_bar_top = -SOURCE_BAR_GAP
@@ -322,7 +365,52 @@ def mos(layout, kind, w, l, nf, tie=False, reach=0):
         "drains": [db.Point(x, strap.center().y) for x in drains],
         "left": left_edge, "right": right_edge,
         "extent": db.Box(left_edge, source_bar.bottom, right_edge, gate_bar.top),
-        "source_bar": source_bar, "strap": strap,
+        "source_bar": source_bar, "strap": strap, "gate_bar": gate_bar,
+        "centres": centres, "heights": heights,
+    })
+    return sheet
+
+
+def _mos_folded(layout, name, kind, widths, length, tie, reach):
+    """Two rows of half the fingers each, the upper one mirrored over the shared gate bar.
+
+    The lower row carries the gate contacts and faces the supply rail; the upper
+    row's source bar is tied to the lower row's over the last strip, which is a
+    source in both rows, and the drain straps are joined by Metal2 columns.
+    """
+    half_count = len(widths) // 2
+    lower_widths, upper_widths = widths[:half_count], widths[half_count:]
+    steps = _steps(lower_widths) | _steps(upper_widths)
+    top = max(active_height_nm(lower_widths), active_height_nm(upper_widths))
+    dogbone = min(widths) < DOGBONE
+    rows = [_mos_row(layout, f"{name}_{part}", kind, part_widths, length, tie, reach, steps, top, dogbone,
+                     gate=part == "lower", clear_right=True)
+            for part, part_widths in (("lower", lower_widths), ("upper", upper_widths))]
+    sheet = Sheet.new(layout, name)
+    lower = sheet.place(rows[0])
+    axis = rows[0].marks["gate_bar"].center().y
+    upper = sheet.place(rows[1], 0, 2 * axis, mirror=True)
+
+    # Tie the upper row's sources to the lower row's over the last strip
+    last = rows[0].marks["centres"][-1]
+    sheet.box(METAL1, last - STRIP // 2, rows[0].marks["heights"][-1], last + STRIP // 2,
+              2 * axis - rows[1].marks["heights"][-1])
+
+    # Join the drain straps at the first and last drain
+    drains = rows[0].marks["drains"]
+    if drains:
+        low, high = lower.marks["strap"], upper.marks["strap"]
+        for point in sorted({drains[0].x, drains[-1].x}):
+            sheet.box(METAL2, point - M2_WIDTH // 2, low.top, point + M2_WIDTH // 2, high.bottom)
+
+    extent = lower.marks["extent"] + upper.marks["extent"]
+    sheet.pins.update({"g": lower.pins["g"], "s": lower.pins["s"] + upper.pins["s"]})
+    if drains:
+        sheet.pin("d", METAL2, upper.marks["strap"])
+    sheet.marks.update({
+        "g": lower.marks["g"], "s": lower.marks["s"], "d": upper.marks["d"], "drains": upper.marks["drains"],
+        "left": extent.left, "right": extent.right, "extent": extent,
+        "source_bar": lower.marks["source_bar"], "strap": upper.marks["strap"],
     })
     return sheet
 

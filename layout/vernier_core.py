@@ -35,6 +35,7 @@ REACH = p.COLUMN_PITCH
 HALF_COLUMN = p.M2_WIDTH // 2
 VIA_REACH = p.VIA_SIZE // 2 + p.VIA_ENDCAP
 CLEAR = 210
+JOG = 1000
 
 
 class Plan:
@@ -48,12 +49,17 @@ class Plan:
         self.pmos_base = self.tracks[TRACKS[-1]] + CHANNEL_MARGIN + p.GATE_BAR_REACH + pmos_top
         self.height = self.pmos_base + p.SOURCE_BAR_REACH + RAIL_GAP + RAIL
 
+    def rows(self, kind, size):
+        """Two rows for a many-finger device that folds within its row's height, else one."""
+        top = self.pmos_top if kind == "p" else self.nmos_top
+        return 2 if p.fold_fits(size["w"], size["nf"], top) else 1
 
-def plan_for(sizes):
-    """Each row as tall as its tallest device; R1 lies along the NMOS row."""
-    tallest = {"n": p.nm(sizes["bias"]["res"]["w"]) + 400, "p": 0}
-    for table in sizes.values():
-        for name, entry in (table.items() if isinstance(table, dict) else ()):
+
+def plan_for(sizes, sections, nmos_least=0):
+    """Each row as tall as the tallest device of the sections given, the NMOS row at least nmos_least."""
+    tallest = {"n": nmos_least, "p": 0}
+    for section in sections:
+        for name, entry in sizes[section].items():
             if isinstance(entry, dict) and "nf" in entry:
                 kind = "p" if name.endswith("_p") or name == "startup_pull" else "n"
                 tallest[kind] = max(tallest[kind], p.active_height(entry["w"], entry["nf"]))
@@ -71,9 +77,10 @@ class Devices:
             self.made[key] = draw()
         return self.made[key]
 
-    def mos(self, kind, size, tie=False, reach=0):
-        return self.get((kind, size["w"], size["l"], size["nf"], tie, reach),
-                        lambda: p.mos(self.layout, kind, size["w"], size["l"], size["nf"], tie=tie, reach=reach))
+    def mos(self, kind, size, tie=False, reach=0, rows=1):
+        return self.get((kind, size["w"], size["l"], size["nf"], tie, reach, rows),
+                        lambda: p.mos(self.layout, kind, size["w"], size["l"], size["nf"], tie=tie, reach=reach,
+                                      rows=rows))
 
     def rppd(self, size):
         return self.get(("rppd", size["w"], size["l"]), lambda: p.rppd(self.layout, size["w"], size["l"]))
@@ -138,12 +145,15 @@ class Slice:
         self.cursor = EDGE
         self.on_rail = []
 
+    def device(self, kind, size, tie=False, reach=0):
+        return self.devices.mos(kind, size, tie=tie, reach=reach, rows=self.plan.rows(kind, size))
+
     def pair(self, pmos=None, nmos=None, reach=0, span=0):
         """Place a PMOS, mirrored so that its gate bar faces the channel, over an NMOS, first strips lined up.
 
         The pair takes at least span nm of the row. Returns both placements and the x of their first strips.
         """
-        drawn = [(kind, self.devices.mos(kind, spec[0], tie=spec[2], reach=reach), spec[1])
+        drawn = [(kind, self.device(kind, spec[0], tie=spec[2], reach=reach), spec[1])
                  for kind, spec in (("p", pmos), ("n", nmos)) if spec]
         left = min(sheet.marks["left"] for _, sheet, _ in drawn)
         right = max(sheet.marks["right"] for _, sheet, _ in drawn)
@@ -197,11 +207,11 @@ def strap(placed):
     return placed.marks["strap"]
 
 
-def starving_span(devices, sizes):
+def starving_span(part, sizes):
     """Row length of the wider starving pair, so that slow and fast cells keep one width."""
     spans = []
     for ring in ("slow", "fast"):
-        pmos, nmos = (devices.mos(kind, sizes[ring][f"starve_{kind}"]) for kind in "pn")
+        pmos, nmos = (part.device(kind, sizes[ring][f"starve_{kind}"]) for kind in "pn")
         spans.append(max(pmos.marks["right"], nmos.marks["right"]) - min(pmos.marks["left"], nmos.marks["left"]))
     return max(spans)
 
@@ -213,7 +223,7 @@ def draw_cell(layout, devices, plan, sizes, ring):
     route = part.route
 
     # Place starving devices
-    mps, mns, _ = part.pair(fet(starve["starve_p"]), fet(starve["starve_n"]), span=starving_span(devices, sizes))
+    mps, mns, _ = part.pair(fet(starve["starve_p"]), fet(starve["starve_n"]), span=starving_span(part, sizes))
     route.column("vbp", mps.marks["g"].x, [gate(mps)], ["vbp"])
     route.column("ps", mps.marks["d"].x, tracks=["ps"], straps=[strap(mps)])
     route.column("vbn", mns.marks["g"].x, [gate(mns)], ["vbn"])
@@ -391,16 +401,14 @@ def draw_bias(layout, devices, plan, bias):
     nr_x = mn2.marks["s"].x
     route.column("nr", nr_x, [source(mn2)], ["nm"])
 
-    # Place the start-up devices; MNU's source column also holds MPU's gate at vssa
+    # Place the start-up devices; MNU's source column also holds MPU's gate at vssa, and MNK comes
+    # after MPU so that its vbp column stays clear of MPU's su column
     mpu, mnu, _ = part.pair(fet(bias["startup_pull"]), fet(bias["startup_sense"]), reach=REACH)
     route.column("vssa", mnu.marks["s"].x, [source(mnu), gate(mpu)])
     route.column("vbn", mnu.marks["g"].x, [gate(mnu)], ["vbn"])
     route.column("su", mnu.marks["d"].x, tracks=["sn"], straps=[strap(mnu)])
     route.column("su", mpu.marks["d"].x, tracks=["sn"], straps=[strap(mpu)])
-    kick = devices.mos("n", bias["startup_kick"])
-    mnk = part.sheet.place(kick, mnu.marks["extent"].right + PAIR_GAP - kick.marks["left"], plan.nmos_base)
-    part.on_rail.append(("n", mnk))
-    part.cursor = max(part.cursor, mnk.marks["extent"].right + PAIR_GAP)
+    _, mnk, _ = part.pair(nmos=fet(bias["startup_kick"]))
     route.column("su", mnk.marks["g"].x, [gate(mnk)], ["sn"])
     route.column("vbp", mnk.marks["d"].x, tracks=["vbp"], straps=[strap(mnk)])
 
@@ -427,16 +435,54 @@ def draw_bias(layout, devices, plan, bias):
     return part.sheet
 
 
+def plan_risers(bias_tracks, bias_y, tracks, mirrored, bias_width, ring_x):
+    """Metal2 risers from the bias lines and enable to the tracks of both rings.
+
+    Returns for each net its riser x, its Via2 heights and its Metal3 runs. A bias line
+    leaves the bias on its own track and joins a ring track that lies close by through
+    a Metal3 jog at the riser, so that no two Via2 cuts crowd. The order of the vbn and
+    vbp risers is the first whose runs keep clear of each other's.
+    """
+    def runs(order):
+        found = {}
+        for index, net in enumerate(order + ("enable",)):
+            x = bias_width + 700 + 800 * index
+            ring = [tracks[net], mirrored(tracks[net])]
+            boxes = [db.Box(x - VIA_REACH, y - p.M3_WIDTH // 2, ring_x, y + p.M3_WIDTH // 2) for y in ring]
+            cuts = list(ring)
+            if net != "enable":
+                exit_y = bias_y + bias_tracks[net]
+                boxes.append(db.Box(bias_width, exit_y - p.M3_WIDTH // 2, x + VIA_REACH, exit_y + p.M3_WIDTH // 2))
+                nearest = min(ring, key=lambda y: abs(y - exit_y))
+                if abs(nearest - exit_y) < JOG:
+                    boxes.append(db.Box(x - VIA_REACH, min(exit_y, nearest) - p.M3_WIDTH // 2, x + VIA_REACH,
+                                        max(exit_y, nearest) + p.M3_WIDTH // 2))
+                else:
+                    cuts.append(exit_y)
+            found[net] = (x, cuts, boxes)
+        return found
+
+    for order in (("vbp", "vbn"), ("vbn", "vbp")):
+        found = runs(order)
+        nets = list(found)
+        if not any(box.enlarged(CLEAR - 1).overlaps(other)
+                   for index, net in enumerate(nets) for other_net in nets[index + 1:]
+                   for box in found[net][2] for other in found[other_net][2]):
+            return found
+    raise p.LayoutError("vernier_core: the bias lines cannot reach the rings' tracks without a clash")
+
+
 def draw_core(sizes):
     layout = db.Layout()
     layout.dbu = p.DBU
     devices = Devices(layout)
-    plan = plan_for(sizes)
+    plan = plan_for(sizes, ("cell", "slow", "fast", "ring_logic"))
+    bias_plan = plan_for(sizes, ("bias",), p.nm(sizes["bias"]["res"]["w"]) + 400)
     cells = {ring: draw_cell(layout, devices, plan, sizes, ring) for ring in ("slow", "fast")}
     if cells["slow"].marks["width"] != cells["fast"].marks["width"]:
         raise p.LayoutError("the slow and fast cells differ in width")
     rings = {ring: draw_ring(layout, devices, plan, sizes, ring, cells[ring]) for ring in ("slow", "fast")}
-    bias = draw_bias(layout, devices, plan, sizes["bias"])
+    bias = draw_bias(layout, devices, bias_plan, sizes["bias"])
 
     top = p.Sheet.new(layout, "vernier_core")
     tracks, height = plan.tracks, plan.height
@@ -448,24 +494,25 @@ def draw_core(sizes):
     def mirrored(y):
         return fast_y - y
 
-    # Place the bias, the slow ring over the shield and the fast ring mirrored under it
-    top.place(bias)
+    # Place the bias level with the slow ring's top, the slow ring over the shield and the fast ring mirrored under it
+    bias_y = height - bias_plan.height
+    top.place(bias, 0, bias_y)
     slow = top.place(rings["slow"], ring_x, 0)
     fast = top.place(rings["fast"], ring_x, fast_y, mirror=True)
 
-    # Join the bias rails to the slow ring
-    top.box(p.METAL1, bias_width, 0, ring_x, RAIL)
+    # Join the bias rails to the slow ring; vssa drops to the ring's rail beside the bias
     top.box(p.METAL1, bias_width, height - RAIL, ring_x, height)
+    top.box(p.METAL1, bias_width, 0, ring_x, RAIL)
+    top.box(p.METAL1, bias_width, min(bias_y, 0), bias_width + RAIL, max(bias_y, 0) + RAIL)
 
     # Run bias and enable risers between the bias and the rings
-    risers = {"vbp": bias_width + 700, "vbn": bias_width + 1500, "enable": bias_width + 2300}
-    for net, x in risers.items():
-        low, high = mirrored(tracks[net]), tracks[net]
-        top.box(p.METAL2, x - 150, low - VIA_REACH, x + 150, high + VIA_REACH)
-        for y in (low, high):
+    risers = plan_risers(bias_plan.tracks, bias_y, tracks, mirrored, bias_width, ring_x)
+    for net, (x, cuts, runs) in risers.items():
+        top.box(p.METAL2, x - 150, min(cuts) - VIA_REACH, x + 150, max(cuts) + VIA_REACH)
+        for y in cuts:
             p.via(top, 2, x, y)
-        top.box(p.METAL3, x - VIA_REACH, low - 100, ring_x, low + 100)
-        top.box(p.METAL3, x - VIA_REACH if net == "enable" else bias_width, high - 100, ring_x, high + 100)
+        for run in runs:
+            top.box(p.METAL3, run.left, run.bottom, run.right, run.top)
 
     # Draw the shield and tie it to both vssa rails past the ring ends
     shield = top.box(p.METAL2, ring_x, -SHIELD_CLEARANCE - SHIELD_WIDTH, ring_end + 1200, -SHIELD_CLEARANCE)
@@ -484,7 +531,7 @@ def draw_core(sizes):
     # Label the ports
     top.label(p.METAL2, "start", slow.marks["launch"].x, slow.marks["launch"].y)
     top.label(p.METAL2, "stop", fast.marks["launch"].x, fast.marks["launch"].y)
-    top.label(p.METAL2, "enable", risers["enable"], -SHIELD_CLEARANCE - SHIELD_WIDTH // 2)
+    top.label(p.METAL2, "enable", risers["enable"][0], -SHIELD_CLEARANCE - SHIELD_WIDTH // 2)
     for ring, placed in (("s", slow), ("f", fast)):
         for index, point in enumerate(placed.marks["taps"]):
             top.label(p.METAL2, f"tap_{ring}{index}", point.x, point.y)

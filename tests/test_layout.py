@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 WRITER = ROOT / "layout" / "vernier_core.py"
 SIZING = ROOT / "sizing" / "vernier_core.toml"
 
+sys.path.insert(0, str(WRITER.parent))
+import primitives  # noqa: E402
+import vernier_core as writer  # noqa: E402
+
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0)}
 VIAS = {("metal1", "metal2"): (19, 0), ("metal2", "metal3"): (29, 0), ("metal3", "metal4"): (49, 0)}
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
@@ -204,9 +208,9 @@ def delay_cell_boxes(layout):
     return boxes
 
 
-def flat_netlist(layout):
-    """The flattened core's MOS devices and nets, through poly, diffusion and Metal1 to Metal4."""
-    top = layout.cell("vernier_core")
+def flat_netlist(layout, name="vernier_core"):
+    """The flattened cell's MOS devices and nets, through poly, diffusion and Metal1 to Metal4."""
+    top = layout.cell(name)
     layout.flatten(top.cell_index(), -1, True)
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     front = {name: netlist.make_polygon_layer(layout.layer(*spec), name) for name, spec in FRONT.items()}
@@ -369,6 +373,133 @@ def test_tap_wires_are_alike(built):
             areas[port] = tuple(netlist.shapes_of_net(net, layer, True).area() for layer in layers.values())
     print(f"tap wire areas (Metal1 to Metal4 in nm2): {sorted(set(areas.values()))}")
     assert len(set(areas.values())) == 1, areas
+
+
+# Earlier sizing
+
+# The long-channel sizing of the first layout release, as changes to the current file
+EARLIER = {
+    "cell.inv_p": (1.0, 0.13, 1), "cell.cap_n": (4.0, 2.0, 2), "cell.cap_p": (4.0, 2.0, 2),
+    "cell.rest_p": (1.0, 0.13, 1),
+    "slow.starve_n": (20.0, 2.0, 4), "slow.starve_p": (10.0, 2.0, 2),
+    "fast.starve_n": (20.43, 2.0, 4), "fast.starve_p": (10.215, 2.0, 2),
+    "bias.diode_n": (4.0, 2.0, 2), "bias.mult_n": (16.0, 2.0, 8), "bias.mirror_p": (8.0, 2.0, 4),
+    "bias.out_p": (8.0, 2.0, 4), "bias.res": (1.0, 10.0, None), "bias.startup_pull": (0.3, 10.0, 1),
+    "bias.startup_sense": (1.0, 0.5, 1), "bias.startup_kick": (1.0, 0.5, 1),
+    "bias.decap_n": (10.0, 5.0, 2), "bias.decap_p": (10.0, 5.0, 2),
+}
+
+
+def resized(tmp_path, changes):
+    """The current sizing file with some entries replaced, each given as (w, l, nf), nf None for the resistor."""
+    text = SIZING.read_text()
+    for key, (w, l, nf) in changes.items():
+        section, name = key.split(".")
+        table = re.search(rf"^\[{section}\]\n.*?(?=^\[|\Z)", text, re.M | re.S)
+        entry = f"{name} = {{ w = {w}, l = {l}" + (f", nf = {nf} }}" if nf else " }")
+        new_table, count = re.subn(rf"^{name} = .*$", entry, table.group(0), flags=re.M)
+        assert count == 1, key
+        text = text[:table.start()] + new_table + text[table.end():]
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+def test_earlier_sizing_still_draws(tmp_path):
+    sizing = resized(tmp_path, EARLIER)
+    assert load(sizing)["slow"]["starve_p"] == {"w": 10.0, "l": 2.0, "nf": 2}
+    out = tmp_path / "vernier_core.gds"
+    result = write_layout(out, sizing)
+    assert result.returncode == 0, result.stderr
+    cells = ring_cells(sizing)
+    print("checking shield, cover and ports of the core drawn from the earlier sizing")
+    assert shield_problems(read(out)) == []
+    assert cover_problems(read(out), cells) == []
+    assert port_problems(read(out), cells) == []
+
+
+# Two-row devices
+
+def extracted(sheet):
+    """Fingers of a drawn device as (W um, L um) pairs, and the nets on its gate and on its source and drain."""
+    layout = sheet.layout
+    netlist, _ = flat_netlist(layout, sheet.cell.name)
+    circuit = netlist.netlist().circuit_by_name(sheet.cell.name)
+    fingers, gates, channels = [], set(), set()
+    for device in circuit.each_device():
+        terminal = {name: device.net_for_terminal(device.device_class().terminal_id(name)) for name in "SDG"}
+        fingers.append((round(device.parameter("W"), 4), round(device.parameter("L"), 4)))
+        gates.add(terminal["G"].cluster_id)
+        channels.add(frozenset({terminal["S"].cluster_id, terminal["D"].cluster_id}))
+    return fingers, gates, channels
+
+
+@pytest.mark.parametrize("kind, w, l, nf, tie", [
+    ("p", 9.36, 0.3, 24, False),
+    ("p", 9.365, 0.3, 24, False),
+    ("p", 6.0, 0.3, 24, False),
+    ("n", 4.1, 0.3, 8, False),
+    ("n", 16.0, 2.0, 8, False),
+    ("p", 2.0, 1.0, 4, True),
+])
+def test_folded_device_matches_one_row(kind, w, l, nf, tie):
+    layout = db.Layout()
+    layout.dbu = primitives.DBU
+    one = extracted(primitives.mos(layout, kind, w, l, nf, tie=tie))
+    two = extracted(primitives.mos(layout, kind, w, l, nf, tie=tie, rows=2))
+    print(f"{kind}mos w = {w} l = {l} nf = {nf}: {len(two[0])} fingers, W = {sum(f[0] for f in two[0]):.3f} um")
+    assert len(two[0]) == nf
+    assert sum(finger[0] for finger in two[0]) == pytest.approx(w, abs=1e-6)
+    assert {finger[1] for finger in two[0]} == {l}
+    assert sorted(two[0]) == sorted(one[0])
+    assert len(two[1]) == 1 and len(two[2]) == 1
+    assert len(next(iter(two[2]))) == (1 if tie else 2)
+
+
+def test_fold_rule_stops_at_the_row_height():
+    layout = db.Layout()
+    layout.dbu = primitives.DBU
+    w, nf = 9.36, 24
+    limit = 2 * primitives.active_height(w, nf) + primitives.FOLD_HEIGHT
+    assert primitives.fold_fits(w, nf, limit)
+    assert not primitives.fold_fits(w, nf, limit - 5)
+    folded = primitives.mos(layout, "p", w, 0.3, nf, rows=2)
+    print(f"folded height {folded.marks['extent'].height()} nm for a row of {limit} nm")
+    assert folded.marks["extent"].top <= limit + primitives.GATE_BAR_REACH
+    assert folded.marks["extent"].bottom == -primitives.SOURCE_BAR_REACH
+
+
+@pytest.mark.parametrize("nf", [2, 6, 10])
+def test_fold_needs_a_multiple_of_four_fingers(nf):
+    assert not primitives.fold_fits(0.4 * nf, nf, 100000)
+    with pytest.raises(primitives.LayoutError, match="do not fold"):
+        primitives.mos(db.Layout(), "p", 0.4 * nf, 0.3, nf, rows=2)
+
+
+# Bias risers
+
+RING_TRACKS = {"vbn": 1000, "vbp": 5800, "enable": 4840}
+
+
+def risers(vbn, vbp):
+    return writer.plan_risers({"vbn": vbn, "vbp": vbp}, 0, RING_TRACKS, lambda y: -2000 - y, 0, 3600)
+
+
+@pytest.mark.parametrize("vbn, vbp, near", [
+    (3000, 8000, "vbp"),
+    (5800, 8000, "vbn"),
+    (5390, 8000, "vbp"),
+    (5395, 8000, "vbn"),
+])
+def test_risers_keep_the_bias_lines_apart(vbn, vbp, near):
+    found = risers(vbn, vbp)
+    print(f"bias lines leave at vbn {vbn}, vbp {vbp}: nearest riser {min(found, key=lambda net: found[net][0])}")
+    assert found[near][0] == 700
+
+
+def test_risers_refuse_crossed_bias_lines():
+    with pytest.raises(primitives.LayoutError, match="clash"):
+        risers(5800, 1000)
 
 
 # Faulty sizing files
