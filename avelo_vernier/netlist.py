@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-RC = Path(__file__).resolve().parent.parent / "xschem" / "xschemrc"
+KIT_RC = "$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc"
 # A guard against a hung xschem only
 HANG_GUARD_S = 300
 
@@ -35,7 +35,15 @@ def check(text, top, source):
         raise NetlistError(f"{source}: subcircuits called but not defined: {', '.join(undefined)}")
 
 
+def rc_text(folder):
+    """The kit's set-up, then the schematic's own folder on the symbol path."""
+    return (f"source {KIT_RC}\n"
+            f"append XSCHEM_LIBRARY_PATH :{{{folder}}}\n"
+            "set top_is_subckt 1\n")
+
+
 def write(schematic, out):
+    """Netlist a schematic with the symbols of its own folder, never the committed ones."""
     schematic = Path(schematic).resolve()
     out = Path(out).resolve()
     if not schematic.exists():
@@ -43,6 +51,8 @@ def write(schematic, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     part = out.with_name(out.name + ".part")
     part.unlink(missing_ok=True)
+    rc = out.with_name(out.stem + ".xschemrc")
+    rc.write_text(rc_text(schematic.parent))
     home = Path(os.environ.get("HOME") or "/tmp")
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     command = (f"set netlist_dir {{{part.parent}}}; xschem set netlist_name {{{part.name}}}; "
@@ -50,7 +60,7 @@ def write(schematic, out):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(
-            ["xschem", "-s", "-x", "-q", "--rcfile", str(RC), "--tcl", "set undo_type memory",
+            ["xschem", "-s", "-x", "-q", "--rcfile", str(rc), "--tcl", "set undo_type memory",
              "--command", command, str(schematic)],
             stdin=subprocess.DEVNULL, capture_output=True, text=True, env=environment,
             timeout=HANG_GUARD_S, cwd=schematic.parent)

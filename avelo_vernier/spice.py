@@ -49,7 +49,7 @@ def run(deck, run_dir, name="run"):
     if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", deck, re.MULTILINE):
         raise SimulationError("deck does not set num_threads=1")
     kit_init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_init, run_dir / ".spiceinit")
     netlist = run_dir / f"{name}.cir"
@@ -58,7 +58,8 @@ def run(deck, run_dir, name="run"):
     os.environ["PDK"] = KIT
     NGspiceSimulator.set_compatibility_mode(None)
     try:
-        code = NGspiceSimulator.run(netlist.name, cwd=run_dir, timeout=HANG_GUARD_S, exe_log=True)
+        # an absolute path keeps the console log in the run folder too
+        code = NGspiceSimulator.run(netlist, cwd=run_dir, timeout=HANG_GUARD_S, exe_log=True)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{netlist}: ngspice hung past the guard") from None
 

@@ -21,5 +21,4 @@ def core_netlist(tmp_path_factory):
         pytest.fail("xschem is not on PATH")
     folder = tmp_path_factory.mktemp("xschem")
     schematic.write(ROOT / "sizing" / "vernier_core.toml", folder)
-    shutil.copy(ROOT / "xschem" / "xschemrc", folder / "xschemrc")
     return netlist.write(folder / "vernier_core.sch", folder / "vernier_core.spice")

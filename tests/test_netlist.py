@@ -32,3 +32,20 @@ def test_missing_schematic_fails(tmp_path):
     with pytest.raises(netlist.NetlistError):
         netlist.write(tmp_path / "absent.sch", tmp_path / "absent.spice")
     assert not (tmp_path / "absent.spice").exists()
+
+
+def test_netlist_takes_the_symbols_of_its_own_folder(tmp_path):
+    from avelo_vernier import schematic, sizing_file, spice_netlist
+    from conftest import CASES
+
+    case = CASES / "model_sizing_04.toml"
+    expected = sizing_file.load(case)["cell"]["cap_n"]
+    committed = sizing_file.load(sizing_file.DEFAULT)["cell"]["cap_n"]
+    assert expected != committed
+    schematic.write(case, tmp_path)
+    path = netlist.write(tmp_path / "vernier_core.sch", tmp_path / "vernier_core.spice")
+    ports, devices = spice_netlist.read(path, "vernier_core")
+    caps = [d for d in devices if d.path.endswith(".XMCN")]
+    print(f"{len(caps)} load capacitors, w={caps[0].params['w']}")
+    assert len(caps) == 16
+    assert all(abs(d.params["w"] - expected["w"] * 1e-6) < 1e-12 for d in caps)

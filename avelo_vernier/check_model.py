@@ -1,0 +1,675 @@
+"""Sizing tool against ngspice over ten pinned sizings."""
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from avelo_vernier import bias, circuit, edges, netlist, schematic, spice, spice_netlist, vernier
+from avelo_vernier.delay import ModelError
+from avelo_vernier.sizing_file import DEFAULT, SizingError, load, write_atomic
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build" / "check_model"
+EXTRACTED = (ROOT / "build" / "signoff" / "vernier_tdc" / "netlists" / "vernier_core.spice",
+             ROOT / "build" / "extracted" / "vernier_core.spice")
+# signoff's conversion run on the extracted core at the typical corner and 27 C
+BENCH_OUTPUT = ROOT / "build" / "signoff" / "vernier_tdc" / "spec" / "conversion" / "tt_temp_27" / "command.log"
+BENCH_FIGURES = {"tau_s": "tau_s_ns", "tau_f": "tau_f_ns", "delta": "lsb_ps"}
+BENCH_SCALE = {"tau_s_ns": 1e-9, "tau_f_ns": 1e-9, "lsb_ps": 1e-12}
+CASE_PATTERN = "model_sizing_*.toml"
+CASE_COUNT = 10
+
+CORNER = "tt"
+TEMP = 27.0
+NOMINAL = 1.2
+LOW = 1.14
+HIGH = 1.26
+SUPPLIES = (NOMINAL, LOW, HIGH)
+
+# Bench timing. The bias of these sizings settles within about 30 ns of
+# the supply ramp, which every run checks before the launch. Lap 0 gives
+# the rising taps and the first stages of lap 1 the falling ones; the run
+# stops on its own once START tap 3 has fallen in lap 1.
+RAMP = 2e-9
+ENABLE = 35e-9
+LAUNCH = 40e-9
+EDGE = 50e-12
+GUARD = 400e-9
+# No maximum step: the step follows the truncation error, which is cheap
+# while the bias settles. With reltol = 1e-5, delta lands within about
+# 1.5 % and S within about 0.02 of runs with a 5 ps maximum step or a
+# tenfold tighter reltol, at half their cost.
+RELTOL = 1e-5
+SETTLED = 0.2e-3
+
+CELLS = 8
+RINGS = ("s", "f")
+EDGES = {"rising": "r", "falling": "f"}
+# Last tap of each polarity: all of lap 0 rising, cells 1 to 3 of lap 1 falling
+LAST_TAP = {"r": CELLS - 1, "f": 3}
+
+LIMITS = {"tau_s": 0.15, "tau_f": 0.15, "delta": 0.15, "sensitivity": 0.1}
+RELATIVE = ("tau_s", "tau_f", "delta")
+AIM = 0.05
+FIGURES = ("tau_s", "tau_f", "delta", "sensitivity")
+
+
+class CheckError(Exception):
+    """A case that could not be built, simulated or read."""
+
+
+# Cases and netlists
+
+def case_files(folder=CASES):
+    files = sorted(Path(folder).glob(CASE_PATTERN))
+    expected = [Path(folder) / f"model_sizing_{index:02d}.toml" for index in range(1, CASE_COUNT + 1)]
+    missing = [path.name for path in expected if path not in files]
+    if missing or len(files) != CASE_COUNT:
+        raise CheckError(f"{folder}: expected model_sizing_01 to _{CASE_COUNT:02d}.toml, "
+                         f"missing {missing or 'none'}, found {len(files)}")
+    return expected
+
+
+def expected_devices(sizes):
+    """Hierarchical path of every primitive of vernier_core, with its size."""
+    subckts = {sub.name: sub for sub in circuit.core(sizes)}
+    found = {}
+
+    def walk(name, prefix):
+        sub = subckts[name]
+        for device in sub.devices:
+            found[f"{prefix}X{device.name}"] = device.size
+        for instance in sub.instances:
+            walk(instance.cell, f"{prefix}{instance.name}.")
+    walk(circuit.TOP, "")
+    return found
+
+
+def verify_sizes(text, sizes, source):
+    """Refuse a netlist whose devices do not carry the sizes of the case."""
+    _, devices = spice_netlist.flatten(text, circuit.TOP)
+    expected = expected_devices(sizes)
+    seen = {device.path: device for device in devices}
+    if set(seen) != set(expected):
+        extra = sorted(set(seen) - set(expected))[:3]
+        absent = sorted(set(expected) - set(seen))[:3]
+        raise CheckError(f"{source}: devices differ from the sizing (extra {extra}, missing {absent})")
+    for path, size in expected.items():
+        params = seen[path].params
+        for key in ("w", "l"):
+            value = params.get(key)
+            if not isinstance(value, float) or abs(value * 1e6 - size[key]) > 1e-6 * max(1.0, size[key]):
+                raise CheckError(f"{source}: {path} has {key}={value}, the sizing gives {size[key]} um")
+
+
+def build_netlist(sizing, folder):
+    """Schematics and xschem netlist of one case in its own build folder."""
+    folder = Path(folder)
+    sizes = load(sizing)
+    schematic.write(sizing, folder)
+    path = netlist.write(folder / "vernier_core.sch", folder / "vernier_core.spice")
+    text = path.read_text()
+    verify_sizes(text, sizes, path)
+    return text
+
+
+# Deck and log
+
+def tap_names():
+    return [f"tap_{ring}{index}_{edge}" for ring in RINGS for edge in EDGES.values()
+            for index in range(LAST_TAP[edge] + 1)]
+
+
+def measure_names():
+    return tap_names() + ["supply", "vbn_enable", "vbp_enable", "vbn_launch", "vbp_launch"]
+
+
+def bias_nets(netlist_text):
+    """Nodes of vbn and vbp inside vernier_core, named as ngspice sees them from the bench.
+
+    An extracted netlist splits a net into pieces named after it (vbn__a_148_248t7);
+    any one piece serves as the probe.
+    """
+    body = netlist_text.split(f".subckt {circuit.TOP}", 1)[-1].split(".ends", 1)[0]
+    found = {}
+    for name in ("vbn", "vbp"):
+        match = re.search(rf"(?<=\s)({name}(?:__\S*)?)(?=\s)", body)
+        if match is None:
+            raise CheckError(f"no {name} net in {circuit.TOP}")
+        found[name] = f"xcore.{match.group(1)}"
+    return found
+
+
+def deck(netlist_text, vdd, title):
+    """Both rings from a 0 V supply: settle, enable, launch together, run into the second lap."""
+    taps = [f"tap_{ring}{index}" for ring in RINGS for index in range(CELLS)]
+    probes = bias_nets(netlist_text)
+    half = vdd / 2
+    lines = [f"* {title} at {vdd:g} V",
+             *spice.corner_lines(CORNER, bias.RESISTOR_CORNER[CORNER]),
+             f".temp {TEMP:g}",
+             f".option reltol={RELTOL:g}",
+             netlist_text.strip(),
+             f"vdd vdda 0 pwl(0 0 {RAMP:g} {vdd:g})",
+             "vss vssa 0 0",
+             f"ven enable 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:g} {vdd:g})",
+             f"vstart start 0 pwl(0 0 {LAUNCH:g} 0 {LAUNCH + EDGE:g} {vdd:g})",
+             f"vstop stop 0 pwl(0 0 {LAUNCH:g} 0 {LAUNCH + EDGE:g} {vdd:g})",
+             "xcore start stop enable " + " ".join(taps) + " vdda vssa vernier_core",
+             "* Stop flag: set by START tap 7 after the launch, so the run ends in the second lap",
+             f"varm arm 0 pwl(0 0 {LAUNCH:g} 0 {LAUNCH + EDGE:g} 1)",
+             "sflag flag arm tap_s7 0 flagswitch",
+             f".model flagswitch sw vt={half:g} vh={vdd / 10:g} ron=1k roff=1e12",
+             "cflag flag 0 100f",
+             ".control",
+             "set num_threads=1",
+             "save " + " ".join(f"v({tap})" for tap in taps) + " v(flag) i(vdd) "
+             + " ".join(f"v({net})" for net in probes.values()),
+             f"stop when v(flag) > 0.5 when v(tap_s{LAST_TAP['f']}) < {vdd / 4:g}",
+             f"tran 1n {GUARD:g}"]
+    for name in tap_names():
+        tap, edge = name.rsplit("_", 1)
+        direction = "rise" if edge == "r" else "fall"
+        lines.append(f"meas tran {name} when v({tap})={half:g} {direction}=1 td={LAUNCH:g}")
+    lines.append(f"meas tran supply avg i(vdd) from={LAUNCH:g}")
+    for node, net in probes.items():
+        lines.append(f"meas tran {node}_enable find v({net}) at={ENABLE:g}")
+        lines.append(f"meas tran {node}_launch find v({net}) at={LAUNCH:g}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# The lines that spice.run also treats as a failed run; warnings such as a
+# failed gmin step that ngspice then recovers from are not failures.
+ERROR_LINE = re.compile(r"^\s*error\b|fatal error|simulation\(s\) aborted", re.IGNORECASE)
+
+
+def parse_log(text, source="log"):
+    """Tap times and probes of one run; every name must appear once, as a number."""
+    if not text or not text.strip():
+        raise CheckError(f"{source}: empty ngspice log")
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise CheckError(f"{source}: {line.strip()}")
+    try:
+        return edges.read_values(text, measure_names(), source)
+    except edges.EdgeError as error:
+        raise CheckError(str(error)) from None
+
+
+def stage_figures(found, source="log"):
+    """tau and delta from tap times, per edge polarity.
+
+    Every tap rises in lap 0 and falls in lap 1. A polarity's stage delay
+    is the mean over cell-to-cell stages of its lap, from tap 0 on; the
+    closing stage carries the ring's inverter and is left out. delta
+    compares stages of the same polarity only.
+    """
+    result = {}
+    for ring in RINGS:
+        for edge, suffix in EDGES.items():
+            last = LAST_TAP[suffix]
+            times = [found[f"tap_{ring}{index}_{suffix}"] for index in range(last + 1)]
+            if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                raise CheckError(f"{source}: ring {ring} {edge} tap times are out of order")
+            result[f"tau_{ring}_{edge}"] = (times[-1] - times[0]) / last
+        if found[f"tap_{ring}0_f"] <= found[f"tap_{ring}{CELLS - 1}_r"]:
+            raise CheckError(f"{source}: ring {ring} starts its second lap before it ends the first")
+        result[f"tau_{ring}"] = 0.5 * (result[f"tau_{ring}_rising"] + result[f"tau_{ring}_falling"])
+    for edge in EDGES:
+        result[f"delta_{edge}"] = result[f"tau_s_{edge}"] - result[f"tau_f_{edge}"]
+    result["delta"] = result["tau_s"] - result["tau_f"]
+    if result["delta"] <= 0:
+        raise CheckError(f"{source}: the STOP ring is not faster than the START ring")
+    result["current"] = -found["supply"]
+    return result
+
+
+def bias_settled(found, source="log"):
+    for node in ("vbn", "vbp"):
+        move = abs(found[f"{node}_launch"] - found[f"{node}_enable"])
+        if move > SETTLED:
+            raise CheckError(f"{source}: {node} still moves by {move * 1e3:.2f} mV over the "
+                             f"{(LAUNCH - ENABLE) * 1e9:g} ns before the launch")
+
+
+def measured_sensitivity(delta_low, delta_high):
+    try:
+        return bias.sensitivity(delta_low, delta_high, LOW, HIGH)
+    except ModelError as error:
+        raise CheckError(str(error)) from None
+
+
+# Simulation with a cache
+
+def deck_key(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def cached_log(cache, text):
+    """The cached log of a deck, or None when it is missing or unreadable."""
+    path = Path(cache) / f"{deck_key(text)}.log"
+    try:
+        log = path.read_text()
+        parse_log(log, str(path))
+    except (OSError, UnicodeDecodeError, CheckError):
+        return None
+    return log
+
+
+def store_log(cache, text, log):
+    write_atomic(Path(cache) / f"{deck_key(text)}.log", log)
+
+
+def simulate(job):
+    """Worker: one ngspice run in its own folder, with the CPU time it took."""
+    text, run_dir = job
+    start = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        log = spice.run(text, run_dir)
+        error = None
+    except spice.SimulationError as failure:
+        log, error = None, str(failure)
+    except Exception as failure:
+        log, error = None, f"{type(failure).__name__}: {failure}"
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (time.process_time() - start + after.ru_utime - children.ru_utime
+           + after.ru_stime - children.ru_stime)
+    return log, error, cpu
+
+
+def model(sizing):
+    """Worker: the tool's prediction of one sizing at the check's corner.
+
+    Any exception counts as a failed prediction, so that a crash in the
+    tool is reported as a failure of its sizing rather than lost.
+    """
+    try:
+        return vernier.predict(load(sizing), CORNER, TEMP, NOMINAL, mismatch=False), None
+    except (ModelError, SizingError) as failure:
+        return None, str(failure)
+    except Exception as failure:
+        return None, f"{type(failure).__name__}: {failure}"
+
+
+# Comparison
+
+def errors(predicted, measured):
+    """Relative error of tau_s, tau_f and delta, absolute error of S."""
+    result = {}
+    for figure in FIGURES:
+        if figure in RELATIVE:
+            result[figure] = (predicted[figure] - measured[figure]) / measured[figure]
+        else:
+            result[figure] = predicted[figure] - measured[figure]
+    return result
+
+
+def failures(case_errors):
+    """Figures of one case outside their limits, as (figure, error)."""
+    return [(figure, value) for figure, value in case_errors.items()
+            if not math.isfinite(value) or abs(value) > LIMITS[figure]]
+
+
+def worst(table, figure):
+    """(case, error) with the largest magnitude of one figure's error."""
+    if not table:
+        raise CheckError("no cases to compare")
+    return max(table.items(), key=lambda item: abs(item[1][figure]) if math.isfinite(item[1][figure]) else math.inf)
+
+
+def worst_failure(table):
+    """The failing figure furthest past its limit, as (figure, case, error), or None."""
+    candidates = []
+    for case, case_errors in table.items():
+        for figure, value in failures(case_errors):
+            excess = abs(value) / LIMITS[figure] if math.isfinite(value) else math.inf
+            candidates.append((excess, figure, case, value))
+    if not candidates:
+        return None
+    _, figure, case, value = max(candidates, key=lambda item: item[0])
+    return figure, case, value
+
+
+def describe(figure, value):
+    if figure in RELATIVE:
+        return f"{value * 100:+.1f} %"
+    return f"{value:+.3f}"
+
+
+def limit_text(figure):
+    return f"{LIMITS[figure] * 100:.0f} %" if figure in RELATIVE else f"{LIMITS[figure]:g}"
+
+
+def measure(name, logs):
+    """Measured figures of one sizing at the nominal supply, with S from the other two."""
+    measured = {}
+    for vdd in SUPPLIES:
+        source = f"sizing {name} at {vdd:g} V"
+        if (name, vdd) not in logs:
+            raise CheckError(f"{source}: no ngspice log")
+        found = parse_log(logs[(name, vdd)], source)
+        bias_settled(found, source)
+        measured[vdd] = stage_figures(found, source)
+    nominal = dict(measured[NOMINAL])
+    nominal["sensitivity"] = measured_sensitivity(measured[LOW]["delta"], measured[HIGH]["delta"])
+    return nominal
+
+
+def verdict(table, failed, count=CASE_COUNT):
+    """Exit status and closing lines: every sizing compared and every figure within its limit."""
+    lines = [f"check_model: FAILED: {line}" for line in failed]
+    worst_case = worst_failure(table)
+    if worst_case is not None:
+        figure, case, value = worst_case
+        lines.append(f"check_model: FAILED, worst failing figure: {figure} at sizing {case}, "
+                     f"error {describe(figure, value)} (limit {limit_text(figure)})")
+    if len(table) < count:
+        lines.append(f"check_model: FAILED, {len(table)} of {count} sizings compared")
+    if lines:
+        return 1, lines
+    return 0, [f"check_model: passed, all {count} sizings within the limits"]
+
+
+# Extracted core
+
+def gate_area(text):
+    """Total NMOS and PMOS gate area in um2 of a flat netlist, such as the extracted core."""
+    area = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0}
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        models = [word for word in words[1:] if word in area]
+        if not models:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            w, l = (spice_netlist._value(params[key].lower()) for key in ("w", "l"))
+            count = float(params.get("m", "1"))
+        except KeyError as missing:
+            raise CheckError(f"device without {missing}: {line.strip()}") from None
+        if not isinstance(w, float) or not isinstance(l, float):
+            raise CheckError(f"unreadable size: {line.strip()}")
+        area[models[0]] += count * w * l * 1e12
+    return area
+
+
+def expected_gate_area(sizes):
+    area = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0}
+    models = {}
+    for sub in circuit.core(sizes):
+        for device in sub.devices:
+            if isinstance(device, circuit.Mos):
+                models[(sub.name, device.name)] = (device.model, device.size)
+    counts = {circuit.BIAS: 1, circuit.RINGS["s"]: 1, circuit.RINGS["f"]: 1,
+              circuit.CELLS["s"]: sizes["ring"]["cells"], circuit.CELLS["f"]: sizes["ring"]["cells"]}
+    for (cell, _), (model, size) in models.items():
+        area[model] += counts.get(cell, 0) * size["w"] * size["l"]
+    return area
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def extracted_netlist():
+    present = [path for path in EXTRACTED if path.is_file()]
+    return max(present, key=lambda path: path.stat().st_mtime) if present else None
+
+
+# Report
+
+def fmt_ps(value):
+    return f"{value * 1e12:9.2f}"
+
+
+def print_case(name, predicted, measured, case_errors):
+    print(f"\n{name}")
+    print(f"  {'figure':<14}{'tool':>12}{'ngspice':>12}{'error':>10}")
+    for figure in FIGURES:
+        if figure in RELATIVE:
+            print(f"  {figure + ' (ps)':<14}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
+                  f"{describe(figure, case_errors[figure]):>10}")
+        else:
+            print(f"  {figure:<14}{predicted[figure]:>12.3f}{measured[figure]:>12.3f}"
+                  f"{describe(figure, case_errors[figure]):>10}")
+    for edge in EDGES:
+        print(f"  {'delta ' + edge:<14}{fmt_ps(predicted[f'delta_{edge}']):>12}"
+              f"{fmt_ps(measured[f'delta_{edge}']):>12}{'':>10}")
+    print(f"  {'current (mA)':<14}{predicted['current'] * 1e3:>12.3f}{measured['current'] * 1e3:>12.3f}")
+
+
+def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, chosen=DEFAULT):
+    """The whole comparison; returns the exit status."""
+    start_wall = time.time()
+    start_cpu = time.process_time()
+    children_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    build = Path(build)
+    cache = build / "cache"
+    cache.mkdir(parents=True, exist_ok=True)
+    ngspice_cpu = 0.0
+
+    # Load the cases and write their netlists
+    try:
+        files = case_files(cases_folder)
+    except CheckError as error:
+        log(f"check_model: FAILED: {error}")
+        return 1
+    decks = {}
+    for index, path in enumerate(files, start=1):
+        name = f"{index:02d}"
+        try:
+            text = build_netlist(path, build / name)
+        except (CheckError, SizingError, netlist.NetlistError, spice_netlist.NetlistFormatError) as error:
+            log(f"check_model: FAILED: sizing {name}: {error}")
+            return 1
+        for vdd in SUPPLIES:
+            decks[(name, vdd)] = deck(text, vdd, f"model check, sizing {name}")
+        log(f"check_model: sizing {name} netlisted from {shown(path)}")
+
+    # Extracted core at the chosen sizing
+    extracted = extracted_netlist()
+    extracted_note = None
+    if extracted_run == "bench":
+        extracted_note = "from the conversion bench"
+    elif not extracted_run:
+        extracted_note = "skipped on request (--skip-extracted), so the extracted core was not compared"
+    elif extracted is None:
+        extracted_note = ("no extracted netlist (looked for "
+                          + " and ".join(str(shown(path)) for path in EXTRACTED)
+                          + "), so the extracted core was not compared")
+    else:
+        try:
+            text = extracted.read_text()
+            found = gate_area(text)
+            wanted = expected_gate_area(load(chosen))
+            off = {model: found[model] / wanted[model] - 1 for model in found}
+            if any(abs(value) > 0.02 for value in off.values()):
+                extracted_note = (f"{shown(extracted)} does not match {shown(chosen)} "
+                                  f"(gate area off by {off['sg13_lv_nmos'] * 100:+.1f} % NMOS, "
+                                  f"{off['sg13_lv_pmos'] * 100:+.1f} % PMOS), so it was not compared")
+            else:
+                decks[("extracted", NOMINAL)] = deck(text, NOMINAL, "model check, extracted core")
+        except (OSError, SizingError, CheckError) as error:
+            extracted_note = f"{shown(extracted)}: cannot read the extracted netlist ({error}), so it was not compared"
+
+    # Simulate what the cache does not hold, and predict every case
+    logs = {}
+    pending = {}
+    for key, text in decks.items():
+        cached = cached_log(cache, text)
+        if cached is None:
+            pending[key] = text
+        else:
+            logs[key] = cached
+    log(f"check_model: {len(decks) - len(pending)} runs from the cache, {len(pending)} to simulate, {jobs} at once")
+    sizings = {f"{index:02d}": path for index, path in enumerate(files, start=1)}
+    if ("extracted", NOMINAL) in decks:
+        sizings["extracted"] = chosen
+    predictions = {}
+    failed = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        order = sorted(pending, key=lambda key: key[0] != "extracted")
+        simulations = {key: pool.submit(simulate, (pending[key], build / key[0] / f"run_{key[1]:g}V"))
+                       for key in order}
+        models = {name: pool.submit(model, path) for name, path in sizings.items()}
+        for key, future in simulations.items():
+            text, error, cpu = future.result()
+            ngspice_cpu += cpu
+            if error is not None:
+                failed.append(f"{key[0]} at {key[1]:g} V: {error}")
+                log(f"check_model: simulation failed, {key[0]} at {key[1]:g} V: {error.splitlines()[0]}")
+                continue
+            store_log(cache, pending[key], text)
+            logs[key] = text
+            log(f"check_model: simulated {key[0]} at {key[1]:g} V in {cpu:.0f} s")
+        for name, future in models.items():
+            figures, error = future.result()
+            if error is not None:
+                failed.append(f"tool, sizing {name}: {error}")
+                log(f"check_model: the tool failed on sizing {name}: {error}")
+                continue
+            predictions[name] = figures
+
+    # Compare the ten sizings
+    table = {}
+    for name in (f"{index:02d}" for index in range(1, CASE_COUNT + 1)):
+        try:
+            measured = measure(name, logs)
+            if name not in predictions:
+                raise CheckError(f"sizing {name}: no prediction from the tool")
+        except CheckError as error:
+            failed.append(str(error))
+            log(f"check_model: not compared: {error}")
+            continue
+        table[name] = errors(predictions[name], measured)
+        print_case(f"sizing {name} ({files[int(name) - 1].name})", predictions[name], measured, table[name])
+
+    # Extracted comparison, not gated
+    print(f"\nextracted core at the chosen sizing, {shown(chosen)} (not gated)")
+    if extracted_run == "bench":
+        compare_bench(chosen)
+    elif extracted_note is not None:
+        print(f"  {extracted_note}")
+    else:
+        try:
+            if ("extracted", NOMINAL) not in logs:
+                raise CheckError("the extracted run failed")
+            if "extracted" not in predictions:
+                raise CheckError("the tool failed on the chosen sizing")
+            found = parse_log(logs[("extracted", NOMINAL)], "extracted core")
+            bias_settled(found, "extracted core")
+            measured = stage_figures(found, "extracted core")
+            predicted = predictions["extracted"]
+            print(f"  netlist {shown(extracted)}")
+            print(f"  {'figure':<14}{'tool':>12}{'extracted':>12}{'error':>10}")
+            for figure in RELATIVE:
+                value = (predicted[figure] - measured[figure]) / measured[figure]
+                print(f"  {figure + ' (ps)':<14}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
+                      f"{describe(figure, value):>10}")
+        except CheckError as error:
+            print(f"  not compared: {error}")
+
+    # Worst errors against the gate and the aim
+    print("\nworst error of each figure over the sizings")
+    for figure in FIGURES:
+        if not table:
+            break
+        case, case_errors = worst(table, figure)
+        aim = f"aim {AIM * 100:.0f} %" if figure in RELATIVE else "no aim set"
+        print(f"  {figure:<12} {describe(figure, case_errors[figure]):>10} at sizing {case}"
+              f"   limit {limit_text(figure)}, {aim}")
+
+    # The workers have been reaped, so their CPU time and their ngspice runs count as children
+    child_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (time.process_time() - start_cpu + child_end.ru_utime - children_start.ru_utime
+             + child_end.ru_stime - children_start.ru_stime)
+    print(f"\ncheck_model: {total / 60:.1f} core-minutes ({len(pending)} ngspice runs, "
+          f"{ngspice_cpu / 60:.1f} of them in ngspice, {time.time() - start_wall:.0f} s wall)")
+
+    status, lines = verdict(table, failed)
+    for line in lines:
+        print(line)
+    return status
+
+
+def bench_figures(path=BENCH_OUTPUT):
+    """tau_s, tau_f and delta in s from the conversion bench's printed figures."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no conversion bench output at {shown(path)}; run signoff first")
+    text = path.read_text(errors="replace")
+    try:
+        values = spice.figures(text, list(BENCH_SCALE), shown(path))
+    except spice.SimulationError as error:
+        raise CheckError(str(error)) from None
+    return {figure: values[name] * BENCH_SCALE[name] for figure, name in BENCH_FIGURES.items()}
+
+
+def compare_bench(chosen, path=BENCH_OUTPUT):
+    """Print the tool's prediction beside signoff's conversion run on the extracted core."""
+    try:
+        measured = bench_figures(path)
+        predicted = vernier.predict(load(chosen), "tt", 27.0, NOMINAL, mismatch=False, supply=False)
+    except (CheckError, SizingError, ModelError) as error:
+        print(f"  not compared: {error}")
+        return None
+    print(f"  measured by signoff's conversion bench at tt, 27 C: {shown(Path(path))}")
+    print(f"  {'figure':<14}{'tool':>12}{'extracted':>12}{'error':>10}")
+    errors_found = {}
+    for figure in BENCH_FIGURES:
+        value = (predicted[figure] - measured[figure]) / measured[figure]
+        errors_found[figure] = value
+        print(f"  {figure + ' (ps)':<14}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
+              f"{describe(figure, value):>10}")
+    return errors_found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m avelo_vernier.check_model")
+    parser.add_argument("--jobs", type=int, default=2, help="parallel worker processes (default 2)")
+    parser.add_argument("--cases", type=Path, default=CASES)
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("--skip-extracted", action="store_true",
+                        help="leave out the comparison with the extracted core")
+    parser.add_argument("--extracted-only", action="store_true",
+                        help="only print the tool beside signoff's conversion run on the extracted core")
+    parser.add_argument("--simulate-extracted", action="store_true",
+                        help="simulate the extracted core here instead of reading signoff's conversion run")
+    parser.add_argument("--chosen", type=Path, default=DEFAULT,
+                        help="sizing file of the extracted core (default: the project's sizing file)")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    os.environ["PDK"] = spice.KIT
+    if arguments.extracted_only:
+        print(f"extracted core at the chosen sizing, {shown(arguments.chosen)} (not gated)")
+        return 0 if compare_bench(arguments.chosen) is not None else 1
+    if arguments.skip_extracted:
+        extracted = False
+    elif arguments.simulate_extracted:
+        extracted = True
+    else:
+        extracted = "bench"
+    return run(arguments.jobs, arguments.cases, arguments.build, extracted_run=extracted, chosen=arguments.chosen)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

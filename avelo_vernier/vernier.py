@@ -1,0 +1,204 @@
+"""Stage delays, LSB and budgets of the cyclic Vernier converter."""
+
+import math
+
+import numpy as np
+
+from avelo_vernier import bias, delay
+from avelo_vernier.devices import DeviceTables
+
+CODES = 256
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURES = (-20.0, 27.0, 85.0)
+SUPPLY_STEP = 0.05
+MISMATCH_STEP = 0.01
+
+
+def lsb(tau_s, tau_f):
+    """Code width: the STOP edge gains tau_s - tau_f on the START edge at every stage."""
+    return tau_s - tau_f
+
+
+def full_scale(delta):
+    return CODES * delta
+
+
+def quantisation_noise(delta):
+    return delta / math.sqrt(12)
+
+
+def lap_margin(tau_s, delta, cells=8):
+    """START lap time over the full-scale range; the converter needs more than 1."""
+    return cells * tau_s / (CODES * delta)
+
+
+def _edges(devices, vdd, temp, corner, proportional, waves=None, supply=False):
+    """Bias and the four edges at one supply; each ring's edge starts from the last similar output."""
+    reference = bias.solve(devices, vdd, temp, corner)
+    extra = bias.proportional_current(vdd, proportional)
+    waves = dict(waves or {})
+    edges = {}
+    for ring in ("s", "f"):
+        for falling in (True, False):
+            edges[(ring, falling)] = delay.edge(devices, ring, vdd, reference, falling, extra_current=extra,
+                                                wave=waves.get(falling), supply=supply)
+            waves[falling] = edges[(ring, falling)].wave
+    return reference, edges
+
+
+def _taus(edges):
+    """Mean stage delay of each ring, and per tap edge (rising tap = falling starved node)."""
+    result = {}
+    for ring in ("s", "f"):
+        rising, falling = edges[(ring, True)].delay, edges[(ring, False)].delay
+        result[f"tau_{ring}"] = 0.5 * (rising + falling)
+        result[f"tau_{ring}_rising"] = rising
+        result[f"tau_{ring}_falling"] = falling
+    return result
+
+
+def _cycle_charge(devices, ring, vdd, edges):
+    """Supply charge one cell draws over a full cycle of its starved node, in C.
+
+    The starved node takes its whole charge from the supply once a cycle,
+    whether a capacitor sits to ground or to the supply. The restoring
+    inverter's share (output charge and crowbar current) comes from the
+    edge integration; the tap buffer's nodes swing rail to rail.
+    """
+    volts, capacitance = edges[(ring, True)].capacitance_curve
+    inside = (volts >= 0.0) & (volts <= vdd)
+    starved = float(np.trapezoid(capacitance[inside], volts[inside]))
+    restoring = edges[(ring, True)].supply_charge + edges[(ring, False)].supply_charge
+    top = min(vdd, delay.TABLE_TOP)
+    buffer = (devices("cell.buf2_n").mean_capacitance("cgg", top, vdd / 2)
+              + devices("cell.buf2_p").mean_capacitance("cgg", top, vdd / 2)
+              + sum(float(devices(key).junction(vdd / 2)) for key in
+                    ("cell.buf1_n", "cell.buf1_p", "cell.buf2_n", "cell.buf2_p")))
+    return starved + restoring + buffer * vdd
+
+
+def converting_current(devices, vdd, reference, edges, taus):
+    """Mean supply current while both rings run: reference plus both rings.
+
+    Each cell goes through one full cycle every two laps, so a ring of N
+    cells draws N cycles per 2 N stage delays.
+    """
+    rings = sum(_cycle_charge(devices, ring, vdd, edges) / (2 * taus[f"tau_{ring}"])
+                for ring in ("s", "f"))
+    return reference["supply"] + rings
+
+
+def sigma_delta(devices, vdd, reference, edges, proportional, cells):
+    """Standard deviation of the LSB from the starving devices' mismatch.
+
+    Each starving device's current varies by
+
+        sigma(I) / I = sqrt((gm / I)^2 sigma(VT)^2 + sigma(beta)^2),
+
+    with the single-device sigma(VT) = A_VT / sqrt(2 W L) and
+    sigma(beta) = A_beta / sqrt(2 W L), A being the kit's Pelgrom
+    coefficient of a pair. The edge moves by (d t / d ln I) sigma(I) / I,
+    so a cell's stage delay, the mean of its two edges, spreads by
+
+        sigma(tau)^2 = (sigma(t_falling)^2 + sigma(t_rising)^2) / 4.
+
+    The code at 8 L + c collects each cell's error L or L + 1 times, so at
+    full scale every cell counts equally and the mean code width spreads by
+
+        sigma(delta) = sqrt(sum over both rings' cells of sigma(tau)^2) / N.
+    """
+    extra = bias.proportional_current(vdd, proportional)
+    spread = {}
+    for ring in ("s", "f"):
+        section = "slow" if ring == "s" else "fast"
+        edge_sigma = []
+        for falling, key in ((True, f"{section}.starve_n"), (False, f"{section}.starve_p")):
+            device = devices(key)
+            size = devices.sizes[section][key.split(".")[1]]
+            gate = reference["vbn"] if falling else vdd - reference["vbp"]
+            current = float(device.current(gate, vdd / 2))
+            gm = float(device.current(gate + 1e-3, vdd / 2) - device.current(gate - 1e-3, vdd / 2)) / 2e-3
+            mismatch = devices.tables.mismatch(device.model)
+            area = size["w"] * size["l"]
+            sigma_vt = mismatch["a_vt_mv_um"] * 1e-3 / math.sqrt(2 * area)
+            sigma_beta = mismatch["a_beta_pct_um"] * 1e-2 / math.sqrt(2 * area)
+            relative = math.hypot(gm / current * sigma_vt, sigma_beta)
+            scaled = delay.edge(devices, ring, vdd, reference, falling, extra_current=extra,
+                                current_scale=1 + MISMATCH_STEP, wave=edges[(ring, falling)].wave)
+            slope = (scaled.delay - edges[(ring, falling)].delay) / math.log(1 + MISMATCH_STEP)
+            edge_sigma.append(abs(slope) * relative)
+        spread[ring] = math.sqrt(edge_sigma[0] ** 2 + edge_sigma[1] ** 2) / 2
+
+    # Accumulate over the cells of both rings
+    total = 0.0
+    for _ in range(cells):
+        total += spread["s"] ** 2 + spread["f"] ** 2
+    return math.sqrt(total) / cells, spread
+
+
+def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.0, mismatch=True,
+            supply=True):
+    """Every predicted figure of one sizing at one corner, temperature and supply.
+
+    corner is the MOS corner; the rppd corner follows it (tt with typ, ss
+    with wcs, ff with bcs). proportional is a supply-proportional part of
+    every starving current, in A per V of supply; the present reference
+    has none. Times are in s, currents in A, voltages in V. supply=False
+    leaves out the runs at VDD (1 +/- 5 %), and with them the sensitivity S.
+    """
+    if corner not in CORNERS:
+        raise delay.ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    tables = tables if tables is not None else DeviceTables()
+    devices = delay.Devices(sizes, corner, temp, tables)
+    cells = sizes["ring"]["cells"]
+
+    reference, edges = _edges(devices, vdd, temp, corner, proportional, supply=True)
+    taus = _taus(edges)
+    tau_s, tau_f = taus["tau_s"], taus["tau_f"]
+    delta = lsb(tau_s, tau_f)
+
+    # Supply sensitivity from the whole model at VDD (1 +/- 5 %)
+    sensitivity = change = None
+    if supply:
+        supplies = (vdd * (1 - SUPPLY_STEP), vdd * (1 + SUPPLY_STEP))
+        deltas = []
+        for shifted_vdd in supplies:
+            _, shifted = _edges(devices, shifted_vdd, temp, corner, proportional,
+                                {falling: edges[("s", falling)].wave for falling in (True, False)})
+            shifted_taus = _taus(shifted)
+            deltas.append(lsb(shifted_taus["tau_s"], shifted_taus["tau_f"]))
+        sensitivity = bias.sensitivity(deltas[0], deltas[1], *supplies)
+        change = max(abs(value / delta - 1) for value in deltas)
+
+    figures = {
+        "corner": corner, "temp": float(temp), "vdd": float(vdd),
+        "tau_s": tau_s, "tau_f": tau_f, "delta": delta,
+        "tau_s_rising": taus["tau_s_rising"], "tau_s_falling": taus["tau_s_falling"],
+        "tau_f_rising": taus["tau_f_rising"], "tau_f_falling": taus["tau_f_falling"],
+        "delta_rising": lsb(taus["tau_s_rising"], taus["tau_f_rising"]),
+        "delta_falling": lsb(taus["tau_s_falling"], taus["tau_f_falling"]),
+        "range": full_scale(delta),
+        "quantisation_noise": quantisation_noise(delta),
+        "lap_margin": lap_margin(tau_s, delta, cells),
+        "current": converting_current(devices, vdd, reference, edges, taus),
+        "sensitivity": sensitivity,
+        "lsb_change": change,
+        "vbn": reference["vbn"], "vbp": reference["vbp"], "reference_current": reference["reference"],
+        "starved_capacitance": edges[("s", True)].capacitance,
+        "node_load": edges[("s", True)].load,
+    }
+    for ring in ("s", "f"):
+        currents = bias.starving_currents(devices, vdd, reference, ring)
+        figures[f"starve_n_{ring}"] = currents["n"]
+        figures[f"starve_p_{ring}"] = currents["p"]
+    if mismatch:
+        figures["sigma_delta"], spread = sigma_delta(devices, vdd, reference, edges, proportional, cells)
+        figures["sigma_tau_s"], figures["sigma_tau_f"] = spread["s"], spread["f"]
+    return figures
+
+
+def predict_corners(sizes, vdd=1.2, tables=None, proportional=0.0):
+    """predict() at the three corners and three temperatures."""
+    tables = tables if tables is not None else DeviceTables()
+    return {(corner, temp): predict(sizes, corner, temp, vdd, tables, proportional)
+            for corner in CORNERS for temp in TEMPERATURES}

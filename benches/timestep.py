@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Time-step check of the conversion testbench."""
+
+import argparse
+import hashlib
+import re
+import shlex
+import sys
+import textwrap
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from avelo_vernier import edges, sizing_file, spice  # noqa: E402
+import conversion  # noqa: E402
+
+BAR_PS = 0.2
+STEPS = (conversion.MAX_STEP, conversion.MAX_STEP / 2)
+COMPARED = ("lsb_ps", "delta_even_ps", "delta_odd_ps")
+PROCESS, RES, TEMP, VDD, SEED = "tt", "typ", 27, 1.2, 1
+
+
+def run(values, step):
+    run_dir = values["SIGNOFF_DIR"] / f"step_{step * 1e12:g}ps"
+    result = conversion.convert(values, run_dir, max_step=step)
+    log = (run_dir / "conversion.log").read_text(errors="replace")
+    cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
+    if not cpu:
+        raise spice.SimulationError(f"{run_dir}: no analysis time in the log")
+    return result, float(cpu.group(1))
+
+
+def shown(path):
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def report(path, command, netlist, header, about, results):
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:16]
+    (coarse, coarse_cpu), (fine, fine_cpu) = results
+    checks = {name: edges.step_check(coarse[name], fine[name], BAR_PS) for name in COMPARED}
+    moved = {name: check[0] for name, check in checks.items()}
+    worst = max(moved, key=moved.get)
+    passed = all(check[1] for check in checks.values())
+
+    rows = [("maximum step", "lsb_ps", "delta_even_ps", "delta_odd_ps", "tau_s_ns", "CPU s")]
+    for step, (result, cpu) in zip(STEPS, results):
+        rows.append((f"{step * 1e12:g} ps", *(f"{result[name]:.3f}" for name in COMPARED),
+                     f"{result['tau_s_ns']:.4f}", f"{cpu:.0f}"))
+    rows.append(("moved", *(f"{moved[name]:.3f}" for name in COMPARED), "", ""))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    table = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)), rule]
+    table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    table.append(rule)
+
+    verdict = "within" if passed else "above"
+    if about:
+        source = f"The netlist was ``{shown(netlist)}`` ({about}, SHA-256 prefix ``{digest}``)."
+    else:
+        source = f"The netlist was ``{shown(netlist)}`` (SHA-256 prefix ``{digest}``)."
+    if header is None:
+        source += (f" The model header held the kit's typical corner (mos_{PROCESS}, res_{RES})"
+                   f" and .temp {TEMP}.")
+    else:
+        source += f" The model header was ``{shown(header)}``."
+    source += " Rerun the command whenever the netlist changes, for example on the extracted netlist."
+
+    def paragraph(words):
+        return textwrap.fill(words, width=80, break_on_hyphens=False, break_long_words=False)
+
+    text = "\n".join([
+        "Time step of the conversion testbench",
+        "=====================================",
+        "",
+        paragraph("The conversion testbench reads every tap edge by linear interpolation between "
+                  "time points, so the LSB it reports must not depend on the maximum time step. "
+                  f"The testbench runs at a maximum step of {STEPS[0] * 1e12:g} ps. Halving the step "
+                  f"must move the LSB and both polarity deltas by less than {BAR_PS} ps."),
+        "",
+        "Result",
+        "------",
+        "",
+        paragraph(f"At the typical corner (mos_{PROCESS}, res_{RES}, {TEMP} C, {VDD} V) the largest "
+                  f"movement is {moved[worst]:.3f} ps ({worst}), which is {verdict} the {BAR_PS} ps bar. "
+                  "CPU s is the analysis time that ngspice reports for the whole run."),
+        "",
+        *table,
+        "",
+        "Source of the numbers",
+        "---------------------",
+        "",
+        "The numbers above were written by this command, run from the project's root::",
+        "",
+        f"    {command}",
+        "",
+        paragraph(source),
+        "",
+    ])
+    sizing_file.write_atomic(path, text)
+    return moved[worst], passed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="build/xschem/vernier_core.spice",
+                        help="netlist holding .subckt vernier_core")
+    parser.add_argument("--header", help="model header to include (default: the typical corner)")
+    parser.add_argument("--work", default="build/timestep", help="run folder")
+    parser.add_argument("--out", default="doc/timestep.rst", help="report to write")
+    parser.add_argument("--about", default="", help="where the netlist came from, for the report")
+    args = parser.parse_args()
+    command = "python3 benches/timestep.py " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+    work = Path(args.work).resolve()
+    netlist = Path(args.netlist).resolve()
+    try:
+        if not netlist.is_file():
+            raise conversion.BenchError(f"no netlist {netlist}")
+        work.mkdir(parents=True, exist_ok=True)
+        header = Path(args.header).resolve() if args.header else None
+        if header is None:
+            used = work / "header.spice"
+            used.write_text("\n".join(spice.corner_lines(PROCESS, RES) + [f".temp {TEMP}", ""]))
+        elif header.is_file():
+            used = header
+        else:
+            raise conversion.BenchError(f"no header {header}")
+        values = {"SIGNOFF_DIR": work, "SIGNOFF_HEADER": used, "SIGNOFF_NETLIST": netlist,
+                  "SIGNOFF_VDD": VDD, "SIGNOFF_SEED": SEED}
+
+        # run both steps side by side
+        print(f"timestep: {netlist} at {', '.join(f'{s * 1e12:g} ps' for s in STEPS)}", file=sys.stderr)
+        with ProcessPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(run, [values] * len(STEPS), STEPS))
+        moved, passed = report(Path(args.out), command, netlist, header, args.about, results)
+    except (conversion.BenchError, spice.SimulationError, edges.EdgeError, OSError) as error:
+        print(f"timestep: {error}", file=sys.stderr)
+        return 1
+
+    print(f"timestep: delta moved {moved:.3f} ps, bar {BAR_PS} ps, wrote {args.out}", file=sys.stderr)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
