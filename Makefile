@@ -47,8 +47,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/vernier_tdc.toml
-	signoff run signoff/stop_comparator.toml
+	signoff run signoff/vernier_tdc.toml -j $(JOBS)
+	signoff run signoff/stop_comparator.toml -j $(JOBS)
 
 # Tool's predictions against ngspice at ten pinned sizings
 check-model:

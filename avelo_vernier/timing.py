@@ -14,7 +14,7 @@ CI_CORES = 2
 CI_BUDGET_MIN = 60
 # pip install, make and pytest, measured separately and added to the run
 SETUP_KEY = "setup"
-NGSPICE_CPU = re.compile(r"^\s*Total (?:analysis|elapsed) time \(seconds\) = ([\d.]+)", re.MULTILINE)
+BENCH_CPU = re.compile(r"^(\w+): ngspice CPU ([\d.]+) s$", re.MULTILINE)
 
 
 class TimingError(Exception):
@@ -37,18 +37,11 @@ def timed(command, cwd):
 
 
 def bench_runs(report_dir):
-    """CPU seconds of every ngspice run that signoff's benches left, by bench name."""
+    """CPU seconds of every bench run that signoff made, by bench name, from the benches' own lines."""
     runs = {}
-    for log in sorted(Path(report_dir).rglob("*.log")):
-        text = log.read_text(errors="replace")
-        if "ngspice" not in text.lower() and "Total analysis time" not in text:
-            continue
-        times = [float(v) for v in NGSPICE_CPU.findall(text)]
-        if not times:
-            continue
-        parts = log.relative_to(report_dir).parts
-        bench = parts[1] if parts[0] == "spec" and len(parts) > 2 else parts[0]
-        runs.setdefault(bench, []).append(max(times))
+    for log in sorted(Path(report_dir).rglob("command.log")):
+        for bench, seconds in BENCH_CPU.findall(log.read_text(errors="replace")):
+            runs.setdefault(bench, []).append(float(seconds))
     return runs
 
 

@@ -2,6 +2,7 @@
 """Conversion testbench of the converter core."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -104,6 +105,10 @@ def deck(header, netlist, vdd, seed, max_step=MAX_STEP):
         "",
         "* Tighten reltol from the default 1e-3, which moves the LSB by about 0.5 ps.",
         f".option reltol={RELTOL:g}",
+        "* KLU runs the extracted netlist several times faster than the default solver. The kit's",
+        "* .spiceinit warns that it does not suit every simulation; on the schematic at tt, 27 C",
+        "* it gave the same lsb_ps, tau_s_ns and current_ma to four decimals.",
+        ".option klu",
         "",
         f"vdd vdda 0 pwl(0 0 {RAMP:g} {vdd:g})",
         f"venable enable 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + EDGE:g} {vdd:g})",
@@ -175,6 +180,8 @@ def main():
         print(f"conversion: {values['SIGNOFF_CORNER']} at {values['SIGNOFF_TEMP']} C, "
               f"running in {run_dir}", file=sys.stderr)
         result = convert(values, run_dir)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"conversion: ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
     except (BenchError, spice.SimulationError, edges.EdgeError, OSError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1

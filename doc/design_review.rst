@@ -83,12 +83,19 @@ the architecture plan (section Build order) that will add it.
        flag. The ten sizings are pinned, and ngspice's delta comes from tap
        times.
      - The schematic and layout writers read only the sizing file
-       (``avelo_vernier/schematic.py``, ``layout/vernier_core.py``). The
-       conversion bench takes delta from tap times. The four faults are not
-       yet built except the layout one: ``tests/faults/tap_short.patch``
-       shorts tap_f3 and tap_f4 in the layout and ``signoff run`` catches it
-       in LVS on every run. Build step 2 adds the swapped delta equation and
-       build step 7 the others.
+       (``avelo_vernier/schematic.py``, ``layout/vernier_core.py``), which
+       ``avelo-vernier size`` writes. The conversion bench and
+       ``make check-model`` take delta from tap times, never from the tool.
+       The ten sizings are pinned in ``tests/cases/model_sizing_*.toml``.
+       Two of the four faults are built and run on every ``signoff run``:
+       ``tests/faults/swap_tau.patch`` swaps tau_s and tau_f in the tool's
+       delta equation and only ``make check-model`` fails (its ngspice runs
+       come from a cache keyed by the deck text, so the build and the
+       simulations are untouched), and ``tests/faults/tap_short.patch``
+       shorts tap_f3 and tap_f4 in the layout and LVS fails. The doubled W
+       of the fast ring's starving NMOS needs the LSB row to pass first,
+       which needs trim (build steps 4 and 7). The swapped worst-corner
+       reporter is not yet built (build step 7).
    * - R7
      - 20 aF from a tap of one ring into a 50 fF starved node of the other
        moved the later edge by about 2.7 ps per stage, about 1.7 LSB of INL,
@@ -129,8 +136,15 @@ the architecture plan (section Build order) that will add it.
      - ``tests/test_structure.py``: every starving device of both rings
        takes its gate from the same vbn and vbp nodes, set by the bias
        generator's diodes, and a case with a separate bias for one ring is
-       found. The mismatch bench (all 40 samples calibrate into the window)
-       is not yet built: build steps 4 and 9.
+       found. The tool computes sigma(delta) from the kit's mismatch
+       coefficients (``avelo_vernier/vernier.py``); the table written by
+       ``avelo-vernier size`` gives 18.5 ps at tt, 27 C for the present
+       starving devices of about 3 um2, far below the plan's 100 um2 and
+       20 um2, because larger devices coupled the rings through the shared
+       bias nodes (35 to 85 ps of tap spread in the hand-sizing runs). That
+       figure has not been compared with a Monte Carlo run. The mismatch
+       bench (all 40 samples calibrate into the window) is not yet built:
+       build steps 4 and 9.
    * - R10
      - The cell alone gives S near +0.33 with an ideal current, -0.7 with a
        plain rppd reference and -0.5 with a VDD-proportional current, so the
@@ -139,5 +153,10 @@ the architecture plan (section Build order) that will add it.
      - A constant-gm reference with a VDD-proportional part sized by the
        tool for S near zero, S modelled with the starving devices' output
        conductance, and S in the ten-sizing comparison within 0.1.
-     - Not yet built. Build step 2 (S in the tool and in the ten-sizing
-       comparison) and build step 5 (the supply bench's measured S).
+     - ``avelo_vernier/bias.py`` solves the constant-gm reference from the
+       device tables and the rppd formula, and S comes from the whole model
+       at VDD (1 +/- 5 %), with the starving devices' output conductance.
+       ``make check-model`` compares S with ngspice runs at 1.14 V and
+       1.26 V at all ten sizings, within 0.1. The VDD-proportional part is
+       a hook that is zero in the present reference. The supply bench's
+       measured S is not yet built: build step 5.

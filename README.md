@@ -26,6 +26,57 @@ make test   # unit tests, then signoff run on every block
 package and its dependencies (numpy, scipy, spicelib, pytest) with pip and then
 calls `make test`.
 
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make size` | runs `avelo-vernier size` on the release's sizing targets and rewrites `sizing/vernier_core.toml` and its table of predictions |
+| `make check-model` | compares the tool's tau_s, tau_f, delta and S with ngspice at the ten sizings in `tests/cases/` |
+| `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (about 3 core-minutes) |
+
+`make` runs the sizing search into `build/sizing/` and stops if the committed
+sizing file is not what the tool writes.
+
+## The sizing tool
+
+`avelo-vernier size` sizes the starving devices of both rings. It scales the
+slow ring's starving NMOS and PMOS together until tau_s meets its target, and
+makes the fast ring's starving devices wider by one ring ratio, in NMOS and
+PMOS alike, until delta meets its target. The other devices come from the
+sizing file given with `--base`. The tool then predicts every figure at the
+three corners and three temperatures and judges the rows of the
+specification. When every row is met it writes the sizing file and a table of
+predicted figures beside it (`sizing/vernier_core.predicted.md`). When a row
+is not met it names the row and its best figure, exits with status 1 and
+leaves the sizing file as it was.
+
+| option | meaning |
+|---|---|
+| `--spec FILE` | a specification file instead of the built-in one |
+| `--base FILE` | the sizing file that gives the devices that are not searched |
+| `--out FILE` | the sizing file to write (default `sizing/vernier_core.toml`) |
+| `--jobs N` | corner and temperature points predicted side by side |
+
+The built-in specification holds the rows of the locked specification that
+the model predicts (lsb, full_scale, current, lsb_supply) with the lap-time
+margin and the polarity bound of the architecture plan. In this release it is
+not met, because the trim legs do not exist yet and the LSB follows tau_s
+over corners and temperature. The tool reports lsb from 45.9 ps (ff, 85 C) to
+104.8 ps (ss, -20 C) against 63 to 77 ps, and full_scale down to 11.75 ns
+against 16 ns (the run of `make size` that wrote the committed table).
+`make size` therefore sizes against `sizing/targets.toml`, which places the
+LSB at the typical corner and 27 C only. signoff still judges every row at
+every corner and temperature, and those rows stay in `signoff/pending`.
+
+The model behind the tool:
+
+| module | contents |
+|---|---|
+| `avelo_vernier.devices` | device tables of sg13_lv_nmos and sg13_lv_pmos against VGS, VDS, L and finger width at tt, ss and ff and -20, 27 and 85 C, with Pelgrom coefficients from a fixed-seed Monte Carlo run of the kit's mismatch models |
+| `avelo_vernier.delay` | the starved node's charge over its swing, the stack current, the restoring inverter driven by the slow ramp, the tap load, both edge polarities |
+| `avelo_vernier.bias` | the constant-gm reference from the tables and the rppd formula, the mirrored starving currents, the supply sensitivity S |
+| `avelo_vernier.vernier` | tau_s, tau_f, delta, range, quantisation noise, lap-time margin, converting current and sigma(delta) |
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip image
