@@ -152,6 +152,10 @@ def deck(netlist_text, vdd, title):
     """Both rings from a 0 V supply: settle, enable, launch together, run into the second lap."""
     taps = [f"tap_{ring}{index}" for ring in RINGS for index in range(CELLS)]
     probes = bias_nets(netlist_text)
+
+    # xschem's comments hold absolute paths; without them a copy of the project
+    # (as under a fault) finds its runs in the cache
+    netlist_text = "\n".join(line for line in netlist_text.splitlines() if not line.lstrip().startswith("*"))
     half = vdd / 2
     lines = [f"* {title} at {vdd:g} V",
              *spice.corner_lines(CORNER, bias.RESISTOR_CORNER[CORNER]),

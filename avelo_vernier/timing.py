@@ -62,7 +62,9 @@ def render(config, wall, cpu, jobs, report, runs, setup_cpu):
         "",
         f"The whole ``signoff run {config}`` took {wall / 60:.1f} minutes of wall time with {jobs} jobs "
         f"and {cpu / 60:.1f} core-minutes of CPU (every process it started, ngspice included).",
-        f"Set-up before it (install, ``make``, unit tests) took {setup_cpu / 60:.1f} core-minutes.",
+        (f"Set-up before it (install, ``make``, unit tests) took {setup_cpu / 60:.1f} core-minutes."
+         if setup_cpu else "Set-up before it (install, ``make``, unit tests, ``make check-model``) was not timed "
+         "in this run."),
         f"Its verdict was: {report.get('verdict', 'not recorded')}.",
         "",
         ".. list-table:: Checks",

@@ -69,7 +69,7 @@ def report(path, command, netlist, header, about, results):
                    f" and .temp {TEMP}.")
     else:
         source += f" The model header was ``{shown(header)}``."
-    source += " Rerun the command whenever the netlist changes, for example on the extracted netlist."
+    source += " Rerun the command whenever the netlist changes."
 
     def paragraph(words):
         return textwrap.fill(words, width=80, break_on_hyphens=False, break_long_words=False)

@@ -48,7 +48,8 @@ the architecture plan (section Build order) that will add it.
        drives exactly the next stage and one tap buffer of the common size,
        and a case with an extra gate on one STOP tap is found. The
        conversion bench prints ``delta_tapN_ps`` for each tap and
-       ``tap_spread_ps``. The case with 2 fF added on one STOP tap against
+       ``tap_spread_ps`` (3.5 to 7.5 ps on the schematic, 19.6 to 34.9 ps on
+       the extracted core in the same runs). The case with 2 fF added on one STOP tap against
        the tool's prediction is not yet built: build step 2 (the tool's cell
        delay model) adds it.
    * - R4
@@ -60,7 +61,13 @@ the architecture plan (section Build order) that will add it.
      - ``tests/test_schematic.py``: the fast ring's starving NMOS and PMOS
        widths carry the same ratio within one 5 nm step. The conversion
        bench prints ``delta_even_ps``, ``delta_odd_ps`` and
-       ``even_odd_ps`` at every corner and temperature. At every trim code:
+       ``even_odd_ps`` at every corner and temperature. On the schematic
+       the largest was 4.53 ps (hand-sizing runs of the bench at the nine
+       points). On the extracted core, in the conversion runs of the
+       ``signoff run`` that the timing report names, it was 149 to 211 ps,
+       far over the 7 ps bound: the extracted rings differ by much more than
+       their drawn ratio. That miss is open and listed in the pending list
+       under the lsb row. At every trim code:
        not yet built, build step 4 (trim). The race-model case just past
        7 ps: not yet built, build step 3.
    * - R5
@@ -124,7 +131,21 @@ the architecture plan (section Build order) that will add it.
        conversions at short codes, and a measured budget.
      - The timing report (Timing of the sign-off run, in ``timing.rst``)
        times the whole ``signoff run`` and each kind of bench run in
-       core-minutes and projects CI time on 2 cores.
+       core-minutes and projects CI time on 2 cores. The run it names took
+       180.7 core-minutes, 160.2 of them in the nine conversion runs on the
+       extracted core (13 to 24 core-minutes each, with KLU), so a 2-core
+       machine would need about 90 minutes: over the 60-minute budget, and
+       the conversion bench drives it. Its faults check took 1148 s because
+       the ten-sizing check's cache was cold there. The cache key no longer
+       holds the project's folder, and ``make test`` runs ``make
+       check-model`` before ``signoff run``, so the two fault runs of
+       ``make check-model`` read their ngspice runs from the cache. That run
+       also ended FAIL only because three pending rows named rows with
+       nothing failing (full_scale, which the extracted core meets, and the
+       two stretch rows without a bench); those rows were corrected after
+       it. The levers not yet taken: fewer laps per conversion run, and
+       fewer narrow fingers in the bias and the starving PMOS, which make up
+       most of the 1060 extracted transistors.
    * - R9
      - With small starving devices the kit's mismatch models give sigma of
        delta of 25 ps, and a separate bias mirror for the slow ring adds

@@ -250,3 +250,12 @@ def test_bench_figures_read_and_refused(tmp_path):
     garbled.write_text("lsb_ps = 70.5\ntau_s_ns = 3.3x\ntau_f_ns = 3.2\n")
     with pytest.raises(check_model.CheckError):
         check_model.bench_figures(garbled)
+
+
+def test_deck_does_not_depend_on_the_project_folder():
+    from avelo_vernier import check_model
+
+    body = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
+    here = check_model.deck("** sch_path: /work/one/x.sch\n" + body, 1.2, "t")
+    there = check_model.deck("** sch_path: /var/tmp/two/x.sch\n" + body, 1.2, "t")
+    assert check_model.deck_key(here) == check_model.deck_key(there)

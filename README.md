@@ -121,3 +121,15 @@ here.
 | `tap_s0` to `tap_s7` | out | buffered taps of the slow (START) ring |
 | `tap_f0` to `tap_f7` | out | buffered taps of the fast (STOP) ring |
 | `vdda`, `vssa` | supply | 1.2 V analog supply and ground |
+
+## Run times
+
+| run | time | where it was measured |
+|---|---|---|
+| `avelo-vernier size` (as `make size JOBS=3`) | 50 s wall, 1.7 core-minutes | on an 8-core machine shared with other simulations; the aim is under 60 s |
+| `make check-model`, all 30 ngspice runs | 9.6 core-minutes, 295 s wall with 2 jobs | `time python3 -m avelo_vernier.check_model --jobs 2 --skip-extracted` |
+| `make check-model`, runs from its cache | 1.8 core-minutes | the same command again, as under the swapped-equation fault |
+| conversion bench, one corner on the extracted core | 13 to 24 core-minutes | the nine runs of `signoff run` in `doc/timing.rst` |
+
+The timing report `doc/timing.rst` gives the whole sign-off run and the
+projection for a 2-core machine.
