@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# The nine corner and temperature runs of a bench go side by side even on few cores
+SIGNOFF_JOBS ?= 9
 SIZING := sizing/vernier_core.toml
 TARGETS := sizing/targets.toml
 export PDK := ihp-sg13g2
@@ -47,8 +49,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/vernier_tdc.toml -j $(JOBS)
-	signoff run signoff/stop_comparator.toml -j $(JOBS)
+	signoff run signoff/vernier_tdc.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/stop_comparator.toml -j $(SIGNOFF_JOBS)
 
 # Tool's predictions against ngspice at ten pinned sizings
 check-model:
