@@ -67,7 +67,17 @@ the architecture plan (section Build order) that will add it.
        ``signoff run`` that the timing report names, it was 149 to 211 ps,
        far over the 7 ps bound: the extracted rings differ by much more than
        their drawn ratio. That miss is open and listed in the pending list
-       under the lsb row. At every trim code:
+       under the lsb row. Short runs on edited copies of the extracted
+       netlist (two laps at tt, 27 C, outside the repository) traced it to
+       the layout, not the sizes. The bias current flows along the slow
+       ring's vdda rail and lowers its PMOS sources by about 5 mV, which
+       adds about 5 % to the fast ring's PMOS current: with the vdda and
+       vssa pieces joined, the odd-lap delta fell from 259 ps to 93 ps. A
+       thin strap of about 88 ohm in series with the 290 ohm reference
+       resistor lowers the bias current by about 21 %, which slows both
+       rings. The fix is a star feed of the bias from the supply pins, rails
+       of the two rings that mirror each other, and the reference resistor
+       beside its transistor. At every trim code:
        not yet built, build step 4 (trim). The race-model case just past
        7 ps: not yet built, build step 3.
    * - R5
