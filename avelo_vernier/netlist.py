@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_RC = "$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc"
@@ -53,7 +54,7 @@ def write(schematic, out):
     part.unlink(missing_ok=True)
     rc = out.with_name(out.stem + ".xschemrc")
     rc.write_text(rc_text(schematic.parent))
-    home = Path(os.environ.get("HOME") or "/tmp")
+    home = Path(os.environ.get("HOME") or tempfile.gettempdir())
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     command = (f"set netlist_dir {{{part.parent}}}; xschem set netlist_name {{{part.name}}}; "
                "if {[xschem netlist] == 1} {exit 0} else {exit 3}")

@@ -21,11 +21,13 @@ ROW = 240
 PER_ROW = 6
 
 
-def kit_symbol_dir():
+def kit_symbol_dir(kit="ihp-sg13g2"):
     root = os.environ.get("PDK_ROOT")
-    path = Path(root or "/nonexistent", "ihp-sg13g2", "libs.tech", "xschem")
+    if not root:
+        raise SizingError(f"PDK_ROOT is not set; point it at the folder that holds the {kit} kit")
+    path = Path(root, kit, "libs.tech", "xschem")
     if not path.is_dir():
-        raise SizingError(f"{path}: the kit's xschem library is missing (PDK_ROOT)")
+        raise SizingError(f"{path}: PDK_ROOT ({root}) holds no xschem library of a kit named {kit}")
     return path
 
 

@@ -20,10 +20,14 @@ class SimulationError(Exception):
     """An ngspice run that failed, or printed no usable result."""
 
 
-def pdk_root():
+def pdk_root(kit=KIT):
+    """The folder that PDK_ROOT names, once it is known to hold the kit."""
     root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, KIT).is_dir():
-        raise SimulationError(f"PDK_ROOT does not hold {KIT}")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; point it at the folder that holds the "
+                              f"{KIT} kit")
+    if not Path(root, kit).is_dir():
+        raise SimulationError(f"PDK_ROOT ({root}) holds no kit named {kit}")
     return Path(root)
 
 

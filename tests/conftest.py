@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+if not os.environ.get("PDK_ROOT"):
+    pytest.exit("PDK_ROOT is not set; point it at the folder that holds the ihp-sg13g2 kit", returncode=1)
 os.environ["PDK"] = "ihp-sg13g2"
 CASES = ROOT / "tests" / "cases"
 
