@@ -4,6 +4,7 @@ import copy
 import math
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import vernier
@@ -28,6 +29,12 @@ CORNERS = vernier.CORNERS
 TEMPERATURES = vernier.TEMPERATURES
 STEPS = 6
 TOLERANCE = 0.002
+
+# Target row limits on the searched point
+TAU_S_TOLERANCE = 0.01  # 1 % of tau_s moves the lap margin by 1 %, and the model aims at 5 % against ngspice
+LSB_TOLERANCE = 0.02  # one 5 nm step of the fast ring's width moves delta by about 1.4 ps (2 %)
+STOPS = {"tolerance": f"converged within {TOLERANCE:.1%}", "grid": "stopped by the 5 nm grid",
+         "steps": "ran out of steps"}
 
 
 class SpecError(Exception):
@@ -55,21 +62,48 @@ def load_spec(path=None):
             raise SpecError(f"{source}: target.{key} is not a positive number")
     target.setdefault("corner", "tt")
     target.setdefault("temp", 27.0)
+    if target["corner"] not in CORNERS:
+        raise SpecError(f"{source}: target: unknown corner {target['corner']!r}")
+    if not _is_number(target["temp"]):
+        raise SpecError(f"{source}: target.temp {target['temp']!r} is not a number")
     rows = spec.get("row")
     if not isinstance(rows, list) or not rows:
         raise SpecError(f"{source}: no [[row]] entries")
-    known = set(FIGURES)
-    for row in rows:
-        if row.get("figure") not in known:
-            raise SpecError(f"{source}: row {row.get('name')!r}: unknown figure {row.get('figure')!r}")
-        if "min" not in row and "max" not in row:
-            raise SpecError(f"{source}: row {row.get('name')!r} has neither min nor max")
-        row.setdefault("corners", list(CORNERS))
-        row.setdefault("temps", list(TEMPERATURES))
-        for corner in row["corners"]:
-            if corner not in CORNERS:
-                raise SpecError(f"{source}: row {row['name']!r}: unknown corner {corner!r}")
+    for index, row in enumerate(rows, 1):
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str) or not row["name"]:
+            raise SpecError(f"{source}: row {index} has no name")
+        _check_row(source, row)
     return spec
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_row(source, row):
+    name = row["name"]
+    if row.get("figure") not in FIGURES:
+        raise SpecError(f"{source}: row {name!r}: unknown figure {row.get('figure')!r}")
+    if "min" not in row and "max" not in row:
+        raise SpecError(f"{source}: row {name!r} has neither min nor max")
+    for bound in ("min", "max"):
+        if bound in row and not _is_number(row[bound]):
+            raise SpecError(f"{source}: row {name!r}: {bound} {row[bound]!r} is not a number")
+    row.setdefault("corners", list(CORNERS))
+    row.setdefault("temps", list(TEMPERATURES))
+    if not isinstance(row["corners"], list) or not row["corners"]:
+        raise SpecError(f"{source}: row {name!r}: corners {row['corners']!r} is not a list of corners")
+    for corner in row["corners"]:
+        if corner not in CORNERS:
+            raise SpecError(f"{source}: row {name!r}: unknown corner {corner!r}")
+
+    # A temperature that is never predicted would drop out of the row unnoticed
+    if not isinstance(row["temps"], list) or not row["temps"]:
+        raise SpecError(f"{source}: row {name!r}: temps {row['temps']!r} is not a list of temperatures")
+    for temp in row["temps"]:
+        if not _is_number(temp) or not any(math.isclose(temp, known) for known in TEMPERATURES):
+            raise SpecError(f"{source}: row {name!r}: temperature {temp!r} is not one of "
+                            f"{', '.join(f'{known:g}' for known in TEMPERATURES)} C")
 
 
 FIGURES = {
@@ -104,13 +138,63 @@ def apply(base, scale, ratio):
     return sizes
 
 
+def ratio_problems(sizes):
+    """What keeps the fast ring's starving devices from being the slow ring's, wider by one ratio."""
+    problems = []
+    ratios = {}
+    widths = {}
+    for name in ("starve_n", "starve_p"):
+        try:
+            slow, fast = sizes["slow"][name], sizes["fast"][name]
+            slow_w, fast_w = float(slow["w"]), float(fast["w"])
+        except (KeyError, TypeError, ValueError):
+            problems.append(f"{name}: no width in both the slow and the fast ring")
+            continue
+        for key in ("l", "nf"):
+            if slow.get(key) != fast.get(key):
+                problems.append(f"{name}: {key} is {slow.get(key)} in the slow ring "
+                                f"and {fast.get(key)} in the fast ring")
+        if not slow_w > 0:
+            problems.append(f"{name}: slow ring width {slow_w} is not positive")
+            continue
+        widths[name] = slow_w
+        ratios[name] = fast_w / slow_w
+        if not ratios[name] > 1:
+            problems.append(f"{name}: the fast ring's width {fast_w} is not wider than the slow ring's {slow_w}")
+
+    # Rounding each fast width to the grid moves its ratio by up to half a step of its own width
+    if len(ratios) == 2:
+        step = GRID / min(widths.values())
+        gap = abs(ratios["starve_n"] - ratios["starve_p"])
+        if not gap <= step:
+            problems.append(f"ring ratio {ratios['starve_n']:.5f} of the NMOS and {ratios['starve_p']:.5f} of the "
+                            f"PMOS differ by {gap:.3g}, more than one {GRID * 1000:g} nm step ({step:.3g})")
+    return problems
+
+
+@dataclass
+class SearchResult:
+    """The best sizing of a search, its figures at the target point, and why the search stopped."""
+
+    sizes: dict
+    tau_s: float
+    delta: float
+    step: int
+    steps: int
+    stop: str
+
+    @property
+    def converged(self):
+        return self.stop == "tolerance"
+
+
 def _target_point(sizes, target, tables):
     figures = vernier.predict(sizes, target["corner"], target["temp"], 1.2, tables, mismatch=False, supply=False)
     return figures["tau_s"], figures["delta"]
 
 
 def search(base, target, log=print, tables=None):
-    """Scale and ratio that put tau_s and delta on their targets at the target corner."""
+    """Scale and ratio that put tau_s and delta on their targets at the target corner, as a SearchResult."""
     tables = tables or DeviceTables()
     tau_goal = target["tau_s_ns"] * 1e-9
     delta_goal = target["lsb_ps"] * 1e-12
@@ -119,12 +203,14 @@ def search(base, target, log=print, tables=None):
     ratio = base["fast"]["starve_n"]["w"] / slow_w
     seen = {}
     best = None
+    stop = "steps"
     for step in range(STEPS):
         sizes = apply(base, scale, ratio)
         key = (sizes["slow"]["starve_n"]["w"], sizes["fast"]["starve_n"]["w"],
                sizes["slow"]["starve_p"]["w"], sizes["fast"]["starve_p"]["w"])
         if key in seen:
             log(f"size: step {step + 1}: the grid gives an already tried sizing, so the search stops")
+            stop = "grid"
             break
         tau_s, delta = _target_point(sizes, target, tables)
         if delta <= 0:
@@ -134,14 +220,36 @@ def search(base, target, log=print, tables=None):
         error = max(abs(tau_s / tau_goal - 1), abs(delta / delta_goal - 1))
         seen[key] = error
         if best is None or error < best[0]:
-            best = (error, sizes)
+            best = (error, SearchResult(sizes, tau_s, delta, step + 1, 0, ""))
         if abs(tau_s / tau_goal - 1) < TOLERANCE and abs(delta / delta_goal - 1) < TOLERANCE:
+            stop = "tolerance"
             break
 
         # tau_s goes as the inverse of the starving current, delta as ratio - 1
         scale *= tau_s / tau_goal
         ratio = 1 + (ratio - 1) * (delta_goal / delta) * (tau_goal / tau_s)
-    return best[1]
+
+    result = best[1]
+    result.steps, result.stop = len(seen), stop
+    log(f"size: search {STOPS[stop]} after {steps_text(result.steps)}, best point from step {result.step}: "
+        f"tau_s {result.tau_s * 1e9:.4f} ns, delta {result.delta * 1e12:.2f} ps")
+    return result
+
+
+def steps_text(count):
+    return f"{count} step" + ("" if count == 1 else "s")
+
+
+def judge_target(target, result):
+    """The target row: tau_s and the LSB of the searched point at the target corner and temperature."""
+    tau_error = result.tau_s / (target["tau_s_ns"] * 1e-9) - 1
+    lsb_error = result.delta / (target["lsb_ps"] * 1e-12) - 1
+    met = abs(tau_error) <= TAU_S_TOLERANCE and abs(lsb_error) <= LSB_TOLERANCE
+    text = (f"tau_s_ns {result.tau_s * 1e9:.4f} ({tau_error:+.2%}) and lsb_ps {result.delta * 1e12:.2f} "
+            f"({lsb_error:+.2%}) at {target['corner']}, {target['temp']:g} C, search {STOPS[result.stop]} "
+            f"after {steps_text(result.steps)}, needs tau_s_ns {target['tau_s_ns']:g} within {TAU_S_TOLERANCE:.0%} "
+            f"and lsb_ps {target['lsb_ps']:g} within {LSB_TOLERANCE:.0%}")
+    return {"row": {"name": "target"}, "met": met, "text": text, "search": result}
 
 
 def _one_point(arguments):
@@ -178,6 +286,8 @@ def judge(spec, predictions):
 
 def describe(verdict):
     row = verdict["row"]
+    if "text" in verdict:
+        return f"{row['name']}: {verdict['text']}"
     low, high = verdict["low"], verdict["high"]
     bounds = " and ".join(text for text in (f"min {row['min']:g}" if "min" in row else "",
                                             f"max {row['max']:g}" if "max" in row else "") if text)
@@ -230,10 +340,14 @@ def size(base_path, out_path, table_path, spec_path=None, jobs=1, log=print):
     """Search, predict and judge; write the sizing file and the table only when every row is met."""
     spec = load_spec(spec_path)
     base = load(base_path)
-    sizes = search(base, spec["target"], log=log)
+    result = search(base, spec["target"], log=log)
+    sizes = result.sizes
+    problems = ratio_problems(sizes)
+    if problems:
+        raise SizingError(f"the searched sizing breaks the ring ratio: {'; '.join(problems)}")
     log(f"size: predicting {len(CORNERS) * len(TEMPERATURES)} corner and temperature points")
     predictions = predict_all(sizes, jobs)
-    verdicts = judge(spec, predictions)
+    verdicts = [judge_target(spec["target"], result)] + judge(spec, predictions)
     source = f"specification {spec_path}" if spec_path else "built-in specification"
     failed = [v for v in verdicts if not v["met"]]
     for verdict in verdicts:

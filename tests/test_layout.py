@@ -362,17 +362,110 @@ def test_port_labels_follow_the_cell_count(tmp_path):
     assert "port tap_s5 has no label" in problems and "port tap_f7 has no label" in problems
 
 
-def test_tap_wires_are_alike(built):
-    layout = read(built)
+def tap_wire_problems(layout, cells):
+    """Taps whose Metal1 to Metal4 areas differ from those shared by most taps, or that have no net."""
     netlist, layers = connectivity(layout)
     circuit = next(netlist.netlist().each_circuit_top_down())
-    areas = {}
-    for port in ports(ring_cells()):
-        if port.startswith("tap_"):
-            net = circuit.net_by_name(port)
-            areas[port] = tuple(netlist.shapes_of_net(net, layer, True).area() for layer in layers.values())
-    print(f"tap wire areas (Metal1 to Metal4 in nm2): {sorted(set(areas.values()))}")
-    assert len(set(areas.values())) == 1, areas
+    problems = []
+    groups = {}
+    for port in ports(cells):
+        if not port.startswith("tap_"):
+            continue
+        net = circuit.net_by_name(port)
+        if net is None:
+            problems.append(f"{port} has no net of its own")
+            continue
+        areas = tuple(netlist.shapes_of_net(net, layer, True).area() for layer in layers.values())
+        groups.setdefault(areas, []).append(port)
+    if len(groups) <= 1:
+        return problems
+
+    # Judge every tap against the areas that most taps share
+    ranked = sorted(groups.items(), key=lambda group: len(group[1]), reverse=True)
+    usual, alike = ranked[0]
+    if len(alike) == len(ranked[1][1]):
+        return problems + [f"no tap wire is shared by most taps: {', '.join(map(str, groups.values()))}"]
+    for areas, odd in ranked[1:]:
+        changes = ", ".join(f"{name} {area} nm2 against {normal} nm2"
+                            for name, area, normal in zip(layers, areas, usual) if area != normal)
+        problems += [f"{port} has {changes} on {len(alike)} other taps" for port in odd]
+    return problems
+
+
+def test_tap_wires_are_alike(built):
+    cells = ring_cells()
+    print(f"comparing the {2 * cells} tap wires")
+    assert tap_wire_problems(read(built), cells) == []
+
+
+def tap_wire(layout, port):
+    """The Metal2 column under a tap's label, and the label's position."""
+    top = layout.cell("vernier_core")
+    labels = [shape.text for shape in top.shapes(layout.layer(*LABELS["metal2"])).each()
+              if shape.is_text() and shape.text.string == port]
+    assert len(labels) == 1, port
+    point = labels[0].trans.disp
+    netlist, layers = connectivity(layout)
+    wire = [piece.bbox() for piece in netlist.shapes_of_net(netlist.netlist().top_circuit().net_by_name(port),
+                                                            layers["metal2"], True).each()
+            if piece.bbox().contains(point) and piece.bbox().height() > piece.bbox().width()]
+    assert len(wire) == 1, (port, wire)
+    return wire[0], point
+
+
+def planted_tap(built, port, change):
+    """The built core, flattened, with one tap wire lengthened by 300 nm or shortened by 50 nm at its outer end."""
+    layout = read(built)
+    wire, label = tap_wire(layout, port)
+    layout.flatten(layout.cell("vernier_core").cell_index(), -1, True)
+    shapes = layout.cell("vernier_core").shapes(layout.layer(*METALS["metal2"]))
+
+    # The label sits 100 nm from the outer end, so a cut of 50 nm keeps it on metal
+    outward = 1 if label.y > wire.center().y else -1
+    end = wire.top if outward > 0 else wire.bottom
+    if change == "stub":
+        shapes.insert(db.Box(wire.left, end - outward * 10, wire.right, end + outward * 300))
+    else:
+        cut = db.Region(db.Box(wire.left, end - outward * 50, wire.right, end))
+        touched = [shape for shape in shapes.each() if shape.bbox().overlaps(cut.bbox())]
+        assert touched, port
+        kept = db.Region([shape.polygon for shape in touched]) - cut
+        for shape in touched:
+            shapes.erase(shape)
+        shapes.insert(kept)
+    return layout
+
+
+@pytest.mark.parametrize("port, change", [
+    ("tap_f3", "stub"), ("tap_s5", "stub"), ("tap_s2", "cut"), ("tap_f6", "cut"),
+])
+def test_unequal_tap_wire_is_found(built, port, change):
+    print(f"{'lengthening' if change == 'stub' else 'shortening'} the wire of {port}")
+    problems = tap_wire_problems(planted_tap(built, port, change), ring_cells())
+    print(problems)
+    assert len(problems) == 1 and problems[0].startswith(f"{port} has metal2 "), problems
+
+
+def test_tap_without_label_is_found(built):
+    layout = read(built)
+    texts = layout.cell("vernier_core").shapes(layout.layer(*LABELS["metal2"]))
+    doomed = [shape for shape in texts.each() if shape.is_text() and shape.text.string == "tap_f3"]
+    assert len(doomed) == 1
+    texts.erase(doomed[0])
+    problems = tap_wire_problems(layout, ring_cells())
+    print(problems)
+    assert problems == ["tap_f3 has no net of its own"]
+
+
+def test_tap_wires_split_in_two_kinds_are_found(built):
+    layout = planted_tap(built, "tap_s0", "stub")
+    shapes = layout.cell("vernier_core").shapes(layout.layer(*METALS["metal2"]))
+    for index in range(1, 8):
+        wire, _ = tap_wire(layout, f"tap_s{index}")
+        shapes.insert(db.Box(wire.left, wire.top - 10, wire.right, wire.top + 300))
+    problems = tap_wire_problems(layout, ring_cells())
+    print(problems)
+    assert len(problems) == 1 and problems[0].startswith("no tap wire is shared by most taps"), problems
 
 
 # Earlier sizing

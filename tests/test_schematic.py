@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from avelo_vernier import schematic, sizing_file
+from avelo_vernier import schematic, sizing, sizing_file
 from conftest import CASES, ROOT
 
 SIZING = ROOT / "sizing" / "vernier_core.toml"
@@ -48,17 +48,49 @@ def test_rings_differ_only_in_starving_devices():
 
 def test_ring_ratio_equal_in_nmos_and_pmos():
     sizes = sizing_file.load(SIZING)
-    slow, fast = sizes["slow"], sizes["fast"]
-    ratios = {}
     for device in ("starve_n", "starve_p"):
-        assert fast[device]["l"] == slow[device]["l"]
-        assert fast[device]["nf"] == slow[device]["nf"]
-        ratios[device] = fast[device]["w"] / slow[device]["w"]
-        print(f"{device}: ratio {ratios[device]:.5f}")
-    # one 5 nm step of the smaller width bounds the difference
-    step = sizing_file.GRID / min(slow["starve_n"]["w"], slow["starve_p"]["w"])
-    assert ratios["starve_n"] > 1
-    assert abs(ratios["starve_n"] - ratios["starve_p"]) <= step
+        print(f"{device}: ratio {sizes['fast'][device]['w'] / sizes['slow'][device]['w']:.5f}")
+    assert sizing.ratio_problems(sizes) == []
+
+
+def ratio_step(sizes):
+    return sizing_file.GRID / min(sizes["slow"]["starve_n"]["w"], sizes["slow"]["starve_p"]["w"])
+
+
+@pytest.mark.parametrize("wider", ["starve_n", "starve_p"])
+@pytest.mark.parametrize("steps, met", [(0.99, True), (1.01, False)])
+def test_ring_ratios_one_step_apart(wider, steps, met):
+    sizes = sizing_file.load(SIZING)
+    other = "starve_p" if wider == "starve_n" else "starve_n"
+    ratio = sizes["fast"][other]["w"] / sizes["slow"][other]["w"]
+    sizes["fast"][wider]["w"] = sizes["slow"][wider]["w"] * (ratio + steps * ratio_step(sizes))
+    problems = sizing.ratio_problems(sizes)
+    print(f"{wider} ratio {steps} steps above the other: {problems}")
+    if met:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and "more than one 5 nm step" in problems[0], problems
+
+
+@pytest.mark.parametrize("device, key, value, word", [
+    ("starve_n", "l", 0.35, "starve_n: l is 0.3 in the slow ring and 0.35 in the fast ring"),
+    ("starve_p", "nf", 20, "starve_p: nf is 24 in the slow ring and 20 in the fast ring"),
+    ("starve_n", "w", 9.5, "starve_n: the fast ring's width 9.5 is not wider"),
+])
+def test_ring_ratio_needs_alike_devices(device, key, value, word):
+    sizes = sizing_file.load(SIZING)
+    sizes["fast"][device][key] = value
+    problems = sizing.ratio_problems(sizes)
+    print(problems)
+    assert any(word in problem for problem in problems), problems
+
+
+def test_ring_ratio_without_a_device_fails():
+    sizes = sizing_file.load(SIZING)
+    del sizes["fast"]["starve_p"]
+    problems = sizing.ratio_problems(sizes)
+    print(problems)
+    assert problems == ["starve_p: no width in both the slow and the fast ring"]
 
 
 def test_sizing_loader_rejects_bad_values(tmp_path):

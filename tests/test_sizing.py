@@ -1,16 +1,21 @@
+import re
+
 import pytest
 
-from avelo_vernier import sizing, sizing_file
+from avelo_vernier import cli, sizing, sizing_file
 from conftest import ROOT
 
 SIZING = ROOT / "sizing" / "vernier_core.toml"
+TARGET = {"tau_s_ns": 3.3, "lsb_ps": 70.0, "corner": "tt", "temp": 27.0}
+ONE_ROW_SPEC = ('[target]\ntau_s_ns = 3.3\nlsb_ps = 70\n[[row]]\nname = "lsb"\nfigure = "lsb_ps"\n'
+                'min = 63.0\nmax = 77.0\ntemps = [27.0]\n')
 
 
 def fake_predictions(values):
     """Predicted points whose LSB takes the given values, in ps, one per corner."""
     base = {"delta": 70e-12, "range": 256 * 70e-12, "current": 0.7e-3, "lsb_change": 0.01,
             "lap_margin": 1.4, "delta_rising": 70e-12, "delta_falling": 70e-12, "tau_s": 3.3e-9,
-            "sensitivity": 0.1}
+            "tau_f": 3.23e-9, "sensitivity": 0.1}
     points = {}
     for (corner, value) in zip(("tt", "ss", "ff"), values):
         points[(corner, 27.0)] = dict(base, delta=value * 1e-12, range=256 * value * 1e-12)
@@ -83,12 +88,158 @@ def test_unmet_specification_leaves_the_sizing_file(tmp_path, monkeypatch):
     out = tmp_path / "sizing.toml"
     out.write_text(SIZING.read_text())
     before = out.read_text()
-    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: base)
+    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base))
     monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 50, 90)))
     spec = tmp_path / "spec.toml"
-    spec.write_text('[target]\ntau_s_ns = 3.3\nlsb_ps = 70\n[[row]]\nname = "lsb"\nfigure = "lsb_ps"\n'
-                    'min = 63.0\nmax = 77.0\ntemps = [27.0]\n')
+    spec.write_text(ONE_ROW_SPEC)
     sizes, predictions, verdicts, met = sizing.size(out, out, tmp_path / "table.md", spec)
     assert met is False
     assert out.read_text() == before
     assert not (tmp_path / "table.md").exists()
+
+
+# Search and its target row
+
+def on_target(sizes, tau_s=3.3e-9, delta=70e-12, stop="tolerance"):
+    return sizing.SearchResult(sizes, tau_s, delta, 1, 1, stop)
+
+
+def slow_and_fast(sizes):
+    return sizes["slow"]["starve_n"]["w"], sizes["fast"]["starve_n"]["w"]
+
+
+def ideal_model(sizes, target, tables):
+    """tau_s as the inverse of the slow ring's width, delta from the width ratio."""
+    slow, fast = slow_and_fast(sizes)
+    tau_s = 3.3e-9 * 10.0 / slow
+    return tau_s, tau_s * (1 - slow / fast)
+
+
+def slow_floor_model(sizes, target, tables):
+    """A slow ring that never gets faster than 3.4 ns, however wide."""
+    slow, fast = slow_and_fast(sizes)
+    tau_s = 3.4e-9 + 0.1e-9 * 10.0 / slow
+    return tau_s, tau_s * (1 - slow / fast)
+
+
+@pytest.mark.parametrize("model, lsb_ps, stop, met", [
+    (ideal_model, 3300 * (1 - 10.0 / 10.235), "tolerance", True),
+    (ideal_model, 70.0, "grid", True),
+    (slow_floor_model, 70.0, "steps", False),
+])
+def test_search_reports_why_it_stopped(monkeypatch, model, lsb_ps, stop, met):
+    monkeypatch.setattr(sizing, "_target_point", model)
+    target = dict(TARGET, lsb_ps=lsb_ps)
+    lines = []
+    result = sizing.search(sizing_file.load(SIZING), target, log=lines.append, tables=object())
+    print("\n".join(lines))
+    assert result.stop == stop
+    assert result.converged is (stop == "tolerance")
+    assert 1 <= result.step <= result.steps <= sizing.STEPS
+    assert (result.tau_s, result.delta) == model(result.sizes, target, None)
+    assert sizing.STOPS[stop] in lines[-1]
+    assert sizing.judge_target(target, result)["met"] is met
+
+
+@pytest.mark.parametrize("stop", ["tolerance", "grid", "steps"])
+@pytest.mark.parametrize("figure, error, met", [
+    ("tau_s", 0.99, True), ("tau_s", -0.99, True), ("tau_s", 1.01, False), ("tau_s", -1.01, False),
+    ("delta", 0.99, True), ("delta", -0.99, True), ("delta", 1.01, False), ("delta", -1.01, False),
+])
+def test_target_row_just_inside_and_just_past(stop, figure, error, met):
+    tolerance = sizing.TAU_S_TOLERANCE if figure == "tau_s" else sizing.LSB_TOLERANCE
+    figures = {"tau_s": 3.3e-9, "delta": 70e-12}
+    figures[figure] *= 1 + error * tolerance
+    verdict = sizing.judge_target(TARGET, on_target({}, stop=stop, **figures))
+    print(sizing.describe(verdict))
+    assert verdict["met"] is met
+    assert sizing.describe(verdict).startswith("target: ")
+
+
+def test_unreachable_target_fails_through_the_command(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "sizing.toml"
+    out.write_text(SIZING.read_text())
+    before = out.read_text()
+    spec = tmp_path / "spec.toml"
+    spec.write_text(ONE_ROW_SPEC)
+    monkeypatch.setattr(sizing, "DeviceTables", lambda: None)
+    monkeypatch.setattr(sizing, "_target_point", slow_floor_model)
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 70, 70)))
+    print("sizing against a slow ring that cannot reach tau_s = 3.3 ns")
+    status = cli.main(["size", "--spec", str(spec), "--base", str(SIZING), "--out", str(out)])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert status == 1
+    found = re.search(r"row not met, best figure target: tau_s_ns (\d+\.\d+) \(\+[\d.]+%\) and lsb_ps (\d+\.\d+)",
+                      captured.err)
+    assert found, captured.err
+    assert float(found.group(1)) > 3.3 * (1 + sizing.TAU_S_TOLERANCE)
+    assert "ran out of steps" in captured.err
+    assert "lsb: " not in captured.err
+    assert out.read_text() == before
+    assert not (tmp_path / "sizing.predicted.md").exists()
+
+
+def test_met_target_row_is_written_to_the_table(tmp_path, monkeypatch):
+    out = tmp_path / "sizing.toml"
+    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base, 3.31e-9, 70.5e-12, "grid"))
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 70, 70)))
+    spec = tmp_path / "spec.toml"
+    spec.write_text(ONE_ROW_SPEC)
+    sizes, predictions, verdicts, met = sizing.size(SIZING, out, tmp_path / "table.md", spec)
+    table = (tmp_path / "table.md").read_text().splitlines()
+    rows = table[table.index("| row | worst figures | met |") + 2:]
+    print("\n".join(rows))
+    assert met is True
+    assert out.read_text() == SIZING.read_text()
+    assert [row.split(" | ")[0] for row in rows] == ["| target", "| lsb"]
+    assert rows[0].startswith("| target | tau_s_ns 3.3100 (+0.30%) and lsb_ps 70.50 (+0.71%) at tt, 27 C, search "
+                              "stopped by the 5 nm grid after 1 step,")
+    assert rows[0].endswith(" | yes |")
+
+
+def test_searched_sizing_with_unequal_ratios_is_refused(tmp_path, monkeypatch):
+    out = tmp_path / "sizing.toml"
+    out.write_text(SIZING.read_text())
+    before = out.read_text()
+    broken = sizing_file.load(SIZING)
+    broken["fast"]["starve_p"]["w"] = 9.8
+    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(broken))
+    spec = tmp_path / "spec.toml"
+    spec.write_text(ONE_ROW_SPEC)
+    with pytest.raises(sizing_file.SizingError, match="ring ratio") as error:
+        sizing.size(SIZING, out, tmp_path / "table.md", spec)
+    print(error.value)
+    assert out.read_text() == before
+
+
+# Specification rows that cannot be judged
+
+@pytest.mark.parametrize("row, words", [
+    ('name = "lsb_hot"\nfigure = "lsb_ps"\nmax = 77.0\ncorners = ["tt", "fs"]\n', ["'lsb_hot'", "unknown corner 'fs'"]),
+    ('name = "lsb_warm"\nfigure = "lsb_ps"\nmax = 77.0\ntemps = [27.0, 30.0]\n', ["'lsb_warm'", "temperature 30.0"]),
+    ('name = "lsb"\nfigure = "lsb_ps"\nmax = "77"\n', ["'lsb'", "max '77' is not a number"]),
+    ('figure = "lsb_ps"\nmax = 77.0\n', ["row 1 has no name"]),
+])
+def test_unusable_rows_are_refused(tmp_path, row, words):
+    path = tmp_path / "spec.toml"
+    path.write_text(f"[target]\ntau_s_ns = 3.3\nlsb_ps = 70\n[[row]]\n{row}")
+    with pytest.raises(sizing.SpecError) as error:
+        sizing.load_spec(path)
+    print(error.value)
+    for word in words:
+        assert word in str(error.value)
+
+
+def test_unknown_target_corner_is_refused(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text('[target]\ntau_s_ns = 3.3\nlsb_ps = 70\ncorner = "fs"\n[[row]]\nname = "lsb"\n'
+                    'figure = "lsb_ps"\nmax = 77.0\n')
+    with pytest.raises(sizing.SpecError, match="target: unknown corner 'fs'"):
+        sizing.load_spec(path)
+
+
+def test_release_targets_read():
+    spec = sizing.load_spec(ROOT / "sizing" / "targets.toml")
+    assert [row["name"] for row in spec["row"]] == ["lsb", "full_scale", "current", "lsb_supply", "lap_margin",
+                                                    "even_odd"]
