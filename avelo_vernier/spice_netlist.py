@@ -1,5 +1,6 @@
 """Reading and flattening SPICE netlists of the core."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +20,8 @@ class Device:
     model: str
     pins: dict
     params: dict
+    # instance path and m of every own subcircuit instance above with an m other than 1
+    instance_m: tuple = ()
 
 
 def _logical_lines(text):
@@ -71,14 +74,39 @@ def parse(text):
     return subckts
 
 
+def _parameters(words, path):
+    params = {}
+    for word in words:
+        if "=" not in word:
+            continue
+        key, value = word.split("=", 1)
+        key = key.lower()
+        if key in params:
+            raise NetlistFormatError(f"{path}: parameter {key} given twice")
+        params[key] = value
+    return params
+
+
+def _multiplier(params, path):
+    text = params.get("m", "1")
+    value = _value(text)
+    if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
+        raise NetlistFormatError(f"{path}: m={text} is not a positive number")
+    return value
+
+
 def flatten(text, top):
-    """Every primitive device of top, with nets named by hierarchical path."""
+    """Every primitive device of top, with nets named by hierarchical path.
+
+    A device's params["m"] is its own m times the m of every subcircuit
+    instance above it.
+    """
     subckts = parse(text)
     if top not in subckts:
         raise NetlistFormatError(f"no .subckt {top}")
     devices = []
 
-    def expand(name, prefix, mapping, depth):
+    def expand(name, prefix, mapping, depth, multiplier, instance_m):
         if depth > 20:
             raise NetlistFormatError(f"hierarchy too deep at {prefix}")
         ports, body = subckts[name]
@@ -88,29 +116,37 @@ def flatten(text, top):
                 continue
             if not words[0].lower().startswith("x"):
                 raise NetlistFormatError(f"{name}: unexpected element {line}")
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            path = prefix + words[0]
+            params = _parameters(words[1:], path)
             positional = [w for w in words[1:] if "=" not in w]
             if not positional:
                 raise NetlistFormatError(f"{name}: instance without a cell: {line}")
             cell = positional[-1]
             nets = [mapping.get(n, prefix + n) for n in positional[:-1]]
-            path = prefix + words[0]
+            m = _multiplier(params, path)
             if cell in PRIMITIVES:
                 pins = PRIMITIVES[cell]
                 if len(nets) != len(pins):
                     raise NetlistFormatError(f"{path}: {len(nets)} nets for {cell}")
-                devices.append(Device(path, cell, dict(zip(pins, nets)),
-                                      {k.lower(): _value(v) for k, v in params.items()}))
+                values = {key: _value(value) for key, value in params.items()}
+                values["m"] = m * multiplier
+                devices.append(Device(path, cell, dict(zip(pins, nets)), values, instance_m))
             elif cell in subckts:
                 child_ports = subckts[cell][0]
                 if len(nets) != len(child_ports):
                     raise NetlistFormatError(f"{path}: {len(nets)} nets for {len(child_ports)} ports of {cell}")
-                expand(cell, path + ".", dict(zip(child_ports, nets)), depth + 1)
+                # refuse instance parameters other than m, which xschem never writes for own cells
+                others = sorted(set(params) - {"m"})
+                if others:
+                    raise NetlistFormatError(f"{path}: parameters {others} on an instance of {cell}, "
+                                             "only m is read")
+                below = instance_m + ((path, m),) if m != 1 else instance_m
+                expand(cell, path + ".", dict(zip(child_ports, nets)), depth + 1, multiplier * m, below)
             else:
                 raise NetlistFormatError(f"{path}: unknown cell {cell}")
 
     top_ports = subckts[top][0]
-    expand(top, "", {p: p for p in top_ports}, 0)
+    expand(top, "", {p: p for p in top_ports}, 0, 1.0, ())
     return top_ports, devices
 
 

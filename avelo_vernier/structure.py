@@ -1,4 +1,6 @@
-"""Structural rules of the core netlist: equal tap loads and shared bias."""
+"""Structural rules of the core netlist: equal tap loads, shared bias, no instance multipliers."""
+
+from collections import Counter
 
 from .spice_netlist import read
 
@@ -10,7 +12,29 @@ class StructureError(Exception):
 
 
 def _size(device):
-    return (device.model, device.params.get("w"), device.params.get("l"), device.params.get("ng"))
+    params = device.params
+    return (device.model, params.get("w"), params.get("l"), params.get("ng"), params.get("m"))
+
+
+def _number(value, unit=""):
+    if isinstance(value, float):
+        return f"{value * 1e6:g}u" if unit == "u" else f"{value:g}"
+    return str(value)
+
+
+def _describe(signature):
+    return ", ".join(f"{model} w={_number(w, 'u')} l={_number(l, 'u')} ng={_number(ng)} m={_number(m)}"
+                     for model, w, l, ng, m in signature)
+
+
+def _difference(signature, reference):
+    extra = list((Counter(signature) - Counter(reference)).elements())
+    lacking = list((Counter(reference) - Counter(signature)).elements())
+    if extra and lacking:
+        return f"with {_describe(extra)} in place of {_describe(lacking)}"
+    if extra:
+        return f"with extra {_describe(extra)}"
+    return f"without {_describe(lacking)}"
 
 
 def _leaf(device):
@@ -51,15 +75,26 @@ def tap_loads(devices, cells):
             others = [d.path for d in loads if _leaf(d) not in ("MNB1", "MPB1") and _leaf(d) not in expected_readers]
             if others:
                 problems.append(f"{node}: extra gate loads {others}")
-            signatures[node] = sorted(_size(d) for d in loads)
-            buffers[node] = sorted(_size(d) for d in devices
-                                   if d.path.startswith(own) and _leaf(d) in ("MNB1", "MPB1", "MNB2", "MPB2"))
+            # sort by text so that an unread size (a string) cannot break the sort
+            signatures[node] = sorted((_size(d) for d in loads), key=repr)
+            buffers[node] = sorted((_size(d) for d in devices
+                                    if d.path.startswith(own) and _leaf(d) in ("MNB1", "MPB1", "MNB2", "MPB2")),
+                                   key=repr)
 
+    # compare against the most common signature, the first node's on a tie
     for table, what in ((signatures, "gate load"), (buffers, "tap buffer")):
-        reference = next(iter(table.values()), None)
+        groups = {}
         for node, signature in table.items():
-            if signature != reference:
-                problems.append(f"{node}: {what} {signature} differs from {reference}")
+            groups.setdefault(repr(signature), []).append(node)
+        sizes = sorted((len(nodes) for nodes in groups.values()), reverse=True)
+        common = max(groups.values(), key=len, default=[])
+        if len(sizes) > 1 and sizes[0] == sizes[1]:
+            problems.append(f"{what}: no common value, {sizes[0]} nodes against {sizes[1]}, "
+                            f"so either side can be the odd one; compared with {common[0]}")
+        for node, signature in table.items():
+            if node not in common:
+                problems.append(f"{node}: {what} differs from {common[0]}, "
+                                + _difference(signature, table[common[0]]))
 
     for ring, prefix in RINGS.items():
         for index in range(cells):
@@ -74,24 +109,24 @@ def tap_loads(devices, cells):
     return problems
 
 
-def shared_bias(devices):
+def shared_bias(devices, cells=8):
     """Problems with the bias of the starving devices; empty when both rings share vbn and vbp."""
     problems = []
     starving = {"MNS": "vbn", "MPS": "vbp"}
-    seen = {"s": 0, "f": 0}
+    seen = {(ring, leaf): 0 for ring in RINGS for leaf in starving}
     for device in devices:
         leaf = _leaf(device)
         if leaf in starving:
             ring = device.path.split(".", 1)[0].removeprefix("xring_")
-            if ring not in seen:
+            if ring not in RINGS:
                 problems.append(f"{device.path}: starving device outside a ring")
                 continue
-            seen[ring] += 1
+            seen[ring, leaf] += 1
             if device.pins["g"] != starving[leaf]:
                 problems.append(f"{device.path}: gate on {device.pins['g']}, not the shared {starving[leaf]}")
-    for ring, count in seen.items():
-        if count == 0:
-            problems.append(f"ring {ring}: no starving devices found")
+    for (ring, leaf), count in seen.items():
+        if count != cells:
+            problems.append(f"ring {ring}: {count} starving devices {leaf}, expected one in each of {cells} cells")
     diode = {"vbn": "MN1", "vbp": "MP3"}
     for net, leaf in diode.items():
         found = [d for d in devices if d.path.startswith("xbias.") and d.path.count(".") == 1 and _leaf(d) == leaf]
@@ -100,9 +135,19 @@ def shared_bias(devices):
     return problems
 
 
+def instance_multipliers(devices):
+    """Problems with own subcircuit instances whose m is not 1; the layout draws every instance once."""
+    found = {}
+    for device in devices:
+        for path, m in device.instance_m:
+            found.setdefault(path, m)
+    return [f"{path}: m={m:g} on an instance of an own subcircuit, expected 1"
+            for path, m in sorted(found.items())]
+
+
 def check(path, cells=8, top="vernier_core"):
     ports, devices = read(path, top)
-    problems = tap_loads(devices, cells) + shared_bias(devices)
+    problems = tap_loads(devices, cells) + shared_bias(devices, cells) + instance_multipliers(devices)
     if problems:
         raise StructureError(f"{path}:\n  " + "\n  ".join(problems))
     return devices
