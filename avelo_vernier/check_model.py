@@ -6,12 +6,14 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
-from avelo_vernier import bias, circuit, edges, netlist, schematic, spice, spice_netlist, vernier
+from avelo_vernier import bias, circuit, devices, edges, netlist, schematic, spice, spice_netlist, vernier
 from avelo_vernier.delay import ModelError
 from avelo_vernier.sizing_file import DEFAULT, SizingError, load, write_atomic
 
@@ -61,6 +63,15 @@ RELATIVE = ("tau_s", "tau_f", "delta")
 AIM = 0.05
 FIGURES = ("tau_s", "tau_f", "delta", "sensitivity")
 
+# The extracted core must carry the chosen sizing's gate area and resistor squares
+GATE_AREA_MATCH = 0.02
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Kit files that a run reads besides the MOS models of devices.kit_digest
+KIT_RUN_FILES = ("models/cornerRES.lib", "models/resistors_mod.lib", ".spiceinit",
+                 "osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi", "osdi/mosvar.osdi")
+VERSION_LINE = re.compile(r"\bngspice-\S+")
+
 
 class CheckError(Exception):
     """A case that could not be built, simulated or read."""
@@ -79,35 +90,76 @@ def case_files(folder=CASES):
 
 
 def expected_devices(sizes):
-    """Hierarchical path of every primitive of vernier_core, with its size."""
+    """Hierarchical path of every primitive of vernier_core, with its circuit device."""
     subckts = {sub.name: sub for sub in circuit.core(sizes)}
     found = {}
 
     def walk(name, prefix):
         sub = subckts[name]
         for device in sub.devices:
-            found[f"{prefix}X{device.name}"] = device.size
+            found[f"{prefix}X{device.name}"] = device
         for instance in sub.instances:
             walk(instance.cell, f"{prefix}{instance.name}.")
     walk(circuit.TOP, "")
     return found
 
 
+def device_model(device):
+    return device.model if isinstance(device, circuit.Mos) else "rppd"
+
+
+def instance_multipliers(text, source):
+    """Refuse an m other than 1 on an instance of a subcircuit.
+
+    Older versions of spice_netlist.flatten drop the m of a subcircuit
+    instance, so the netlist lines are read here as well.
+    """
+    try:
+        subckts = spice_netlist.parse(text)
+    except spice_netlist.NetlistFormatError as error:
+        raise CheckError(f"{source}: {error}") from None
+    for name, (_, body) in subckts.items():
+        for line in body:
+            words = line.split()
+            positional = [word for word in words[1:] if "=" not in word]
+            if not positional or positional[-1] in spice_netlist.PRIMITIVES:
+                continue
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key.lower() == "m" and spice_netlist._value(value) != 1.0:
+                    raise CheckError(f"{source}: {name}.{words[0]} (an instance of {positional[-1]}) "
+                                     f"has m={value}, the sizing gives one instance")
+
+
 def verify_sizes(text, sizes, source):
     """Refuse a netlist whose devices do not carry the sizes of the case."""
-    _, devices = spice_netlist.flatten(text, circuit.TOP)
+    instance_multipliers(text, source)
+    try:
+        _, found = spice_netlist.flatten(text, circuit.TOP)
+    except spice_netlist.NetlistFormatError as error:
+        raise CheckError(f"{source}: {error}") from None
     expected = expected_devices(sizes)
-    seen = {device.path: device for device in devices}
+    seen = {device.path: device for device in found}
     if set(seen) != set(expected):
         extra = sorted(set(seen) - set(expected))[:3]
         absent = sorted(set(expected) - set(seen))[:3]
         raise CheckError(f"{source}: devices differ from the sizing (extra {extra}, missing {absent})")
-    for path, size in expected.items():
+    for path, device in expected.items():
+        size = device.size
         params = seen[path].params
+        if seen[path].model != device_model(device):
+            raise CheckError(f"{source}: {path} is a {seen[path].model}, the sizing gives {device_model(device)}")
         for key in ("w", "l"):
             value = params.get(key)
             if not isinstance(value, float) or abs(value * 1e6 - size[key]) > 1e-6 * max(1.0, size[key]):
                 raise CheckError(f"{source}: {path} has {key}={value}, the sizing gives {size[key]} um")
+        if "nf" in size and params.get("ng") != size["nf"]:
+            raise CheckError(f"{source}: {path} has ng={params.get('ng')}, the sizing gives {size['nf']} fingers")
+
+        # m is the product over the hierarchy once flatten multiplies it out
+        count = params.get("m", 1.0)
+        if not isinstance(count, (int, float)) or count != 1:
+            raise CheckError(f"{source}: {path} has an effective m={count}, the sizing gives one device")
 
 
 def build_netlist(sizing, folder):
@@ -138,13 +190,19 @@ def bias_nets(netlist_text):
     An extracted netlist splits a net into pieces named after it (vbn__a_148_248t7);
     any one piece serves as the probe.
     """
-    body = netlist_text.split(f".subckt {circuit.TOP}", 1)[-1].split(".ends", 1)[0]
+    try:
+        subckts = spice_netlist.parse(netlist_text)
+    except spice_netlist.NetlistFormatError as error:
+        raise CheckError(f"cannot read the netlist for its bias nets: {error}") from None
+    if circuit.TOP not in subckts:
+        raise CheckError(f"no .subckt {circuit.TOP} in the netlist")
+    words = [word for line in subckts[circuit.TOP][1] for word in line.split()[1:]]
     found = {}
     for name in ("vbn", "vbp"):
-        match = re.search(rf"(?<=\s)({name}(?:__\S*)?)(?=\s)", body)
-        if match is None:
+        pieces = [word for word in words if re.fullmatch(rf"{name}(?:__\S+)?", word, re.IGNORECASE)]
+        if not pieces:
             raise CheckError(f"no {name} net in {circuit.TOP}")
-        found[name] = f"xcore.{match.group(1)}"
+        found[name] = f"xcore.{pieces[0]}"
     return found
 
 
@@ -254,8 +312,54 @@ def measured_sensitivity(delta_low, delta_high):
 
 # Simulation with a cache
 
+def ngspice_version():
+    """The version line of the ngspice that spicelib runs."""
+    executable = spice.NGspiceSimulator.spice_exe
+    if not executable:
+        raise CheckError("ngspice is not installed (spicelib finds no executable)")
+    for flag in ("-v", "--version"):
+        try:
+            result = subprocess.run([*executable, flag], capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL, timeout=60)
+        except FileNotFoundError:
+            raise CheckError(f"ngspice is not installed ({executable[0]} not found)") from None
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise CheckError(f"ngspice {flag} failed: {error}") from None
+
+        # The first lines are a row of asterisks, so take the one that names the version
+        for line in (result.stdout + "\n" + result.stderr).splitlines():
+            if VERSION_LINE.search(line):
+                return line.strip(" *")
+    raise CheckError(f"{executable[0]} -v and --version print no ngspice version")
+
+
+def run_files_digest():
+    digest = hashlib.sha256()
+    try:
+        folder = spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice"
+        for name in KIT_RUN_FILES:
+            digest.update(name.encode())
+            digest.update((folder / name).read_bytes())
+    except (OSError, spice.SimulationError) as error:
+        raise CheckError(f"cannot read the kit's simulation files: {error}") from None
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def environment():
+    """Kit models and ngspice version that every cached log depends on, read once a process."""
+    try:
+        kit = devices.kit_digest()
+    except (OSError, spice.SimulationError) as error:
+        raise CheckError(f"cannot read the kit's MOS models: {error}") from None
+    version = ngspice_version()
+    if not kit or not version:
+        raise CheckError(f"empty kit digest ({kit!r}) or ngspice version ({version!r})")
+    return f"kit {kit}\nrun files {run_files_digest()}\nngspice {version}\n"
+
+
 def deck_key(text):
-    return hashlib.sha256(text.encode()).hexdigest()
+    return hashlib.sha256((environment() + text).encode()).hexdigest()
 
 
 def cached_log(cache, text):
@@ -386,46 +490,129 @@ def verdict(table, failed, count=CASE_COUNT):
 
 # Extracted core
 
-def gate_area(text):
-    """Total NMOS and PMOS gate area in um2 of a flat netlist, such as the extracted core."""
-    area = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0}
+def flat_devices(text):
+    """(model, w, l, m) with w and l in um of every MOS and rppd line of a flat netlist."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw)
+    found = []
     for line in lines:
         words = line.split()
         if not words[0].lower().startswith("x"):
             continue
-        models = [word for word in words[1:] if word in area]
+        models = [word for word in words[1:] if word in spice_netlist.PRIMITIVES]
         if not models:
             continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
+        params = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
         try:
-            w, l = (spice_netlist._value(params[key].lower()) for key in ("w", "l"))
-            count = float(params.get("m", "1"))
+            w, l = (spice_netlist._value(params[key]) for key in ("w", "l"))
         except KeyError as missing:
             raise CheckError(f"device without {missing}: {line.strip()}") from None
-        if not isinstance(w, float) or not isinstance(l, float):
+        count = spice_netlist._value(params.get("m", "1"))
+        if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in (w, l, count)):
             raise CheckError(f"unreadable size: {line.strip()}")
-        area[models[0]] += count * w * l * 1e12
-    return area
+        found.append((models[0], w * 1e6, l * 1e6, count))
+    return found
+
+
+def sizing_devices(sizes):
+    """(model, w, l, m) in um of every device of the flattened core of a sizing."""
+    return [(device_model(device), device.size["w"], device.size["l"], 1.0)
+            for device in expected_devices(sizes).values()]
+
+
+def area_summary(found):
+    """Gate area in um2 by model and by (model, gate length), and the squares of every rppd."""
+    total = {model: 0.0 for model in MOS_MODELS}
+    by_length = {}
+    squares = []
+    for model, w, l, count in found:
+        if model == "rppd":
+            squares.append(l / (w * count))
+            continue
+        total[model] += count * w * l
+        key = (model, round(l, 4))
+        by_length[key] = by_length.get(key, 0.0) + count * w * l
+    return total, by_length, sorted(squares)
+
+
+def gate_area(text):
+    """Total NMOS and PMOS gate area in um2 of a flat netlist, such as the extracted core."""
+    return area_summary(flat_devices(text))[0]
 
 
 def expected_gate_area(sizes):
-    area = {"sg13_lv_nmos": 0.0, "sg13_lv_pmos": 0.0}
-    models = {}
-    for sub in circuit.core(sizes):
-        for device in sub.devices:
-            if isinstance(device, circuit.Mos):
-                models[(sub.name, device.name)] = (device.model, device.size)
-    counts = {circuit.BIAS: 1, circuit.RINGS["s"]: 1, circuit.RINGS["f"]: 1,
-              circuit.CELLS["s"]: sizes["ring"]["cells"], circuit.CELLS["f"]: sizes["ring"]["cells"]}
-    for (cell, _), (model, size) in models.items():
-        area[model] += counts.get(cell, 0) * size["w"] * size["l"]
-    return area
+    """NMOS and PMOS gate area in um2 of the sizing, over every device of the flattened core."""
+    return area_summary(sizing_devices(sizes))[0]
+
+
+def percent(value):
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return f"{round(value * 100, 2) + 0.0:+.2f} %"
+
+
+def area_text(offsets):
+    return ", ".join(f"{percent(offsets[model])} {model[-4:].upper()}" for model in MOS_MODELS)
+
+
+def check_extracted(path, sizes):
+    """Text of an extracted netlist and its NMOS and PMOS gate-area offsets from the sizing.
+
+    Raises CheckError when the file is missing or garbled, or when it is more
+    than GATE_AREA_MATCH off the sizing in the gate area of either model, in
+    the gate area of any one gate length, or in the squares of any rppd.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{shown(path)}: cannot read the extracted netlist ({error})") from None
+    try:
+        total, by_length, squares = area_summary(flat_devices(text))
+    except CheckError as error:
+        raise CheckError(f"{shown(path)}: {error}") from None
+    wanted_total, wanted_by_length, wanted_squares = area_summary(sizing_devices(sizes))
+    if not all(wanted_total[model] > 0 for model in MOS_MODELS):
+        raise CheckError(f"the sizing gives no gate area ({wanted_total})")
+
+    # Compare gate area by model, then by gate length
+    offsets = {model: total[model] / wanted_total[model] - 1 for model in MOS_MODELS}
+    problems = []
+    if any(abs(value) > GATE_AREA_MATCH for value in offsets.values()):
+        problems.append(f"gate area {area_text(offsets)}")
+    for model, length in sorted(set(by_length) | set(wanted_by_length)):
+        found, wanted = by_length.get((model, length), 0.0), wanted_by_length.get((model, length), 0.0)
+        if wanted == 0:
+            problems.append(f"{model} at L = {length:g} um has {found:.3f} um2 of gate, the sizing none")
+        elif abs(found / wanted - 1) > GATE_AREA_MATCH:
+            problems.append(f"{model} gate area at L = {length:g} um {percent(found / wanted - 1)}")
+
+    # Compare the resistors in squares
+    if len(squares) != len(wanted_squares):
+        problems.append(f"{len(squares)} rppd resistors, the sizing {len(wanted_squares)}")
+    else:
+        for found, wanted in zip(squares, wanted_squares):
+            if abs(found / wanted - 1) > GATE_AREA_MATCH:
+                problems.append(f"rppd of {found:.4g} squares, the sizing {wanted:.4g} ({percent(found / wanted - 1)})")
+    if problems:
+        raise CheckError(f"{shown(path)} does not carry the sizing: " + "; ".join(problems)
+                         + f" (limit {GATE_AREA_MATCH * 100:g} %)")
+    return text, offsets
+
+
+def extracted_input(path, chosen):
+    """Text and gate-area offsets of the extracted netlist that --simulate-extracted runs."""
+    if path is None:
+        raise CheckError("no extracted netlist (looked for "
+                         + " and ".join(str(shown(candidate)) for candidate in EXTRACTED) + ")")
+    try:
+        sizes = load(chosen)
+    except SizingError as error:
+        raise CheckError(str(error)) from None
+    return check_extracted(path, sizes)
 
 
 def shown(path):
@@ -469,6 +656,14 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     cache = build / "cache"
     cache.mkdir(parents=True, exist_ok=True)
     ngspice_cpu = 0.0
+    failed = []
+
+    # Read the kit and ngspice version that key the cache
+    try:
+        environment()
+    except CheckError as error:
+        log(f"check_model: FAILED: {error}")
+        return 1
 
     # Load the cases and write their netlists
     try:
@@ -481,11 +676,11 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         name = f"{index:02d}"
         try:
             text = build_netlist(path, build / name)
+            for vdd in SUPPLIES:
+                decks[(name, vdd)] = deck(text, vdd, f"model check, sizing {name}")
         except (CheckError, SizingError, netlist.NetlistError, spice_netlist.NetlistFormatError) as error:
             log(f"check_model: FAILED: sizing {name}: {error}")
             return 1
-        for vdd in SUPPLIES:
-            decks[(name, vdd)] = deck(text, vdd, f"model check, sizing {name}")
         log(f"check_model: sizing {name} netlisted from {shown(path)}")
 
     # Extracted core at the chosen sizing
@@ -495,24 +690,15 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         extracted_note = "from the conversion bench"
     elif not extracted_run:
         extracted_note = "skipped on request (--skip-extracted), so the extracted core was not compared"
-    elif extracted is None:
-        extracted_note = ("no extracted netlist (looked for "
-                          + " and ".join(str(shown(path)) for path in EXTRACTED)
-                          + "), so the extracted core was not compared")
     else:
         try:
-            text = extracted.read_text()
-            found = gate_area(text)
-            wanted = expected_gate_area(load(chosen))
-            off = {model: found[model] / wanted[model] - 1 for model in found}
-            if any(abs(value) > 0.02 for value in off.values()):
-                extracted_note = (f"{shown(extracted)} does not match {shown(chosen)} "
-                                  f"(gate area off by {off['sg13_lv_nmos'] * 100:+.1f} % NMOS, "
-                                  f"{off['sg13_lv_pmos'] * 100:+.1f} % PMOS), so it was not compared")
-            else:
-                decks[("extracted", NOMINAL)] = deck(text, NOMINAL, "model check, extracted core")
-        except (OSError, SizingError, CheckError) as error:
-            extracted_note = f"{shown(extracted)}: cannot read the extracted netlist ({error}), so it was not compared"
+            text, offsets = extracted_input(extracted, chosen)
+            decks[("extracted", NOMINAL)] = deck(text, NOMINAL, "model check, extracted core")
+            log(f"check_model: {shown(extracted)} carries {shown(chosen)}, gate area {area_text(offsets)}")
+        except CheckError as error:
+            failed.append(f"extracted core: {error}")
+            extracted_note = f"not compared: {error}"
+            log(f"check_model: extracted core not compared: {error}")
 
     # Simulate what the cache does not hold, and predict every case
     logs = {}
@@ -528,7 +714,6 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     if ("extracted", NOMINAL) in decks:
         sizings["extracted"] = chosen
     predictions = {}
-    failed = []
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         order = sorted(pending, key=lambda key: key[0] != "extracted")
         simulations = {key: pool.submit(simulate, (pending[key], build / key[0] / f"run_{key[1]:g}V"))
@@ -566,10 +751,10 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         table[name] = errors(predictions[name], measured)
         print_case(f"sizing {name} ({files[int(name) - 1].name})", predictions[name], measured, table[name])
 
-    # Extracted comparison, not gated
-    print(f"\nextracted core at the chosen sizing, {shown(chosen)} (not gated)")
+    # Extracted comparison; its figures are not gated, its netlist and run are
+    print(f"\nextracted core at the chosen sizing, {shown(chosen)} (figures not gated)")
     if extracted_run == "bench":
-        compare_bench(chosen)
+        compare_bench(chosen, failed=failed)
     elif extracted_note is not None:
         print(f"  {extracted_note}")
     else:
@@ -589,6 +774,7 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
                 print(f"  {figure + ' (ps)':<14}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
                       f"{describe(figure, value):>10}")
         except CheckError as error:
+            failed.append(f"extracted core: {error}")
             print(f"  not compared: {error}")
 
     # Worst errors against the gate and the aim
@@ -627,15 +813,47 @@ def bench_figures(path=BENCH_OUTPUT):
     return {figure: values[name] * BENCH_SCALE[name] for figure, name in BENCH_FIGURES.items()}
 
 
-def compare_bench(chosen, path=BENCH_OUTPUT):
-    """Print the tool's prediction beside signoff's conversion run on the extracted core."""
+def compare_bench(chosen, path=None, extracted=None, failed=None):
+    """Print the tool's prediction beside signoff's conversion run on the extracted core.
+
+    Returns the relative errors, or None when nothing was compared. signoff's
+    extracted netlist is first checked against the chosen sizing, because the
+    bench figures belong to whatever sizes it carries. Every failure except a
+    missing bench output is also added to failed.
+    """
+    path = Path(BENCH_OUTPUT if path is None else path)
+    extracted = Path(EXTRACTED[0] if extracted is None else extracted)
+
+    # Check the extracted netlist against the sizing
+    if extracted.is_file():
+        try:
+            _, offsets = extracted_input(extracted, chosen)
+        except CheckError as error:
+            print(f"  FAILED: {error}")
+            if failed is not None:
+                failed.append(f"extracted core: {error}")
+            return None
+        print(f"  netlist {shown(extracted)} carries {shown(chosen)}: gate area {area_text(offsets)}")
+    elif path.is_file():
+        error = f"no extracted netlist at {shown(extracted)} to check the bench's sizes against"
+        print(f"  FAILED: {error}")
+        if failed is not None:
+            failed.append(f"extracted core: {error}")
+        return None
+
+    # Read the bench and predict
+    if not path.is_file():
+        print(f"  not compared: no conversion bench output at {shown(path)}; run signoff first")
+        return None
     try:
         measured = bench_figures(path)
         predicted = vernier.predict(load(chosen), "tt", 27.0, NOMINAL, mismatch=False, supply=False)
     except (CheckError, SizingError, ModelError) as error:
-        print(f"  not compared: {error}")
+        print(f"  FAILED: {error}")
+        if failed is not None:
+            failed.append(f"extracted core: {error}")
         return None
-    print(f"  measured by signoff's conversion bench at tt, 27 C: {shown(Path(path))}")
+    print(f"  measured by signoff's conversion bench at tt, 27 C: {shown(path)}")
     print(f"  {'figure':<14}{'tool':>12}{'extracted':>12}{'error':>10}")
     errors_found = {}
     for figure in BENCH_FIGURES:
@@ -664,7 +882,7 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     os.environ["PDK"] = spice.KIT
     if arguments.extracted_only:
-        print(f"extracted core at the chosen sizing, {shown(arguments.chosen)} (not gated)")
+        print(f"extracted core at the chosen sizing, {shown(arguments.chosen)} (figures not gated)")
         return 0 if compare_bench(arguments.chosen) is not None else 1
     if arguments.skip_extracted:
         extracted = False

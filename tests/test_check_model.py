@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from avelo_vernier import check_model as check
@@ -259,3 +261,430 @@ def test_deck_does_not_depend_on_the_project_folder():
     here = check_model.deck("** sch_path: /work/one/x.sch\n" + body, 1.2, "t")
     there = check_model.deck("** sch_path: /var/tmp/two/x.sch\n" + body, 1.2, "t")
     assert check_model.deck_key(here) == check_model.deck_key(there)
+
+
+# Planted logs
+
+def test_a_second_lap_before_the_first_ends_fails():
+    # START ring falls from tap 0 one stage after launch, long before tap 7 has risen
+    times = tap_times()
+    shift = 7 * STAGES[("s", "r")]
+    for index in range(8):
+        times[f"tap_s{index}_f"] -= shift
+    assert times["tap_s0_f"] < times["tap_s7_r"]
+    print("checking a START ring whose tap 0 falls before its tap 7 rises")
+    with pytest.raises(check.CheckError, match="ring s starts its second lap before it ends the first"):
+        check.stage_figures(check.parse_log(log_text(times)))
+
+
+@pytest.mark.parametrize("node", ["vbn", "vbp"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_bias_node_just_past_settled_fails(node, sign):
+    found = check.parse_log(log_text())
+    print(f"checking {node} moving by {sign * 1.001 * check.SETTLED * 1e3:+.4f} mV before the launch")
+    found[f"{node}_launch"] = found[f"{node}_enable"] + sign * 1.001 * check.SETTLED
+    with pytest.raises(check.CheckError, match=f"{node} still moves"):
+        check.bias_settled(found)
+    found[f"{node}_launch"] = found[f"{node}_enable"] + sign * 0.999 * check.SETTLED
+    check.bias_settled(found)
+
+
+# Netlist sizes
+
+def committed_sizes():
+    return check.load(check.ROOT / "sizing" / "vernier_core.toml")
+
+
+def edit_line(text, subckt, device, change):
+    """Copy of a netlist with one line of one subcircuit changed."""
+    head, start, rest = text.partition(f".subckt {subckt} ")
+    body, end, tail = rest.partition(".ends")
+    lines = body.split("\n")
+    matches = [index for index, line in enumerate(lines) if line.startswith(device + " ")]
+    assert start and len(matches) == 1, f"{device} not found once in {subckt}"
+    before = lines[matches[0]]
+    lines[matches[0]] = change(before)
+    assert lines[matches[0]] != before
+    return head + start + "\n".join(lines) + end + tail
+
+
+def set_param(key, value):
+    return lambda line: re.sub(rf"\b{key}=\S+", f"{key}={value}", line)
+
+
+def test_the_committed_netlist_carries_its_sizes(core_netlist):
+    print("checking the xschem netlist of the committed sizing")
+    check.verify_sizes(core_netlist.read_text(), committed_sizes(), core_netlist)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("vdl_cell_f", "XMNS", set_param("w", "10.5u")), r"xring_f\.xc0\.XMNS has w=1\.05e-05"),
+    (("vdl_cell_s", "XMPS", set_param("l", "0.35u")), r"xring_s\.xc0\.XMPS has l=3\.5e-07"),
+    (("vdl_bias", "XMN2", set_param("ng", "32")), r"xbias\.XMN2 has ng=32"),
+    (("vdl_bias", "XR1", set_param("w", "1.1u")), r"xbias\.XR1 has w=1\.1e-06"),
+    (("vdl_cell_f", "XMNS", lambda line: line.replace("sg13_lv_nmos", "sg13_lv_pmos")), "is a sg13_lv_pmos"),
+    (("vdl_cell_f", "XMNS", set_param("m", "2")), r"xring_f\.xc0\.XMNS has an effective m=2"),
+    (("vdl_ring_f", "xc3", lambda line: line + " m=2"), r"vdl_ring_f\.xc3 \(an instance of vdl_cell_f\) has m=2"),
+    (("vernier_core", "xring_s", lambda line: line + " m=2"), r"xring_s \(an instance of vdl_ring_s\) has m=2"),
+])
+def test_a_device_off_its_sizing_fails(core_netlist, edit, message):
+    subckt, device, change = edit
+    print(f"checking {subckt} {device} edited off its sizing")
+    text = edit_line(core_netlist.read_text(), subckt, device, change)
+    with pytest.raises(check.CheckError, match=message):
+        check.verify_sizes(text, committed_sizes(), "edited copy")
+
+
+def test_an_effective_multiplier_from_flatten_fails(monkeypatch, core_netlist):
+    # flatten as it is once it multiplies the instance m down to the devices
+    flatten = check.spice_netlist.flatten
+
+    def multiplied(text, top):
+        ports, found = flatten(text, top)
+        for device in found:
+            if device.path == "xring_f.xc5.XMPS":
+                device.params["m"] = 3.0
+        return ports, found
+    monkeypatch.setattr(check.spice_netlist, "flatten", multiplied)
+    with pytest.raises(check.CheckError, match=r"xring_f\.xc5\.XMPS has an effective m=3"):
+        check.verify_sizes(core_netlist.read_text(), committed_sizes(), "core")
+
+
+def test_a_missing_device_fails(core_netlist):
+    text = edit_line(core_netlist.read_text(), "vdl_bias", "XMNK", lambda line: "* " + line)
+    with pytest.raises(check.CheckError, match=r"missing \['xbias\.XMNK'\]"):
+        check.verify_sizes(text, committed_sizes(), "edited copy")
+
+
+# Bias nets
+
+TOP_BODY = """.subckt vernier_core start stop enable vdda vssa
+xbias vbn vbp vdda vssa vdl_bias
+xring_s start enable vbn vbp vdda vssa vdl_ring_s
+.ends
+"""
+
+
+def test_bias_nets_of_a_schematic_netlist():
+    assert check.bias_nets(TOP_BODY) == {"vbn": "xcore.vbn", "vbp": "xcore.vbp"}
+
+
+def test_bias_nets_of_an_extracted_netlist():
+    text = (".subckt vernier_core start stop enable vdda vssa\n"
+            "X0 vbn__a_148_248t7 vbp__a_148_2182t34 vdda vdda sg13_lv_pmos w=0.37u l=0.3u\n"
+            "R1 vbn__a_148_248t7 vbn__a_148_248t8 1.2\n.ends vernier_core\n")
+    assert check.bias_nets(text) == {"vbn": "xcore.vbn__a_148_248t7", "vbp": "xcore.vbp__a_148_2182t34"}
+
+
+@pytest.mark.parametrize("node", ["vbn", "vbp"])
+def test_a_netlist_without_a_bias_net_fails(node):
+    text = re.sub(rf"\b{node}\b", f"{node}_old", TOP_BODY)
+    print(f"checking a core without {node}")
+    with pytest.raises(check.CheckError, match=f"no {node} net in vernier_core"):
+        check.bias_nets(text)
+
+
+def test_bias_nets_outside_the_core_do_not_count():
+    text = TOP_BODY.replace("vernier_core", "vernier_top") + ".subckt vernier_core a b\nxb a b x\n.ends\n"
+    with pytest.raises(check.CheckError, match="no vbn net"):
+        check.bias_nets(text)
+    with pytest.raises(check.CheckError, match="no .subckt vernier_core"):
+        check.bias_nets(TOP_BODY.replace("vernier_core", "vernier_top"))
+
+
+# Extracted netlist against the sizing
+
+def flat_netlist(scale=None, sizing=None):
+    """A flat netlist of a sizing's devices, as an extraction writes it.
+
+    scale maps a model, or a (model, length in um) pair, to the factor on the
+    width of its devices.
+    """
+    scale = scale or {}
+    sizes = committed_sizes() if sizing is None else check.load(sizing)
+    lines = ["* vernier_core, extracted", ".subckt vernier_core start stop enable vdda vssa"]
+    for index, (model, w, l, _) in enumerate(check.sizing_devices(sizes)):
+        w *= scale.get(model, 1.0) * scale.get((model, l), 1.0)
+        if model == "rppd":
+            lines.append(f"X{index} nr vssa vssa rppd l={l:.9g}u w={w:.9g}u postsim=1")
+        else:
+            lines.append(f"X{index} d g s b {model} ad=0.3p pd=2u as=0.3p ps=2u")
+            lines.append(f"+ w={w:.9g}u l={l:.9g}u m=1 pre_layout=0")
+    lines += ["C0 d g 1.5f", "R0 d s 12.5", ".ends vernier_core", ""]
+    return "\n".join(lines)
+
+
+def test_a_matching_extracted_netlist_passes(tmp_path):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist())
+    text, offsets = check.check_extracted(path, committed_sizes())
+    assert text == path.read_text()
+    assert all(abs(value) < 1e-9 for value in offsets.values())
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("offset", [0.0201, -0.0201])
+def test_gate_area_just_past_2_percent_fails(tmp_path, model, offset):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist({model: 1 + offset}))
+    print(f"checking {model} gate area {offset * 100:+.2f} % off the sizing")
+    label = model[-4:].upper()
+    planted = re.escape(f"{offset * 100:+.2f} % {label}")
+    with pytest.raises(check.CheckError, match=rf"does not carry the sizing: gate area .*{planted}"):
+        check.check_extracted(path, committed_sizes())
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("offset", [0.0199, -0.0199])
+def test_gate_area_just_inside_2_percent_passes(tmp_path, model, offset):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist({model: 1 + offset}))
+    _, offsets = check.check_extracted(path, committed_sizes())
+    assert offsets[model] == pytest.approx(offset, abs=1e-9)
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="cannot read the extracted netlist"):
+        check.check_extracted(tmp_path / "absent.spice", committed_sizes())
+    with pytest.raises(check.CheckError, match="no extracted netlist"):
+        check.extracted_input(None, check.ROOT / "sizing" / "vernier_core.toml")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("+ w=", "+ width=", 1), "device without 'w'"),
+    (lambda text: text.replace(" l=0.13u", "", 1), "device without 'l'"),
+    (lambda text: text.replace("w=1u", "w=1.0uu", 1), "unreadable size"),
+    (lambda text: text.replace("m=1", "m=two", 1), "unreadable size"),
+    (lambda text: text.replace("w=1u", "w=-1u", 1), "unreadable size"),
+    (lambda text: text.replace("l=0.875u", "l=0.875", 1), "rppd of 8.75e\\+05 squares"),
+])
+def test_a_garbled_extracted_netlist_fails(tmp_path, change, message):
+    path = tmp_path / "vernier_core.spice"
+    text = change(flat_netlist())
+    assert text != flat_netlist()
+    path.write_text(text)
+    with pytest.raises(check.CheckError, match=message):
+        check.check_extracted(path, committed_sizes())
+
+
+def test_a_binary_extracted_netlist_fails(tmp_path):
+    path = tmp_path / "vernier_core.spice"
+    path.write_bytes(b"\xff\xfe\x00gds")
+    with pytest.raises(check.CheckError, match="cannot read"):
+        check.check_extracted(path, committed_sizes())
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("factor", [1.0201, 0.9799])
+def test_one_gate_length_just_past_2_percent_fails(tmp_path, model, factor):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist({(model, 0.13): factor}))
+    print(f"checking {model} at L = 0.13 um scaled by {factor}")
+    planted = re.escape(check.percent(factor - 1))
+    with pytest.raises(check.CheckError, match=rf"{model} gate area at L = 0\.13 um {planted}"):
+        check.check_extracted(path, committed_sizes())
+    path.write_text(flat_netlist({(model, 0.13): 1 + (factor - 1) * 0.99 / 1.01}))
+    check.check_extracted(path, committed_sizes())
+
+
+def test_a_gate_length_the_sizing_lacks_fails(tmp_path):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist().replace(".ends", "X99 d g s b sg13_lv_nmos w=0.2u l=0.5u\n.ends"))
+    with pytest.raises(check.CheckError, match="sg13_lv_nmos at L = 0.5 um has 0.100 um2 of gate, the sizing none"):
+        check.check_extracted(path, committed_sizes())
+
+
+@pytest.mark.parametrize("factor", [1.0201, 0.9799])
+def test_resistor_squares_just_past_2_percent_fail(tmp_path, factor):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist({"rppd": 1 / factor}))
+    with pytest.raises(check.CheckError, match=r"rppd of .* squares, the sizing 0\.875"):
+        check.check_extracted(path, committed_sizes())
+    path.write_text(flat_netlist({"rppd": 1 / (1 + (factor - 1) * 0.99 / 1.01)}))
+    check.check_extracted(path, committed_sizes())
+
+
+def test_a_missing_resistor_fails(tmp_path):
+    path = tmp_path / "vernier_core.spice"
+    lines = [line for line in flat_netlist().splitlines() if " rppd " not in line]
+    path.write_text("\n".join(lines))
+    with pytest.raises(check.CheckError, match="0 rppd resistors, the sizing 1"):
+        check.check_extracted(path, committed_sizes())
+
+
+@pytest.mark.parametrize("case", ["02", "03", "04", "05", "08", "09", "10"])
+def test_a_netlist_of_another_case_fails(tmp_path, case):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist(sizing=check.CASES / f"model_sizing_{case}.toml"))
+    print(f"checking the devices of model sizing {case} against the committed sizing")
+    with pytest.raises(check.CheckError, match="does not carry the sizing"):
+        check.check_extracted(path, committed_sizes())
+
+
+@pytest.mark.xfail(strict=True, reason="the fast ring's starving devices of cases 06 and 07 differ from the "
+                   "committed sizing by about 1 %, which neither gate area by model nor by gate length shows")
+@pytest.mark.parametrize("case", ["06", "07"])
+def test_a_netlist_with_another_ring_ratio_fails(tmp_path, case):
+    path = tmp_path / "vernier_core.spice"
+    path.write_text(flat_netlist(sizing=check.CASES / f"model_sizing_{case}.toml"))
+    with pytest.raises(check.CheckError, match="does not carry the sizing"):
+        check.check_extracted(path, committed_sizes())
+
+
+# Extracted core beside the conversion bench
+
+BENCH = "lsb_ps = 70.5000\ntau_s_ns = 3.3000\ntau_f_ns = 3.2295\n"
+
+
+@pytest.fixture
+def quick_prediction(monkeypatch):
+    figures = {"tau_s": 3.2e-9, "tau_f": 3.13e-9, "delta": 70e-12}
+    monkeypatch.setattr(check.vernier, "predict", lambda *arguments, **keywords: figures)
+
+
+def bench_files(tmp_path, bench=BENCH, netlist=None):
+    path, extracted = tmp_path / "command.log", tmp_path / "vernier_core.spice"
+    if bench is not None:
+        path.write_text(bench)
+    if netlist is not None:
+        extracted.write_text(netlist)
+    return path, extracted
+
+
+def test_bench_compared_when_the_netlist_carries_the_sizing(tmp_path, quick_prediction, capsys):
+    path, extracted = bench_files(tmp_path, netlist=flat_netlist())
+    failed = []
+    found = check.compare_bench(check.DEFAULT, path, extracted, failed)
+    assert found["delta"] == pytest.approx(70 / 70.5 - 1) and failed == []
+    assert "gate area +0.00 % NMOS, +0.00 % PMOS" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench", [BENCH, None])
+def test_bench_refused_when_the_netlist_is_off_the_sizing(tmp_path, quick_prediction, capsys, bench):
+    path, extracted = bench_files(tmp_path, bench, flat_netlist({"sg13_lv_pmos": 0.95}))
+    failed = []
+    assert check.compare_bench(check.DEFAULT, path, extracted, failed) is None
+    assert len(failed) == 1 and "-5.00 % PMOS" in failed[0]
+    assert "FAILED" in capsys.readouterr().out
+
+
+def test_bench_refused_when_the_netlist_is_garbled(tmp_path, quick_prediction):
+    path, extracted = bench_files(tmp_path, netlist=flat_netlist().replace("l=2u", "l=2q", 1))
+    failed = []
+    assert check.compare_bench(check.DEFAULT, path, extracted, failed) is None
+    assert "unreadable size" in failed[0]
+
+
+def test_bench_refused_without_its_netlist(tmp_path, quick_prediction):
+    path, extracted = bench_files(tmp_path)
+    failed = []
+    assert check.compare_bench(check.DEFAULT, path, extracted, failed) is None
+    assert "no extracted netlist" in failed[0]
+
+
+def test_no_bench_output_before_signoff_is_not_a_failure(tmp_path, quick_prediction, capsys):
+    path, extracted = bench_files(tmp_path, bench=None)
+    failed = []
+    assert check.compare_bench(check.DEFAULT, path, extracted, failed) is None
+    assert failed == []
+    assert "not compared: no conversion bench output" in capsys.readouterr().out
+
+
+def test_a_garbled_bench_output_fails(tmp_path, quick_prediction):
+    path, extracted = bench_files(tmp_path, bench="lsb_ps = 70.5\n", netlist=flat_netlist())
+    failed = []
+    assert check.compare_bench(check.DEFAULT, path, extracted, failed) is None
+    assert len(failed) == 1
+
+
+def test_extracted_only_fails_without_the_bench(tmp_path, monkeypatch, quick_prediction):
+    monkeypatch.setattr(check, "BENCH_OUTPUT", tmp_path / "command.log")
+    monkeypatch.setattr(check, "EXTRACTED", (tmp_path / "vernier_core.spice",))
+    assert check.main(["--extracted-only"]) == 1
+    (tmp_path / "vernier_core.spice").write_text(flat_netlist())
+    (tmp_path / "command.log").write_text(BENCH)
+    assert check.main(["--extracted-only"]) == 0
+    (tmp_path / "vernier_core.spice").write_text(flat_netlist({"sg13_lv_nmos": 1.03}))
+    assert check.main(["--extracted-only"]) == 1
+
+
+# Cache key
+
+@pytest.fixture
+def fresh_environment():
+    check.environment.cache_clear()
+    yield
+    check.environment.cache_clear()
+
+
+def stub_environment(monkeypatch, kit="kit-a", version="ngspice-45"):
+    calls = {"kit": 0, "version": 0}
+
+    def kit_digest():
+        calls["kit"] += 1
+        return kit
+
+    def ngspice_version():
+        calls["version"] += 1
+        return version
+    monkeypatch.setattr(check.devices, "kit_digest", kit_digest)
+    monkeypatch.setattr(check, "ngspice_version", ngspice_version)
+    monkeypatch.setattr(check, "run_files_digest", lambda: "files-a")
+    check.environment.cache_clear()
+    return calls
+
+
+def test_cache_key_follows_the_kit_and_ngspice(monkeypatch, fresh_environment):
+    deck = "* deck\n.end\n"
+    stub_environment(monkeypatch)
+    first = check.deck_key(deck)
+    stub_environment(monkeypatch)
+    assert check.deck_key(deck) == first
+    print("checking the cache key after a kit update and after an ngspice update")
+    stub_environment(monkeypatch, kit="kit-b")
+    assert check.deck_key(deck) != first
+    stub_environment(monkeypatch, version="ngspice-46")
+    assert check.deck_key(deck) != first
+
+
+def test_kit_and_ngspice_are_read_once(monkeypatch, fresh_environment):
+    calls = stub_environment(monkeypatch)
+    for index in range(3):
+        check.deck_key(f"* deck {index}\n")
+    assert calls == {"kit": 1, "version": 1}
+
+
+def test_an_empty_version_is_refused(monkeypatch, fresh_environment):
+    stub_environment(monkeypatch, version="")
+    with pytest.raises(check.CheckError, match="ngspice version"):
+        check.deck_key("* deck\n")
+
+
+@pytest.mark.parametrize("executable", [[], ["/nonexistent/bin/ngspice"]])
+def test_a_missing_ngspice_fails(monkeypatch, fresh_environment, executable):
+    monkeypatch.setattr(check.spice.NGspiceSimulator, "spice_exe", executable)
+    with pytest.raises(check.CheckError, match="ngspice is not installed"):
+        check.ngspice_version()
+    with pytest.raises(check.CheckError, match="ngspice is not installed"):
+        check.deck_key("* deck\n")
+
+
+def test_an_unreadable_ngspice_version_fails(monkeypatch, fresh_environment):
+    # echo prints its flag back, with no version line
+    monkeypatch.setattr(check.spice.NGspiceSimulator, "spice_exe", ["echo"])
+    with pytest.raises(check.CheckError, match="no ngspice version"):
+        check.ngspice_version()
+
+
+def test_the_installed_ngspice_has_a_version(fresh_environment):
+    version = check.ngspice_version()
+    print(f"ngspice version line: {version}")
+    assert re.search(r"ngspice-\S+", version)
+
+
+def test_unreadable_kit_files_fail(monkeypatch, tmp_path, fresh_environment):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(check.CheckError, match="kit"):
+        check.run_files_digest()
+    with pytest.raises(check.CheckError, match="kit"):
+        check.environment()
