@@ -27,7 +27,23 @@ def test_projection_takes_the_larger_bound(total, longest, minutes):
 
 def test_report_names_the_drivers_over_budget():
     report = {"verdict": "open", "checks": {"spec": {"seconds": 100, "status": "fail"}}}
-    text = timing.render("signoff/x.toml", 600, 9000, 8, report, {"conversion": [4000.0, 4000.0]}, 60)
-    assert "over the budget" in text and "conversion" in text
-    text = timing.render("signoff/x.toml", 600, 100, 8, report, {"conversion": [50.0]}, 10)
+    setup = ("make all", 30.0, 60.0)
+    text = timing.render("signoff/x.toml", 600, 9000, 8, report, {"conversion": [4000.0, 4000.0]}, setup, "abc1234")
+    assert "over the budget" in text and "conversion" in text and "abc1234" in text
+    text = timing.render("signoff/x.toml", 600, 100, 8, report, {"conversion": [50.0]}, setup, "abc1234")
     assert "over the budget" not in text
+
+
+def test_report_without_setup_claims_the_run_alone():
+    report = {"verdict": "open", "checks": {}}
+    text = timing.render("signoff/x.toml", 600, 9000, 8, report, {"conversion": [4000.0]})
+    print(text)
+    assert "was not timed" in text and "the sign-off run alone needs" in text
+    assert "and its set-up need" not in text
+
+
+def test_setup_time_is_added_to_the_projection():
+    report = {"verdict": "open", "checks": {}}
+    text = timing.render("signoff/x.toml", 600, 6000, 8, report, {"conversion": [600.0]}, ("make all", 60, 1200))
+    # (6000 + 1200) core-seconds over 2 cores is 60 minutes
+    assert "need about 60 minutes" in text and "--setup 'make all'" in text
