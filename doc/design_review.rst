@@ -1,11 +1,15 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the Design review of the
-architecture plan. For each finding it gives the failing case, the severity,
-the fix and the test or run that covers it in this repository. Where the test
-does not exist yet, the entry says "not yet built" and names the build step of
-the architecture plan (section Build order) that will add it.
+This table follows the findings R1 to R16 of the Design review of the
+architecture plan (R11 to R16 come from its second review of the plan). For
+each finding it gives the failing case, the severity, the fix and the test or
+run that covers it in this repository. Where the test does not exist yet, the
+entry says "not yet built" and names the build step of the architecture plan
+(section Build order) that will add it, and the pending list
+(``signoff/pending``) holds the case. A figure that came from a run which the
+repository cannot repeat (an edited netlist, or a script that was not kept)
+is marked "not reproducible from the repository".
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +110,13 @@ the architecture plan (section Build order) that will add it.
        The ten sizings are pinned in ``tests/cases/model_sizing_*.toml``.
        Two of the four faults are built and run on every ``signoff run``:
        ``tests/faults/swap_tau.patch`` swaps tau_s and tau_f in the tool's
-       delta equation and only ``make check-model`` fails (its ngspice runs
-       come from a cache keyed by the deck text, so the build and the
-       simulations are untouched), and ``tests/faults/tap_short.patch``
+       delta equation. Under it ``make`` stops in sizing-check, because the
+       sizing search refuses the negative delta and ``avelo-vernier size``
+       exits 2, so the fault runs ``make check-model`` alone, which does not
+       search. Its netlists and ngspice runs do not depend on the tool's
+       equations (they come from its cache, keyed by the deck text, the
+       kit's model files and the ngspice version), and it fails on delta.
+       ``tests/faults/tap_short.patch``
        shorts tap_f3 and tap_f4 in the layout and LVS fails. The doubled W
        of the fast ring's starving NMOS needs the LSB row to pass first,
        which needs trim (build steps 4 and 7). The swapped worst-corner
@@ -191,3 +199,90 @@ the architecture plan (section Build order) that will add it.
        1.26 V at all ten sizings, within 0.1. The VDD-proportional part is
        a hook that is zero in the present reference. The supply bench's
        measured S is not yet built: build step 5.
+   * - R11
+     - The starving devices were sized for sigma(delta) of 4.7 ps on the
+       mean over 8 stages, so one code width has a sigma near 13 ps and the
+       0.5 LSB DNL limit is only 2.6 sigma. With 16 independent widths about
+       one chip in eight misses it, and neither the linearity bench (no
+       mismatch) nor a mismatch bench that reports only the mean LSB shows
+       it.
+     - Blocks DNL over mismatch.
+     - Budget sigma(delta_i) of each code width, per polarity, near 10 ps,
+       and report the DNL and INL of one lap of each polarity in every
+       mismatch sample.
+     - Not yet built, and still open for the present cell: the tool gives
+       sigma of the mean delta only (18.46 ps at tt, 27 C in the committed
+       table of ``avelo-vernier size``), and the mismatch bench does not
+       exist. Build steps 4 and 9. The pending list holds the case under
+       ``unbuilt:bench:mismatch``.
+   * - R12
+     - With cal high the core must launch its rings from internal edges
+       8.0 ns apart, but its ports had no clock, so nothing on chip could
+       make the interval. The benches drive the rings directly, so every row
+       would still pass.
+     - Blocks calibration on chip.
+     - A ``clk_ref`` input on the core and its views. While cal is high,
+       the first two rising edges of ``clk_ref`` after cal rises launch
+       START and STOP through launch multiplexers of the same layout and
+       load.
+     - Not yet built: the core has no cal, trim or ``clk_ref`` port yet.
+       Build steps 4 and 8. The pending list holds the case under
+       ``unbuilt:cell:calibration``.
+   * - R13
+     - The shared bias lines carry about 20 pF, and the supply bench gave
+       each supply only two laps, so a reference that loses 10 % of its
+       current at ss, -20 C and 1.14 V would read under 1 % of LSB change
+       instead of about 9 %.
+     - Hides a supply miss.
+     - After each supply step the rings are held in reset until the bias
+       has settled, and doubling that wait must move delta by less than
+       0.2 ps.
+     - Not yet built: the supply bench does not exist. Build step 5. The
+       pending list holds the case under the lsb_supply row.
+   * - R14
+     - The VDD-proportional part of the reference reaches the cells through
+       bias lines with tens of pF. If the lines cannot follow the supply at
+       20 MHz, the starving current stays constant under ripple, S returns
+       to about +0.33 and the ripple error is about 1.9 LSB, while the tool
+       reports S near zero.
+     - Blocks ripple (stretch).
+     - Split the decoupling of each bias line between vdda and vssa in the
+       ratio of its DC dependence on VDD, and let the tool report S at DC
+       and at 20 MHz.
+     - ``python3 benches/supply_ac.py`` at commit 904af8d, on the
+       schematic netlist from ``make netlist`` at tt, 27 C, found that the
+       case does not hold for the present bias. The constant-gm loop drives its decoupling fast
+       enough: at 20 MHz the gain from vdda to vbn is 0.0541 against 0.0583
+       at 1 kHz (-7 %, 12 degrees of lag), and to the PMOS gate drive
+       (vdda - vbp) 0.0755 against 0.0809 (-7 %, 11 degrees). The 1 kHz
+       gains agree with DC slopes from two operating points (1.14 V and
+       1.26 V) within 0.2 %. ``tests/test_supply_ac.py`` runs the bench and
+       its checks. S at 20 MHz from the tool, the other corners and the
+       extracted core are not yet built (build steps 5 and 9), and R22
+       still keeps the ripple row open, so the pending list keeps the case
+       under ``unbuilt:bench:ripple``.
+   * - R15
+     - A valid code 255 (dt = 255.5 delta) is read at cell 7 of lap 31,
+       whose own tap-7 transition is the 32nd. A 5-bit counter that
+       saturates at 31 then sets its sticky overflow bit, and the tap-3
+       sample rescues the lap but not the flag.
+     - Breaks the transfer function.
+     - A 6-bit saturating count. The lap and overflow both come from the
+       same selected copy: the tap-3 sample for cells 4 to 7 and the live
+       count for cells 0 to 3.
+     - Not yet built: the counter and encoder do not exist. Build step 3
+       (the race model with arbiter delay and the Verilog counter at 255.5
+       and 256.5 LSB). The pending list holds the rule under
+       ``unbuilt:cell:counter``.
+   * - R16
+     - With a 26.4 ns START lap the overflow latch sees start_lap about
+       200 ps late. A STOP at 26.53 ns launches before that, so the latch
+       stays clear while START tap 0 has already toggled twice, and the code
+       reads 0 with overflow clear.
+     - Breaks the transfer function.
+     - Delay the STOP signal that disarms the latch by the start_lap path
+       delay plus about 0.5 ns.
+     - Not yet built: the overflow latch does not exist. Build step 3 (the
+       race model with the start_lap path delay, at one START lap plus and
+       minus delta and plus and minus 0.3 ns). The pending list holds the
+       rule under ``unbuilt:cell:counter``.

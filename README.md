@@ -14,28 +14,42 @@ of the specification.
 
 ## Set-up and use
 
-On a fresh machine with the tools of the chip image (ngspice, xschem, KLayout,
-Magic, netgen, the IHP SG13G2 kit in `$PDK_ROOT`), two commands do everything:
+You need the tools of the chip image (ngspice, xschem, KLayout, Magic,
+netgen, `signoff`) and `PDK_ROOT` set to the folder that holds the IHP
+SG13G2 kit (`ihp-sg13g2`). Every make target stops with a message when
+`PDK_ROOT` is not set. On a fresh machine two commands do everything:
 
 ```
-make        # schematics, netlist and layout of the converter core
-make test   # unit tests, then signoff run on every block
+make        # Python environment, sizing check, schematics, netlist and layout of the converter core
+make test   # the same, then unit tests, the tool against ngspice, and signoff run on every block
 ```
 
-`make` installs nothing. CI runs `bash .ci/run`, which installs the Python
-package and its dependencies (numpy, scipy, spicelib, pytest) with pip and then
-calls `make test`.
+The first `make` creates `.venv` with `python3 -m venv` (without the
+machine's site packages) and installs the package into it with the pinned
+versions of `pyproject.toml` and `constraints.txt`, the whole set of
+packages that pip resolved for those pins. Every target then runs that
+environment's Python, and the benches that `signoff` starts find it first
+on `PATH`. CI runs `bash .ci/run`, which makes the environment, prints what
+it holds and calls `make test`.
 
 Other targets:
 
 | target | what it does |
 |---|---|
+| `make venv` | creates or renews `.venv` after a change of `pyproject.toml` or `constraints.txt` |
 | `make size` | runs `avelo-vernier size` on the release's sizing targets and rewrites `sizing/vernier_core.toml` and its table of predictions |
 | `make check-model` | compares the tool's tau_s, tau_f, delta and S with ngspice at the ten sizings in `tests/cases/` |
 | `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (about 3 core-minutes) |
 
-`make` runs the sizing search into `build/sizing/` and stops if the committed
-sizing file is not what the tool writes.
+`make` runs the sizing search into `build/sizing/` and stops if the sizing
+file that it writes differs from the committed one in any byte, or if its
+table of predicted figures differs from the committed
+`sizing/vernier_core.predicted.md` by more than a few units of the printed
+last digit (`python3 -m avelo_vernier.predicted`, whose tolerances are
+listed in `avelo_vernier/predicted.py`). The table is compared figure by
+figure because numpy and scipy releases move its last digit. One 5 nm
+step of any starving width moves the LSB by at least 0.7 ps, fourteen times
+its tolerance, so a real change of the sizing still fails there.
 
 ## The sizing tool
 
@@ -61,9 +75,11 @@ The built-in specification holds the rows of the locked specification that
 the model predicts (lsb, full_scale, current, lsb_supply) with the lap-time
 margin and the polarity bound of the architecture plan. In this release it is
 not met, because the trim legs do not exist yet and the LSB follows tau_s
-over corners and temperature. The tool reports lsb from 45.9 ps (ff, 85 C) to
-104.8 ps (ss, -20 C) against 63 to 77 ps, and full_scale down to 11.75 ns
-against 16 ns (the run of `make size` that wrote the committed table).
+over corners and temperature. `avelo-vernier size --base
+sizing/vernier_core.toml --out /tmp/builtin_spec/vernier_core.toml --jobs 4`
+(at commit 7a321bb with the pinned packages) exits 1 and reports lsb from
+45.91 ps (ff, 85 C) to 104.8 ps (ss, -20 C) against 63 to 77 ps, and
+full_scale down to 11.75 ns against 16 ns.
 `make size` therefore sizes against `sizing/targets.toml`, which places the
 LSB at the typical corner and 27 C only. signoff still judges every row at
 every corner and temperature, and those rows stay in `signoff/pending`.
@@ -97,12 +113,13 @@ here.
 | path | contents |
 |---|---|
 | `avelo_vernier/` | the sizing tool: sizing file, circuit, schematic writer, netlist reader and checks, ngspice runner |
-| `sizing/vernier_core.toml` | the sizes of the converter core (chosen by hand in this release) |
+| `sizing/vernier_core.toml` | the sizes of the converter core, written by `avelo-vernier size` from `sizing/targets.toml`; the devices that the search does not size were chosen by hand |
 | `xschem/` | schematics and symbols, written by `python3 -m avelo_vernier.schematic` (do not edit them by hand) |
 | `layout/` | klayout.db scripts: the project's own primitives and the core's layout writer |
 | `benches/` | benches that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
-| `tests/` | unit tests, `tests/cases/` (own inputs), `tests/fixtures/`, `tests/faults/` |
+| `tests/` | unit tests, `tests/cases/` (the project's own test inputs) and `tests/faults/` (planted faults that `signoff` applies to a copy) |
+| `pyproject.toml`, `constraints.txt` | the package, its pinned dependencies and every package of its environment |
 | `doc/` | design review table, timing report and other reports |
 
 ## Circuit
