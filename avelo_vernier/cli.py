@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 
-from . import sizing
+from . import race, sizing
 from .delay import ModelError
 from .devices import TableError
 from .sizing_file import DEFAULT, SizingError
@@ -19,7 +19,21 @@ def main(argv=None):
     size.add_argument("--out", default=str(DEFAULT), help="sizing file to write")
     size.add_argument("--table", help="table of predicted figures (default: beside the sizing file)")
     size.add_argument("--jobs", type=int, default=1)
+    racing = commands.add_parser("race", help="race model of the sizing: linearity of one chip, crossing spread")
+    racing.add_argument("--sizing", default=str(DEFAULT), help="sizing file (default: the committed one)")
+    racing.add_argument("--interval", type=float, default=5.0, help="interval of the crossing spread, in ns")
+    racing.add_argument("--shots", type=int, default=1000)
+    racing.add_argument("--seed", type=int, default=1)
+    racing.add_argument("--mismatch-s", type=float, help="per-stage mismatch of the slow ring in ps "
+                        "(default: sqrt(2) times the tool's sigma_tau_s, the sigma of one edge)")
+    racing.add_argument("--mismatch-f", type=float, help="per-stage mismatch of the fast ring in ps "
+                        "(default: sqrt(2) times the tool's sigma_tau_f)")
+    racing.add_argument("--jitter-launch", type=float, default=0.0, help="START and STOP launch jitter in ps")
+    racing.add_argument("--jitter-stage", type=float, default=0.0, help="jitter of every stage in ps")
+    racing.add_argument("--png", default=str(race.PNG), help="plot to write")
     args = parser.parse_args(argv)
+    if args.command == "race":
+        return race_command(args)
 
     table = args.table or str(args.out).removesuffix(".toml") + ".predicted.md"
     start = time.monotonic()
@@ -36,6 +50,23 @@ def main(argv=None):
         print(f"avelo-vernier size: {args.out} left untouched ({seconds:.0f} s)", file=sys.stderr)
         return 1
     print(f"avelo-vernier size: wrote {args.out} and {table} ({seconds:.0f} s)")
+    return 0
+
+
+def race_command(args):
+    picoseconds = {name: None if value is None else value * 1e-12 for name, value in
+                   (("mismatch_slow", args.mismatch_s), ("mismatch_fast", args.mismatch_f),
+                    ("jitter_launch", args.jitter_launch), ("jitter_stage", args.jitter_stage))}
+    try:
+        rings = race.sizing_rings(args.sizing)
+        result = race.study(rings, args.interval * 1e-9, args.shots, args.seed, **picoseconds)
+    except (SizingError, ModelError, TableError, race.RaceError) as error:
+        print(f"avelo-vernier race: {error}", file=sys.stderr)
+        return 2
+    print(f"avelo-vernier race: {args.sizing}")
+    for line in race.summary(result):
+        print(line)
+    print(f"wrote {race.plot(result, args.png)}")
     return 0
 
 
