@@ -5,6 +5,7 @@ import argparse
 import hashlib
 import re
 import shlex
+import subprocess
 import sys
 import textwrap
 from concurrent.futures import ProcessPoolExecutor
@@ -38,6 +39,16 @@ def shown(path):
         return path.relative_to(ROOT)
     except ValueError:
         return path
+
+
+def commit():
+    """HEAD's short hash, marked when tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git work tree)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def report(path, command, netlist, header, about, results):
@@ -95,7 +106,7 @@ def report(path, command, netlist, header, about, results):
         "Source of the numbers",
         "---------------------",
         "",
-        "The numbers above were written by this command, run from the project's root::",
+        f"The numbers above were written by this command, run from the project's root at commit {commit()}::",
         "",
         f"    {command}",
         "",

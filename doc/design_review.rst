@@ -25,11 +25,16 @@ is marked "not reproducible from the repository".
        rising edges of STOP tap 7, so a 5 ns interval (code 71) read 95, and
        every cell-7 code read 8 high.
      - Blocks DNL, INL and full scale.
-     - Count every tap-7 transition, saturate at 31 with a sticky overflow
-       bit, and sample the count at STOP tap 3 for cells 4 to 7.
-     - Not yet built. Build step 3 (behavioural race model driving the
-       Verilog counter and encoder at all 256 mid-code intervals) adds it,
-       and build step 7 adds a true conversion at a cell-7 code.
+     - Count every tap-7 transition and sample the count at STOP tap 3 for
+       cells 4 to 7 (the saturation and overflow bit were superseded by
+       R15).
+     - ``tests/test_counter.py`` drives ``verilog/vernier_counter.v``
+       through Icarus from the race model's edge times, with 300 ps of
+       arbiter delay, at all 256 mid-code intervals and 1 ps on both sides
+       of every lap boundary; every case reads its code. A planted copy of
+       the Verilog that takes the live count for every cell reads all 32
+       cell-7 codes 8 high and is caught. A true transistor-level conversion
+       at a cell-7 code is not yet built (build step 7).
    * - R2
      - With a 26.4 ns START lap, a 30 ns interval let START tap 0 toggle
        twice before STOP, so the code read 0 with no flag. A missing STOP
@@ -37,9 +42,11 @@ is marked "not reproducible from the repository".
      - Breaks the transfer function.
      - A latch set by the first START tap-7 transition before STOP launches
        blocks the hit and sets overflow. The counter saturates.
-     - Not yet built. Build step 3 (behavioural conversions at 256.5 LSB,
-       one START lap plus 1 ns, 30 ns and no STOP) and build step 7 (the
-       same as true conversions).
+     - ``tests/test_counter.py``: 256.5 LSB, one START lap plus 1 ns,
+       20 ns, 30 ns and no STOP read code 255 with overflow set, and STOP
+       before START reads code 0 with overflow clear, in the race model and
+       in the Verilog. The same cases as true conversions are not yet built
+       (build step 7).
    * - R3
      - STOP taps also drove the arbiter references and tap 7 the lap port.
        One extra 2 fF gate per STOP tap cut delta by 32 ps at the typical
@@ -82,8 +89,12 @@ is marked "not reproducible from the repository".
        rings. The fix is a star feed of the bias from the supply pins, rails
        of the two rings that mirror each other, and the reference resistor
        beside its transistor. At every trim code:
-       not yet built, build step 4 (trim). The race-model case just past
-       7 ps: not yet built, build step 3.
+       not yet built, build step 4 (trim). The race model's linearity check
+       (``avelo_vernier/race.py``) judges the bound on its own beside DNL and
+       INL, and ``tests/test_race.py`` holds a case with 7.05 ps between
+       the polarities that fails it and one with 6.95 ps that passes, and
+       shows that 7 ps of alternation alone gives an end-point INL of only
+       0.4 LSB.
    * - R5
      - The calibration window leaves 3.7 ps below and 5.6 ps above inside
        the LSB row, while one trim step is up to 4.8 ps and the proof allows
@@ -131,14 +142,14 @@ is marked "not reproducible from the repository".
        linearity rows.
      - ``tests/test_layout.py``: the grounded shield lies between the two
        rings along their whole length, and a vssa-tied Metal4 cover lies over
-       the starved-node wiring of every cell. In signoff's extracted netlist
-       of this layout (``signoff run --only pex``, read once by a script
-       that is not kept in the repository, and the node capacitance from an
-       ngspice AC run on that netlist at the typical corner), the worst coupling from the other ring into a
-       starved node was 11.2 aF against at least 185 fF on that node
-       (6.0e-5, the rule is 3e-4). It is poly-to-poly coupling between the
-       load capacitors of cell i in both rings, which the Metal4 cover does
-       not change. The linearity bench with early-lap
+       the starved-node wiring of every cell. The coupling itself is not
+       measured by anything in the repository. An earlier reading of
+       signoff's extracted netlist of this layout, by a script that was not
+       kept, gave a worst coupling from the other ring into a starved node of
+       11.2 aF against at least 185 fF on that node (6.0e-5 against the
+       3e-4 rule), poly to poly between the load capacitors of cell i in
+       both rings. That figure is not reproducible from the repository. The
+       linearity bench with early-lap
        and late-lap code widths and three true conversions is not yet
        built: build steps 5 and 7.
    * - R8
@@ -177,11 +188,12 @@ is marked "not reproducible from the repository".
        generator's diodes, and a case with a separate bias for one ring is
        found. The tool computes sigma(delta) from the kit's mismatch
        coefficients (``avelo_vernier/vernier.py``); the table written by
-       ``avelo-vernier size`` gives 18.5 ps at tt, 27 C for the present
+       ``avelo-vernier size`` gives 18.46 ps at tt, 27 C for the present
        starving devices of about 3 um2, far below the plan's 100 um2 and
        20 um2, because larger devices coupled the rings through the shared
-       bias nodes (35 to 85 ps of tap spread in the hand-sizing runs). That
-       figure has not been compared with a Monte Carlo run. The mismatch
+       bias nodes (35 to 85 ps of tap spread in runs of the first hand
+       sizing, which are not reproducible from the repository). The tool's
+       sigma(delta) has not been compared with a Monte Carlo run. The mismatch
        bench (all 40 samples calibrate into the window) is not yet built:
        build steps 4 and 9.
    * - R10
@@ -270,10 +282,12 @@ is marked "not reproducible from the repository".
      - A 6-bit saturating count. The lap and overflow both come from the
        same selected copy: the tap-3 sample for cells 4 to 7 and the live
        count for cells 0 to 3.
-     - Not yet built: the counter and encoder do not exist. Build step 3
-       (the race model with arbiter delay and the Verilog counter at 255.5
-       and 256.5 LSB). The pending list holds the rule under
-       ``unbuilt:cell:counter``.
+     - ``verilog/vernier_counter.v`` counts into 6 bits and takes the lap
+       and the overflow bit from the same selected copy.
+       ``tests/test_counter.py`` with 300 ps of arbiter delay: 255.5 LSB
+       reads code 255 with overflow clear and 256.5 LSB code 255 with
+       overflow set. A planted copy that takes overflow from the live
+       count's bit 5 reads overflow at 255.5 LSB and is caught.
    * - R16
      - With a 26.4 ns START lap the overflow latch sees start_lap about
        200 ps late. A STOP at 26.53 ns launches before that, so the latch
@@ -282,7 +296,11 @@ is marked "not reproducible from the repository".
      - Breaks the transfer function.
      - Delay the STOP signal that disarms the latch by the start_lap path
        delay plus about 0.5 ns.
-     - Not yet built: the overflow latch does not exist. Build step 3 (the
-       race model with the start_lap path delay, at one START lap plus and
-       minus delta and plus and minus 0.3 ns). The pending list holds the
-       rule under ``unbuilt:cell:counter``.
+     - ``verilog/vernier_counter.v`` delays the disarming STOP by
+       ``STOP_DELAY`` (700 ps). ``tests/test_counter.py``, with a 26.4 ns
+       START lap and 200 ps on the start_lap path, puts the latch threshold
+       at 25.9 ns and reads code 255 with overflow set at the threshold
+       plus and minus 0.3 ns, at one START lap plus and minus delta and
+       plus and minus 0.3 ns, and at 26.53 ns. A planted copy without the
+       delay reads code 0 with overflow clear at one START lap plus delta
+       and at 26.53 ns, and is caught.

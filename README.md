@@ -15,8 +15,8 @@ of the specification.
 ## Set-up and use
 
 You need the tools of the chip image (ngspice, xschem, KLayout, Magic,
-netgen, `signoff`) and `PDK_ROOT` set to the folder that holds the IHP
-SG13G2 kit (`ihp-sg13g2`). Every make target stops with a message when
+netgen, Icarus Verilog, `signoff`) and `PDK_ROOT` set to the folder that
+holds the IHP SG13G2 kit (`ihp-sg13g2`). Every make target stops with a message when
 `PDK_ROOT` is not set. On a fresh machine two commands do everything:
 
 ```
@@ -81,7 +81,14 @@ sizing/vernier_core.toml --out /tmp/builtin_spec/vernier_core.toml --jobs 4`
 45.91 ps (ff, 85 C) to 104.8 ps (ss, -20 C) against 63 to 77 ps, and
 full_scale down to 11.75 ns against 16 ns.
 `make size` therefore sizes against `sizing/targets.toml`, which places the
-LSB at the typical corner and 27 C only. signoff still judges every row at
+LSB at the typical corner and 27 C only.
+
+The search itself is judged as the row `target`: at the target corner and
+temperature, tau_s must lie within 1 % and the LSB within 2 % of their
+targets. The LSB tolerance is one 5 nm step of the fast ring's width, which
+moves delta by about 1.4 ps, and the search ends when the next step would
+give a sizing that it has already tried. A search that misses the row, or
+runs out of steps outside it, exits 1 like any other unmet row. signoff still judges every row at
 every corner and temperature, and those rows stay in `signoff/pending`.
 
 The model behind the tool:
@@ -92,6 +99,63 @@ The model behind the tool:
 | `avelo_vernier.delay` | the starved node's charge over its swing, the stack current, the restoring inverter driven by the slow ramp, the tap load, both edge polarities |
 | `avelo_vernier.bias` | the constant-gm reference from the tables and the rppd formula, the mirrored starving currents, the supply sensitivity S |
 | `avelo_vernier.vernier` | tau_s, tau_f, delta, range, quantisation noise, lap-time margin, converting current and sigma(delta) |
+| `avelo_vernier.race` | behavioural race of the START and STOP edges through both rings, with per-stage delays of each tap and polarity, mismatch, jitter and arbiter offsets; code edges, DNL, end-point INL and the linearity check; the Icarus harness of the counter |
+
+## The race model and the counter
+
+`avelo-vernier race` races the two rings of the committed sizing (or
+`--sizing FILE`) at tt, 27 C. The stage delays of each polarity come from
+the tool's prediction, and the per-stage mismatch of each edge is sqrt(2)
+times the tool's sigma of a stage's two-edge mean, unless `--mismatch-s`
+and `--mismatch-f` give it in ps. It prints the LSB, the DNL and INL of one
+chip drawn with `--seed`, delta_even and delta_odd, the spread of the
+crossing stage of one interval (`--interval`, in ns) over `--shots` chips,
+and the verdict of the linearity check, and writes a plot of the
+crossing-stage histogram and of DNL and INL against code (`--png`, default
+`build/race/race.png`). A failed linearity check is printed as FAILED
+without failing the command, because the model is a study.
+
+The linearity check judges DNL (0.5 LSB), end-point INL (1 LSB) and the
+polarity bound |delta_even - delta_odd| (7 ps). The bound is judged on its
+own, because 7 ps of alternation between laps alone gives an end-point INL
+of only about 0.4 LSB at 70 ps.
+
+The crossing stage follows the textbook convention of the explanatory
+article on the Vernier time-to-digital converter (sections "Understand" and
+"The useful equation"): stage 0 is the launch, and the crossing stage is the
+first at which STOP is no longer behind START. The code is 8 L + i of the
+first tap whose arbiter sees STOP strictly first, tap i of lap L being
+stage 8 L + i + 1, so that ideal rings read floor(dt / delta).
+
+The digital part that turns the race into a code is behavioural Verilog in
+`verilog/vernier_counter.v` (timescale 1 ps), ready for ngspice d_cosim with
+Icarus. `tests/test_counter.py` drives it through `iverilog -g2005` and
+`vvp` from the race model's edge times, with 300 ps of arbiter delay and
+200 ps on the start_lap path, in one simulation of some 600 conversions.
+
+| port | direction | function |
+|---|---|---|
+| `enable` | in | low resets the count, the tap-3 sample, the hit and the overflow latch |
+| `stop` | in | STOP launch; its copy delayed by `STOP_DELAY` (700 ps) disarms the overflow latch |
+| `start_lap` | in | START tap 7 |
+| `lap`, `lap_mid` | in | STOP tap 7 and tap 3 |
+| `arb[7:0]` | in | STOP-first decision of each tap; the first rise is the hit |
+| `code[7:0]` | out | lap (5 bits) and cell (3 bits), or 255 on overflow |
+| `overflow` | out | the overflow latch, or bit 5 of the selected count |
+| `done` | out | hit or overflow |
+
+The count is 6 bits wide and saturates at 63. Cells 4 to 7 take the count
+sampled at the last tap-3 transition and cells 0 to 3 the live count, and
+the lap and the overflow bit both come from that selected copy, so code 255
+reads with overflow clear. The transfer function is that of the
+architecture plan:
+
+| case | code | overflow |
+|---|---|---|
+| dt within full scale | floor(dt / delta) | clear |
+| full scale <= dt < START lap | 255 | set |
+| dt >= START lap, or no STOP | 255 | set |
+| STOP before START | 0 | clear |
 
 ## Sign-off
 
@@ -106,7 +170,11 @@ list.
 The specification is the pair of locked files
 `signoff/vernier_tdc.limits.toml` and `signoff/stop_comparator.limits.toml`,
 which are copies of the project's locked specification and are never edited
-here.
+here. `signoff/vernier_tdc.toml` adds the project's own polarity bound of the
+architecture plan, |delta_even - delta_odd| within 7 ps at every corner and
+temperature: a stretch row `even_odd` carries the conversion bench's
+`even_odd_ps` to a `[[goal]]` on its worst value, which gates, because
+signoff passes a bench's figures to goals only through a row.
 
 ## Repository
 
@@ -116,6 +184,7 @@ here.
 | `sizing/vernier_core.toml` | the sizes of the converter core, written by `avelo-vernier size` from `sizing/targets.toml`; the devices that the search does not size were chosen by hand |
 | `xschem/` | schematics and symbols, written by `python3 -m avelo_vernier.schematic` (do not edit them by hand) |
 | `layout/` | klayout.db scripts: the project's own primitives and the core's layout writer |
+| `verilog/` | behavioural Verilog of the lap counter, encoder and overflow latch |
 | `benches/` | benches that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked specification copies and the pending list |
 | `tests/` | unit tests, `tests/cases/` (the project's own test inputs) and `tests/faults/` (planted faults that `signoff` applies to a copy) |
