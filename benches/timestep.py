@@ -51,7 +51,7 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(path, command, netlist, header, about, results):
+def report(path, command, netlist, header, about, results, revision=None):
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:16]
     (coarse, coarse_cpu), (fine, fine_cpu) = results
     checks = {name: edges.step_check(coarse[name], fine[name], BAR_PS) for name in COMPARED}
@@ -106,7 +106,8 @@ def report(path, command, netlist, header, about, results):
         "Source of the numbers",
         "---------------------",
         "",
-        f"The numbers above were written by this command, run from the project's root at commit {commit()}::",
+        f"The numbers above were written by this command, run from the project's root at commit "
+        f"{revision or commit()}::",
         "",
         f"    {command}",
         "",
@@ -128,6 +129,8 @@ def main():
     args = parser.parse_args()
     command = "python3 benches/timestep.py " + " ".join(shlex.quote(word) for word in sys.argv[1:])
 
+    # Take the commit before the runs, because they take the better part of an hour
+    revision = commit()
     work = Path(args.work).resolve()
     netlist = Path(args.netlist).resolve()
     try:
@@ -149,7 +152,7 @@ def main():
         print(f"timestep: {netlist} at {', '.join(f'{s * 1e12:g} ps' for s in STEPS)}", file=sys.stderr)
         with ProcessPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(run, [values] * len(STEPS), STEPS))
-        moved, passed = report(Path(args.out), command, netlist, header, args.about, results)
+        moved, passed = report(Path(args.out), command, netlist, header, args.about, results, revision)
     except (conversion.BenchError, spice.SimulationError, edges.EdgeError, OSError) as error:
         print(f"timestep: {error}", file=sys.stderr)
         return 1

@@ -59,10 +59,14 @@ is marked "not reproducible from the repository".
        drives exactly the next stage and one tap buffer of the common size,
        and a case with an extra gate on one STOP tap is found. The
        conversion bench prints ``delta_tapN_ps`` for each tap and
-       ``tap_spread_ps`` (3.5 to 7.5 ps on the schematic, 19.6 to 34.9 ps on
-       the extracted core in the same runs). The case with 2 fF added on one STOP tap against
-       the tool's prediction is not yet built: build step 2 (the tool's cell
-       delay model) adds it.
+       ``tap_spread_ps``: 3.54 to 7.50 ps over the nine points on the
+       schematic (``signoff sim signoff/vernier_tdc.toml conversion
+       --schematic -j 6 --out build/schematic_sim`` at commit 8841df1) and
+       19.7 to 35.0 ps on the extracted core (the signoff run of the timing
+       report, commit a91c2e4). ``tests/test_structure.py`` also finds an
+       m=2 on one tap buffer device and an m=4 on a cell instance. The case
+       with 2 fF added on one STOP tap against the tool's prediction is not
+       yet built (``unbuilt:case:tap_load_2ff`` in the pending list).
    * - R4
      - Each ring's rise-fall asymmetry was bounded to 1 % of tau, which
        still allows a 66 ps alternation between laps and INL near 3.8 LSB.
@@ -72,15 +76,17 @@ is marked "not reproducible from the repository".
      - ``tests/test_schematic.py``: the fast ring's starving NMOS and PMOS
        widths carry the same ratio within one 5 nm step. The conversion
        bench prints ``delta_even_ps``, ``delta_odd_ps`` and
-       ``even_odd_ps`` at every corner and temperature. On the schematic
-       the largest was 4.53 ps (hand-sizing runs of the bench at the nine
-       points). On the extracted core, in the conversion runs of the
-       ``signoff run`` that the timing report names, it was 149 to 211 ps,
-       far over the 7 ps bound: the extracted rings differ by much more than
-       their drawn ratio. That miss is open and listed in the pending list
-       under the lsb row. Short runs on edited copies of the extracted
-       netlist (two laps at tt, 27 C, outside the repository) traced it to
-       the layout, not the sizes. The bias current flows along the slow
+       ``even_odd_ps`` at every corner and temperature, and the goal
+       ``spec.even_odd`` of ``signoff/vernier_tdc.toml`` holds its worst
+       value to 7 ps. On the schematic it was 0.62 to 4.53 ps (``signoff sim
+       signoff/vernier_tdc.toml conversion --schematic -j 6 --out
+       build/schematic_sim`` at commit 8841df1). On the extracted core, in
+       the signoff run of the timing report (commit a91c2e4), it was 148.8
+       to 210.7 ps, far over the bound: the extracted rings differ by much
+       more than their drawn ratio. The goal is open in the pending list.
+       Short runs on edited copies of the extracted netlist (two laps at
+       tt, 27 C) traced it to the layout, not the sizes; those runs are not
+       reproducible from the repository. The bias current flows along the slow
        ring's vdda rail and lowers its PMOS sources by about 5 mV, which
        adds about 5 % to the fast ring's PMOS current: with the vdda and
        vssa pieces joined, the odd-lap delta fell from 259 ps to 93 ps. A
@@ -159,22 +165,20 @@ is marked "not reproducible from the repository".
      - Supply steps inside one transient, a short-form ripple bench, true
        conversions at short codes, and a measured budget.
      - The timing report (Timing of the sign-off run, in ``timing.rst``)
-       times the whole ``signoff run`` and each kind of bench run in
-       core-minutes and projects CI time on 2 cores. The run it names took
-       180.7 core-minutes, 160.2 of them in the nine conversion runs on the
-       extracted core (13 to 24 core-minutes each, with KLU), so a 2-core
-       machine would need about 90 minutes: over the 60-minute budget, and
-       the conversion bench drives it. Its faults check took 1148 s because
-       the ten-sizing check's cache was cold there. The cache key no longer
-       holds the project's folder, and ``make test`` runs ``make
-       check-model`` before ``signoff run``, so the two fault runs of
-       ``make check-model`` read their ngspice runs from the cache. That run
-       also ended FAIL only because three pending rows named rows with
-       nothing failing (full_scale, which the extracted core meets, and the
-       two stretch rows without a bench); those rows were corrected after
-       it. The levers not yet taken: fewer laps per conversion run, and
-       fewer narrow fingers in the bias and the starving PMOS, which make up
-       most of the 1060 extracted transistors.
+       times the set-up (``make all unit check-model``), the whole
+       ``signoff run`` and each kind of bench run in core-minutes, and
+       projects CI time on 2 cores. Its run at commit a91c2e4 with 9 jobs
+       took 14.2 core-minutes of set-up and 151.7 of sign-off, 147.1 of them
+       in the nine conversion runs on the extracted core (12 to 23
+       core-minutes each, with KLU), so a 2-core machine would need about
+       83 minutes, over the 60-minute budget, and the conversion bench
+       drives it. The pip install was not timed. Its faults check took
+       199 s, because ``make test`` runs ``make check-model`` before
+       ``signoff run`` and the fault runs of ``make check-model`` read their
+       ngspice runs from the cache. The budget is open in the pending list
+       (``budget:ci_two_cores``). The levers not yet taken: fewer laps per
+       conversion run, and fewer narrow fingers in the bias and the starving
+       PMOS, which make up most of the 1060 extracted transistors.
    * - R9
      - With small starving devices the kit's mismatch models give sigma of
        delta of 25 ps, and a separate bias mirror for the slow ring adds

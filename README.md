@@ -77,7 +77,7 @@ margin and the polarity bound of the architecture plan. In this release it is
 not met, because the trim legs do not exist yet and the LSB follows tau_s
 over corners and temperature. `avelo-vernier size --base
 sizing/vernier_core.toml --out /tmp/builtin_spec/vernier_core.toml --jobs 4`
-(at commit 7a321bb with the pinned packages) exits 1 and reports lsb from
+(at commit 8841df1, with the pinned packages) exits 1 and reports lsb from
 45.91 ps (ff, 85 C) to 104.8 ps (ss, -20 C) against 63 to 77 ps, and
 full_scale down to 11.75 ns against 16 ns.
 `make size` therefore sizes against `sizing/targets.toml`, which places the
@@ -212,10 +212,10 @@ signoff passes a bench's figures to goals only through a row.
 
 | run | time | where it was measured |
 |---|---|---|
-| `avelo-vernier size` (as `make size JOBS=3`) | 50 s wall, 1.7 core-minutes | on an 8-core machine shared with other simulations; the aim is under 60 s |
-| `make check-model`, all 30 ngspice runs | 9.6 core-minutes, 295 s wall with 2 jobs | `time python3 -m avelo_vernier.check_model --jobs 2 --skip-extracted` |
-| `make check-model`, runs from its cache | 1.8 core-minutes | the same command again, as under the swapped-equation fault |
-| conversion bench, one corner on the extracted core | 13 to 24 core-minutes | the nine runs of `signoff run` in `doc/timing.rst` |
+| `make size JOBS=4` | 48 s wall, 1.8 core-minutes | the run that wrote the committed prediction table (commit a471b41), on an 8-core machine shared with other simulations |
+| `make check-model`, all 30 ngspice runs | 11.4 core-minutes, 346 s wall with 2 jobs | `python3 -m avelo_vernier.check_model --jobs 2` with an empty cache, code of commit 8d87d91 |
+| `make all unit check-model` | 14.2 core-minutes, 2.8 minutes wall with 8 jobs | the set-up of the timing report (commit a91c2e4), with an empty cache |
+| conversion bench, one corner on the extracted core | 12 to 23 core-minutes | the nine runs of the signoff run in `doc/timing.rst` (commit a91c2e4) |
 
 The timing report `doc/timing.rst` gives the whole sign-off run and the
 projection for a 2-core machine.
