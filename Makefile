@@ -9,8 +9,10 @@ PYTHON := $(VENV)/bin/python3
 INSTALLED := $(VENV)/.installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
+ifneq ($(MAKECMDGOALS),clean)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; point it at the folder that holds the ihp-sg13g2 kit)
+endif
 endif
 
 JOBS ?= $(shell nproc)

@@ -173,7 +173,7 @@ def differences(committed, built, committed_source, built_source):
         problems.append(f"row sigma(delta): only one of {committed_source} and {built_source} has it")
     elif committed["sigma"] is not None:
         if committed["sigma"][:2] != built["sigma"][:2]:
-            problems.append(f"row sigma(delta): taken at different points")
+            problems.append("row sigma(delta): taken at different points")
         elif abs(committed["sigma"][2] - built["sigma"][2]) > SIGMA_TOLERANCE:
             problems.append(f"row sigma(delta): {committed_source} has {committed['sigma'][2]:g} ps, "
                             f"{built_source} has {built['sigma'][2]:g} ps (tolerance {SIGMA_TOLERANCE:g})")

@@ -617,12 +617,12 @@ def fresh_environment():
     check.environment.cache_clear()
 
 
-def stub_environment(monkeypatch, kit="kit-a", version="ngspice-45"):
+def stub_environment(monkeypatch, digest="digest-a", version="ngspice-45"):
     calls = {"kit": 0, "version": 0}
 
     def kit_digest():
         calls["kit"] += 1
-        return kit
+        return digest
 
     def ngspice_version():
         calls["version"] += 1
@@ -641,7 +641,7 @@ def test_cache_key_follows_the_kit_and_ngspice(monkeypatch, fresh_environment):
     stub_environment(monkeypatch)
     assert check.deck_key(deck) == first
     print("checking the cache key after a kit update and after an ngspice update")
-    stub_environment(monkeypatch, kit="kit-b")
+    stub_environment(monkeypatch, digest="digest-b")
     assert check.deck_key(deck) != first
     stub_environment(monkeypatch, version="ngspice-46")
     assert check.deck_key(deck) != first
