@@ -39,7 +39,7 @@ Other targets:
 | `make venv` | creates or renews `.venv` after a change of `pyproject.toml` or `constraints.txt` |
 | `make size` | runs `avelo-vernier size` on the release's sizing targets and rewrites `sizing/vernier_core.toml` and its table of predictions |
 | `make check-model` | compares the tool's tau_s, tau_f, delta and S with ngspice at the ten sizings in `tests/cases/` |
-| `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (about 3 core-minutes) |
+| `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (not timed in this release) |
 
 `make` runs the sizing search into `build/sizing/` and stops if the sizing
 file that it writes differs from the committed one in any byte, or if its
@@ -49,7 +49,9 @@ last digit (`python3 -m avelo_vernier.predicted`, whose tolerances are
 listed in `avelo_vernier/predicted.py`). The table is compared figure by
 figure because numpy and scipy releases move its last digit. One 5 nm
 step of any starving width moves the LSB by at least 0.7 ps, fourteen times
-its tolerance, so a real change of the sizing still fails there.
+its tolerance (the tool's prediction at tt, 27 C with each of the four
+widths one step wider; `tests/test_predicted.py` repeats it for two of
+them), so a real change of the sizing still fails there.
 
 ## The sizing tool
 
@@ -81,15 +83,16 @@ sizing/vernier_core.toml --out /tmp/builtin_spec/vernier_core.toml --jobs 4`
 45.91 ps (ff, 85 C) to 104.8 ps (ss, -20 C) against 63 to 77 ps, and
 full_scale down to 11.75 ns against 16 ns.
 `make size` therefore sizes against `sizing/targets.toml`, which places the
-LSB at the typical corner and 27 C only.
+LSB at the typical corner and 27 C only. signoff still judges every row at
+every corner and temperature, and those rows stay in `signoff/pending`.
 
 The search itself is judged as the row `target`: at the target corner and
 temperature, tau_s must lie within 1 % and the LSB within 2 % of their
 targets. The LSB tolerance is one 5 nm step of the fast ring's width, which
-moves delta by about 1.4 ps, and the search ends when the next step would
-give a sizing that it has already tried. A search that misses the row, or
-runs out of steps outside it, exits 1 like any other unmet row. signoff still judges every row at
-every corner and temperature, and those rows stay in `signoff/pending`.
+moved delta by 1.45 ps between the last two steps of the search that
+`make size` logs, and the search ends when the next step would give a
+sizing that it has already tried. A search that misses the row, or runs
+out of steps outside it, exits 1 like any other unmet row.
 
 The model behind the tool:
 
