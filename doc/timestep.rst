@@ -16,15 +16,15 @@ time that ngspice reports for the whole run.
 ============  =======  =============  ============  ========  =====
 maximum step  lsb_ps   delta_even_ps  delta_odd_ps  tau_s_ns  CPU s
 ============  =======  =============  ============  ========  =====
-10 ps         173.321  84.654         261.987       4.2327    1550
-5 ps          173.320  84.658         261.982       4.2327    2590
+10 ps         173.321  84.654         261.987       4.2327    890
+5 ps          173.320  84.658         261.982       4.2327    1532
 moved         0.000    0.004          0.004
 ============  =======  =============  ============  ========  =====
 
 Source of the numbers
 ---------------------
 
-The numbers above were written by this command, run from the project's root at commit 8841df1 with uncommitted changes::
+The numbers above were written by this command, run from the project's root at commit 5fefea4::
 
     python3 benches/timestep.py --netlist build/timestep/vernier_core_extracted.spice --header build/timestep/header_extracted.spice --work build/timestep/extracted --out doc/timestep.rst --about 'signoff'"'"'s extracted netlist of vernier_core with parasitics rc, copied from the signoff run of doc/timing.rst'
 
