@@ -108,32 +108,8 @@ def device_model(device):
     return device.model if isinstance(device, circuit.Mos) else "rppd"
 
 
-def instance_multipliers(text, source):
-    """Refuse an m other than 1 on an instance of a subcircuit.
-
-    Older versions of spice_netlist.flatten drop the m of a subcircuit
-    instance, so the netlist lines are read here as well.
-    """
-    try:
-        subckts = spice_netlist.parse(text)
-    except spice_netlist.NetlistFormatError as error:
-        raise CheckError(f"{source}: {error}") from None
-    for name, (_, body) in subckts.items():
-        for line in body:
-            words = line.split()
-            positional = [word for word in words[1:] if "=" not in word]
-            if not positional or positional[-1] in spice_netlist.PRIMITIVES:
-                continue
-            for word in words[1:]:
-                key, _, value = word.partition("=")
-                if key.lower() == "m" and spice_netlist._value(value) != 1.0:
-                    raise CheckError(f"{source}: {name}.{words[0]} (an instance of {positional[-1]}) "
-                                     f"has m={value}, the sizing gives one instance")
-
-
 def verify_sizes(text, sizes, source):
     """Refuse a netlist whose devices do not carry the sizes of the case."""
-    instance_multipliers(text, source)
     try:
         _, found = spice_netlist.flatten(text, circuit.TOP)
     except spice_netlist.NetlistFormatError as error:
@@ -156,7 +132,7 @@ def verify_sizes(text, sizes, source):
         if "nf" in size and params.get("ng") != size["nf"]:
             raise CheckError(f"{source}: {path} has ng={params.get('ng')}, the sizing gives {size['nf']} fingers")
 
-        # m is the product over the hierarchy once flatten multiplies it out
+        # flatten multiplies m through the instances above the device
         count = params.get("m", 1.0)
         if not isinstance(count, (int, float)) or count != 1:
             raise CheckError(f"{source}: {path} has an effective m={count}, the sizing gives one device")

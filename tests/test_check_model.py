@@ -324,8 +324,8 @@ def test_the_committed_netlist_carries_its_sizes(core_netlist):
     (("vdl_bias", "XR1", set_param("w", "1.1u")), r"xbias\.XR1 has w=1\.1e-06"),
     (("vdl_cell_f", "XMNS", lambda line: line.replace("sg13_lv_nmos", "sg13_lv_pmos")), "is a sg13_lv_pmos"),
     (("vdl_cell_f", "XMNS", set_param("m", "2")), r"xring_f\.xc0\.XMNS has an effective m=2"),
-    (("vdl_ring_f", "xc3", lambda line: line + " m=2"), r"vdl_ring_f\.xc3 \(an instance of vdl_cell_f\) has m=2"),
-    (("vernier_core", "xring_s", lambda line: line + " m=2"), r"xring_s \(an instance of vdl_ring_s\) has m=2"),
+    (("vdl_ring_f", "xc3", lambda line: line + " m=2"), r"xring_f\.xc3\.\S+ has an effective m=2"),
+    (("vernier_core", "xring_s", lambda line: line + " m=2"), r"xring_s\.\S+ has an effective m=2"),
 ])
 def test_a_device_off_its_sizing_fails(core_netlist, edit, message):
     subckt, device, change = edit

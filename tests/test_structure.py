@@ -190,20 +190,16 @@ STARVING_N = "XMNS ns vbn vssa vssa sg13_lv_nmos w=10u l=0.3u ng=4 m=1"
 STARVING_P = "XMPS ps vbp vdda vdda sg13_lv_pmos w=9.36u l=0.3u ng=24 m=1"
 
 
-def test_starving_device_in_the_bias_is_found(core_netlist):
-    text = before_ends(core_netlist.read_text(), "vdl_bias", STARVING_N)
+@pytest.mark.parametrize("subckt, line, expected", [
+    ("vdl_bias", STARVING_N, "xbias.XMNS: starving device outside a ring"),
+    ("vernier_core", STARVING_P, "XMPS: starving device outside a ring"),
+])
+def test_starving_device_outside_a_ring_is_found(core_netlist, subckt, line, expected):
+    text = before_ends(core_netlist.read_text(), subckt, line)
     ports, devices = spice_netlist.flatten(text, "vernier_core")
     problems = structure.shared_bias(devices)
-    print("MNS inside vdl_bias:\n" + "\n".join(problems))
-    assert problems == ["xbias.XMNS: starving device outside a ring"]
-
-
-def test_starving_device_at_the_top_is_found(core_netlist):
-    text = before_ends(core_netlist.read_text(), "vernier_core", STARVING_P)
-    ports, devices = spice_netlist.flatten(text, "vernier_core")
-    problems = structure.shared_bias(devices)
-    print("MPS at the top level:\n" + "\n".join(problems))
-    assert problems == ["XMPS: starving device outside a ring"]
+    print(f"{line.split()[0]} inside {subckt}:\n" + "\n".join(problems))
+    assert problems == [expected]
 
 
 def test_missing_or_extra_starving_devices_are_found(core_netlist):
