@@ -26,7 +26,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 NETLIST := build/xschem/vernier_core.spice
 GDS := build/gds/vernier_core.gds
 
-.PHONY: all venv size sizing-check schematics netlist layout test unit signoff check-model check-model-extracted tables clean
+.PHONY: all venv size sizing-check schematics netlist layout test unit signoff check-model check-model-extracted check-mismatch tables clean
 
 all: sizing-check netlist layout
 
@@ -43,7 +43,8 @@ $(INSTALLED): pyproject.toml constraints.txt
 sizing-check: $(INSTALLED)
 	$(PYTHON) -m avelo_vernier.cli size --spec $(TARGETS) --base $(SIZING) --out build/sizing/vernier_core.toml --jobs $(JOBS)
 	cmp build/sizing/vernier_core.toml $(SIZING) || { echo "the committed sizing file is not the tool's; run make size"; exit 1; }
-	$(PYTHON) -m avelo_vernier.predicted sizing/vernier_core.predicted.md build/sizing/vernier_core.predicted.md
+	$(PYTHON) -m avelo_vernier.predicted sizing/vernier_core.predicted.md build/sizing/vernier_core.predicted.md \
+		--budget sizing/vernier_core.mismatch.md build/sizing/vernier_core.mismatch.md
 
 # Sizing search that rewrites the committed sizing file and its table
 size: $(INSTALLED)
@@ -81,6 +82,10 @@ check-model: $(INSTALLED)
 # The tool beside signoff's conversion run on the extracted core
 check-model-extracted: $(INSTALLED)
 	$(PYTHON) -m avelo_vernier.check_model --extracted-only
+
+# Tool's mismatch model against 40 fixed-seed Monte Carlo samples of both rings
+check-mismatch: $(INSTALLED)
+	$(PYTHON) -m avelo_vernier.check_mismatch --jobs $(JOBS)
 
 # Device tables (committed), rebuilt on request only
 tables: $(INSTALLED)

@@ -378,7 +378,7 @@ def model(sizing):
     tool is reported as a failure of its sizing rather than lost.
     """
     try:
-        return vernier.predict(load(sizing), CORNER, TEMP, NOMINAL, mismatch=False), None
+        return vernier.predict(load(sizing), CORNER, TEMP, NOMINAL), None
     except (ModelError, SizingError) as failure:
         return None, str(failure)
     except Exception as failure:
@@ -823,7 +823,7 @@ def compare_bench(chosen, path=None, extracted=None, failed=None):
         return None
     try:
         measured = bench_figures(path)
-        predicted = vernier.predict(load(chosen), "tt", 27.0, NOMINAL, mismatch=False, supply=False)
+        predicted = vernier.predict(load(chosen), "tt", 27.0, NOMINAL, supply=False)
     except (CheckError, SizingError, ModelError) as error:
         print(f"  FAILED: {error}")
         if failed is not None:

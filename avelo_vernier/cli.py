@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 
-from . import race, sizing
+from . import mismatch, race, sizing
 from .delay import ModelError
 from .devices import TableError
 from .sizing_file import DEFAULT, SizingError
@@ -25,13 +25,17 @@ def main(argv=None):
     racing.add_argument("--shots", type=int, default=1000)
     racing.add_argument("--seed", type=int, default=1)
     racing.add_argument("--mismatch-s", type=float, help="per-stage mismatch of the slow ring in ps "
-                        "(default: sqrt(2) times the tool's sigma_tau_s, the sigma of one edge)")
+                        "(default: the tool's whole-cell sigma of one edge)")
     racing.add_argument("--mismatch-f", type=float, help="per-stage mismatch of the fast ring in ps "
-                        "(default: sqrt(2) times the tool's sigma_tau_f)")
+                        "(default: the tool's whole-cell sigma of one edge)")
     racing.add_argument("--jitter-launch", type=float, default=0.0, help="START and STOP launch jitter in ps")
     racing.add_argument("--jitter-stage", type=float, default=0.0, help="jitter of every stage in ps")
     racing.add_argument("--png", default=str(race.PNG), help="plot to write")
+    spread = commands.add_parser("mismatch", help="mismatch budget of the cells, device by device")
+    spread.add_argument("--sizing", default=str(DEFAULT), help="sizing file (default: the committed one)")
     args = parser.parse_args(argv)
+    if args.command == "mismatch":
+        return mismatch.main(["--sizing", args.sizing])
     if args.command == "race":
         return race_command(args)
 

@@ -28,6 +28,9 @@ EXTENSION = 0.1
 OVERSHOOT = 0.04
 CURRENT_FLOOR = 1e-15
 
+# Devices behind the cached restoring-inverter tables
+RESTORING_KEYS = ("cell.rest_n", "cell.rest_p")
+
 NODE_POINTS = 121
 SHARING_PASSES = 4
 BISECTIONS = 32
@@ -131,7 +134,7 @@ class Device:
     table query is far too slow inside the delay integration.
     """
 
-    def __init__(self, tables, model, size, corner, temp):
+    def __init__(self, tables, model, size, corner, temp, shift=0.0, gain=1.0):
         self.tables = tables
         self.model = model
         self.w = float(size["w"])
@@ -139,6 +142,9 @@ class Device:
         self.nf = int(size["nf"])
         self.corner = corner
         self.temp = float(temp)
+        # Mismatch of this one device: threshold magnitude raised by shift in V, current scaled by gain
+        self.shift = float(shift)
+        self.gain = float(gain)
         self._splines = {}
         self._body = None
 
@@ -171,24 +177,25 @@ class Device:
         if np.any(vgs > TABLE_TOP + EXTENSION) or np.any(vds > TABLE_TOP + EXTENSION):
             raise ModelError(f"{self}: bias beyond {TABLE_TOP + EXTENSION:g} V "
                              f"(vgs {np.max(vgs):.3f} V, vds {np.max(vds):.3f} V)")
+        vgs = np.maximum(vgs - self.shift, 0.0)
         vgs_in = np.clip(vgs, 0.0, TABLE_TOP)
         vds_in = np.clip(vds, TABLE_VDS_LOW, TABLE_TOP)
-        value = self._sample("id", vgs_in, vds_in)
+        value = self._sample("id", vgs_in, vds_in) * self.gain
 
         # Extend past the top of the table with the local slopes
         over_gate = np.maximum(vgs - TABLE_TOP, 0.0)
         over_drain = np.maximum(vds - TABLE_TOP, 0.0)
         if np.any(over_gate > 0) or np.any(over_drain > 0):
             step = 0.02
-            gate_slope = (value - self._sample("id", vgs_in - step, vds_in)) / step
-            drain_slope = (value - self._sample("id", vgs_in, vds_in - step)) / step
+            gate_slope = (value - self._sample("id", vgs_in - step, vds_in) * self.gain) / step
+            drain_slope = (value - self._sample("id", vgs_in, vds_in - step) * self.gain) / step
             value = value + gate_slope * over_gate + drain_slope * over_drain
 
         return np.where(vds < TABLE_VDS_LOW, value * np.maximum(vds, 0.0) / TABLE_VDS_LOW, value)
 
     def capacitance(self, quantity, vgs, vds):
         """cgg, cgs or cgd in F; a bias outside the table takes its nearest edge."""
-        vgs = np.clip(np.asarray(vgs, dtype=float), 0.0, TABLE_TOP)
+        vgs = np.clip(np.asarray(vgs, dtype=float) - self.shift, 0.0, TABLE_TOP)
         vds = np.clip(np.asarray(vds, dtype=float), TABLE_VDS_LOW, TABLE_TOP)
         return self._sample(quantity, vgs, vds)
 
@@ -249,22 +256,35 @@ class Device:
 class Devices:
     """The devices of one sizing at one corner and temperature, built once."""
 
-    def __init__(self, sizes, corner, temp, tables=None):
+    def __init__(self, sizes, corner, temp, tables=None, offsets=None):
         self.sizes = sizes
         self.corner = corner
         self.temp = float(temp)
         self.tables = tables if tables is not None else DeviceTables()
+        # key: (threshold shift in V, current gain) of a mismatched device
+        self.offsets = dict(offsets or {})
         self.models = {device.key: device.model for sub in circuit.core(sizes)
                        for device in sub.devices if isinstance(device, circuit.Mos)}
         self._built = {}
         self.cache = {}
+
+    def mismatched(self, key, shift, gain):
+        """A copy with one more device mismatched, sharing every device and table that it leaves alone."""
+        other = Devices(self.sizes, self.corner, self.temp, self.tables, {**self.offsets, key: (shift, gain)})
+        other.models = self.models
+        other._built = {name: device for name, device in self._built.items() if name != key}
+        if key not in RESTORING_KEYS:
+            other.cache = self.cache
+        return other
 
     def __call__(self, key):
         if key not in self._built:
             section, name = key.split(".")
             if key not in self.models:
                 raise ModelError(f"{key} is not a transistor of the core")
-            self._built[key] = Device(self.tables, self.models[key], self.sizes[section][name], self.corner, self.temp)
+            shift, gain = self.offsets.get(key, (0.0, 1.0))
+            self._built[key] = Device(self.tables, self.models[key], self.sizes[section][name], self.corner,
+                                      self.temp, shift, gain)
         return self._built[key]
 
 
@@ -498,7 +518,7 @@ class InputEdge:
 
 
 def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, current_scale=1.0, wave=None,
-         supply=False):
+         supply=False, fixed_input=False):
     """One edge of the cell, timed from its input crossing VDD / 2.
 
     falling is True for the starved node falling through the NMOS starving
@@ -507,8 +527,12 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
     repeated with its own output as the next input until the delay settles.
     wave, the output edge of a like cell (an InputEdge), gives a first input
     that settles in fewer passes. supply adds the charge that the restoring
-    inverter draws from the supply over the whole edge.
+    inverter draws from the supply over the whole edge. fixed_input runs
+    one pass on wave as it stands, for a cell that differs from the one
+    before it.
     """
+    if fixed_input and wave is None:
+        raise ModelError("a fixed input needs the edge of the cell before")
     conducting = Stack(devices, ring, vdd, bias, falling, extra_current, current_scale)
     half = vdd / 2
     grid = np.linspace(-OVERSHOOT, vdd + OVERSHOOT, NODE_POINTS)
@@ -567,7 +591,7 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
         change = abs(crossing - previous) if previous is not None else math.inf
         previous = crossing
         used = source
-        if change < CONVERGED or (passes > 1 and change < SETTLING_STEP):
+        if fixed_input or change < CONVERGED or (passes > 1 and change < SETTLING_STEP):
             break
         source = InputEdge(vdd, solution.sol, crossing)
     else:

@@ -194,13 +194,49 @@ def compare(committed_path, built_path):
     return differences(read(committed_path), read(built_path), str(committed_path), str(built_path))
 
 
+# Mismatch budget: every number within this fraction, or this much in its last printed places
+BUDGET_RELATIVE = 0.005
+BUDGET_ABSOLUTE = 0.05
+
+
+def budget_differences(committed_text, built_text, committed_source, built_source):
+    """Numbers of the mismatch budget that the built one does not repeat; the words must be the same."""
+    problems = []
+    committed_lines, built_lines = committed_text.splitlines(), built_text.splitlines()
+    if len(committed_lines) != len(built_lines):
+        return [f"{committed_source} has {len(committed_lines)} lines and {built_source} {len(built_lines)}"]
+    for number, (old, new) in enumerate(zip(committed_lines, built_lines), 1):
+        old_numbers, new_numbers = NUMBER.findall(old), NUMBER.findall(new)
+        if NUMBER.sub("#", old) != NUMBER.sub("#", new) or len(old_numbers) != len(new_numbers):
+            problems.append(f"line {number}: {committed_source} has '{old}', {built_source} has '{new}'")
+            continue
+        for before, after in zip(old_numbers, new_numbers):
+            before, after = float(before), float(after)
+            if abs(after - before) > max(BUDGET_ABSOLUTE, BUDGET_RELATIVE * abs(before)):
+                problems.append(f"line {number}: {committed_source} has {before:g}, {built_source} has {after:g}")
+    return problems
+
+
+def compare_budget(committed_path, built_path):
+    texts = []
+    for path in (committed_path, built_path):
+        if not Path(path).is_file():
+            raise TableError(f"{path}: mismatch budget not found")
+        texts.append(Path(path).read_text(errors="replace"))
+    return budget_differences(*texts, str(committed_path), str(built_path))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m avelo_vernier.predicted")
     parser.add_argument("committed")
     parser.add_argument("built")
+    parser.add_argument("--budget", nargs=2, metavar=("COMMITTED", "BUILT"),
+                        help="mismatch budgets to compare as well")
     args = parser.parse_args(argv)
     try:
         problems = compare(args.committed, args.built)
+        if args.budget:
+            problems += compare_budget(*args.budget)
     except TableError as error:
         print(f"predicted: {error}", file=sys.stderr)
         return 1

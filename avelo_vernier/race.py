@@ -516,17 +516,20 @@ def run_counter(stimulus, cases, folder, verilog=VERILOG):
 
 
 def sizing_rings(sizing, tables=None):
-    """Stage delays of both rings per polarity, and the tool's per-stage mismatch, at tt and 27 C."""
-    from avelo_vernier import sizing_file, vernier
+    """Stage delays of both rings per polarity, and the tool's per-edge mismatch, at tt and 27 C."""
+    from avelo_vernier import mismatch, sizing_file, vernier
 
-    figures = vernier.predict(sizing_file.load(sizing), "tt", 27.0, tables=tables, mismatch=True, supply=False)
+    sizes = sizing_file.load(sizing)
+    figures = vernier.predict(sizes, "tt", 27.0, tables=tables, supply=False)
+    spread = mismatch.budget(sizes, tables=tables)["sigma_edge"]
 
-    # The tool's sigma_tau is that of the mean of a stage's two edges; one edge
-    # spreads about sqrt(2) wider when both edges spread alike
+    # The race model takes one spread per ring; both polarities enter it by their mean square
+    def one_edge(ring):
+        return math.sqrt((spread[(ring, True)] ** 2 + spread[(ring, False)] ** 2) / 2)
     return {
         "slow": stages(figures["tau_s_rising"], figures["tau_s_falling"]),
         "fast": stages(figures["tau_f_rising"], figures["tau_f_falling"]),
-        "sigma_slow": math.sqrt(2) * figures["sigma_tau_s"], "sigma_fast": math.sqrt(2) * figures["sigma_tau_f"],
+        "sigma_slow": one_edge("s"), "sigma_fast": one_edge("f"),
         "tau_s": figures["tau_s"], "tau_f": figures["tau_f"],
     }
 

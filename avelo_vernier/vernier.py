@@ -11,7 +11,6 @@ CODES = 256
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 SUPPLY_STEP = 0.05
-MISMATCH_STEP = 0.01
 
 
 def lsb(tau_s, tau_f):
@@ -88,56 +87,7 @@ def converting_current(devices, vdd, reference, edges, taus):
     return reference["supply"] + rings
 
 
-def sigma_delta(devices, vdd, reference, edges, proportional, cells):
-    """Standard deviation of the LSB from the starving devices' mismatch.
-
-    Each starving device's current varies by
-
-        sigma(I) / I = sqrt((gm / I)^2 sigma(VT)^2 + sigma(beta)^2),
-
-    with the single-device sigma(VT) = A_VT / sqrt(2 W L) and
-    sigma(beta) = A_beta / sqrt(2 W L), A being the kit's Pelgrom
-    coefficient of a pair. The edge moves by (d t / d ln I) sigma(I) / I,
-    so a cell's stage delay, the mean of its two edges, spreads by
-
-        sigma(tau)^2 = (sigma(t_falling)^2 + sigma(t_rising)^2) / 4.
-
-    The code at 8 L + c collects each cell's error L or L + 1 times, so at
-    full scale every cell counts equally and the mean code width spreads by
-
-        sigma(delta) = sqrt(sum over both rings' cells of sigma(tau)^2) / N.
-    """
-    extra = bias.proportional_current(vdd, proportional)
-    spread = {}
-    for ring in ("s", "f"):
-        section = "slow" if ring == "s" else "fast"
-        edge_sigma = []
-        for falling, key in ((True, f"{section}.starve_n"), (False, f"{section}.starve_p")):
-            device = devices(key)
-            size = devices.sizes[section][key.split(".")[1]]
-            gate = reference["vbn"] if falling else vdd - reference["vbp"]
-            current = float(device.current(gate, vdd / 2))
-            gm = float(device.current(gate + 1e-3, vdd / 2) - device.current(gate - 1e-3, vdd / 2)) / 2e-3
-            mismatch = devices.tables.mismatch(device.model)
-            area = size["w"] * size["l"]
-            sigma_vt = mismatch["a_vt_mv_um"] * 1e-3 / math.sqrt(2 * area)
-            sigma_beta = mismatch["a_beta_pct_um"] * 1e-2 / math.sqrt(2 * area)
-            relative = math.hypot(gm / current * sigma_vt, sigma_beta)
-            scaled = delay.edge(devices, ring, vdd, reference, falling, extra_current=extra,
-                                current_scale=1 + MISMATCH_STEP, wave=edges[(ring, falling)].wave)
-            slope = (scaled.delay - edges[(ring, falling)].delay) / math.log(1 + MISMATCH_STEP)
-            edge_sigma.append(abs(slope) * relative)
-        spread[ring] = math.sqrt(edge_sigma[0] ** 2 + edge_sigma[1] ** 2) / 2
-
-    # Accumulate over the cells of both rings
-    total = 0.0
-    for _ in range(cells):
-        total += spread["s"] ** 2 + spread["f"] ** 2
-    return math.sqrt(total) / cells, spread
-
-
-def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.0, mismatch=True,
-            supply=True):
+def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.0, supply=True):
     """Every predicted figure of one sizing at one corner, temperature and supply.
 
     corner is the MOS corner; the rppd corner follows it (tt with typ, ss
@@ -191,9 +141,6 @@ def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.
         currents = bias.starving_currents(devices, vdd, reference, ring)
         figures[f"starve_n_{ring}"] = currents["n"]
         figures[f"starve_p_{ring}"] = currents["p"]
-    if mismatch:
-        figures["sigma_delta"], spread = sigma_delta(devices, vdd, reference, edges, proportional, cells)
-        figures["sigma_tau_s"], figures["sigma_tau_f"] = spread["s"], spread["f"]
     return figures
 
 

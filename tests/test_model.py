@@ -91,7 +91,7 @@ def test_uniform_interpolation_is_exact_on_nodes_and_holds_ends():
 
 
 def test_prediction_of_a_pinned_sizing():
-    figures = vernier.predict(load(CASES / "model_sizing_01.toml"), mismatch=False)
+    figures = vernier.predict(load(CASES / "model_sizing_01.toml"), )
     print({key: value for key, value in figures.items() if key in ("tau_s", "tau_f", "delta", "sensitivity")})
     assert 2e-9 < figures["tau_f"] < figures["tau_s"] < 5e-9
     assert figures["range"] == pytest.approx(256 * figures["delta"])

@@ -122,7 +122,7 @@ def test_one_grid_step_of_a_starving_width_fails(ring, device, step):
     sizes = sizing_file.load(ROOT / "sizing" / "vernier_core.toml")
     sizes[ring][device]["w"] = round(sizes[ring][device]["w"] + step * sizing_file.GRID, 6)
     print(f"predicting tt, 27 C with {ring} {device} at {sizes[ring][device]['w']} um")
-    figures = vernier.predict(sizes, "tt", 27.0, 1.2, DeviceTables(), mismatch=False)
+    figures = vernier.predict(sizes, "tt", 27.0, 1.2, DeviceTables())
     committed = predicted.read(ROOT / "sizing" / "vernier_core.predicted.md")
     built = copy.deepcopy(committed)
     built["points"]["tt, 27 C"] = point_line(figures)
@@ -153,3 +153,30 @@ def test_target_row_takes_each_figure_tolerance(tmp_path, old, new, passes):
     problems = predicted.compare(committed, built)
     print(problems)
     assert (problems == []) is passes
+
+
+# Mismatch budget beside the table
+BUDGET = "| cell.rest_n | 33.55 | 60.94 |\n| chips beyond either | 100.00% |\n"
+
+
+def test_budget_repeated_within_its_tolerance_passes():
+    built = BUDGET.replace("60.94", "60.98").replace("33.55", "33.60")
+    assert predicted.budget_differences(BUDGET, built, "committed", "built") == []
+
+
+@pytest.mark.parametrize("old, new", [("60.94", "61.30"), ("33.55", "33.35"), ("100.00", "99.40")])
+def test_budget_number_just_past_its_tolerance_fails(old, new):
+    problems = predicted.budget_differences(BUDGET, BUDGET.replace(old, new), "committed", "built")
+    assert len(problems) == 1 and "line" in problems[0]
+
+
+def test_budget_with_other_words_or_lines_fails():
+    assert predicted.budget_differences(BUDGET, BUDGET.replace("rest_n", "rest_p"), "a", "b")
+    assert predicted.budget_differences(BUDGET, BUDGET + "| extra | 1 |\n", "a", "b")
+    assert predicted.budget_differences(BUDGET, BUDGET.replace("60.94", "60.94 1.0"), "a", "b")
+
+
+def test_missing_budget_fails(tmp_path):
+    (tmp_path / "committed.md").write_text(BUDGET)
+    with pytest.raises(predicted.TableError):
+        predicted.compare_budget(tmp_path / "committed.md", tmp_path / "built.md")

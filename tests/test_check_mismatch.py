@@ -1,0 +1,264 @@
+import math
+import re
+import sys
+import types
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from avelo_vernier import check_mismatch as check
+
+LAUNCH = 40e-9
+# Stage delays of the rings with the starved node falling (even laps) and rising (odd laps)
+STAGES = {("s", True): 3300e-12, ("f", True): 3230e-12, ("s", False): 3500e-12, ("f", False): 3428e-12}
+NETLIST = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
+
+
+def offset(seed, ring, cell, falling):
+    """A fixed few ps per cell and sample, so that no two samples are alike."""
+    return ((seed * 7 + cell * 3 + (ring == "s") * 5 + falling) % 5 - 2) * 4e-12
+
+
+def edge_times(seed=1):
+    times = {}
+    for ring in check.RINGS:
+        now = LAUNCH + 0.2e-9
+        for number, (lap, tap) in enumerate(check.EDGES):
+            if number:
+                falling = lap % 2 == 0
+                now += STAGES[(ring, falling)] + offset(seed, ring, tap, falling)
+            times[f"t_{ring}{tap}_l{lap}"] = now
+    return times
+
+
+def log_text(times=None, extra=""):
+    """A log as ngspice writes it, with every measurement of the check."""
+    times = edge_times() if times is None else times
+    lines = ["Circuit: * mismatch check, sample 1", "", "doAnalyses: pause requested", "tran simulation interrupted"]
+    lines += [f"{name:<20}=  {value:.6e}" for name, value in times.items()]
+    lines += ["vbn_enable          =  4.155143e-01", "vbn_launch          =  4.155188e-01",
+              "vbp_enable          =  5.938552e-01", "vbp_launch          =  5.938470e-01"]
+    return "\n".join(lines) + extra + "\nTotal analysis time (seconds) = 18.1\n"
+
+
+def figures_of(text):
+    return check.sample_figures(check.parse_log(text))
+
+
+def measured(**values):
+    base = {"sigma_width": {True: 100e-12, False: 80e-12}, "sigma_lsb": 20e-12}
+    base.update(values)
+    return base
+
+
+def tool(**values):
+    base = {"sigma_width": {True: 100e-12, False: 80e-12}, "sigma_lsb": 20e-12, "lsb": 70e-12,
+            "fail_share": 0.5, "sigma_edge": {(ring, falling): 50e-12 for ring in "sf" for falling in (True, False)}}
+    base.update(values)
+    return base
+
+
+# Comparison
+
+@pytest.mark.parametrize("label, name, polarity", check.FIGURES)
+@pytest.mark.parametrize("ratio, passed", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False),
+                                           (2.0, False)])
+def test_each_gated_figure_against_its_bound(label, name, polarity, ratio, passed):
+    samples = measured()
+    predicted = tool()
+    if polarity is None:
+        predicted[name] = samples[name] * ratio
+    else:
+        predicted[name] = dict(samples[name])
+        predicted[name][polarity] = samples[name][polarity] * ratio
+    rows = {row[0]: row for row in check.compare(predicted, samples)}
+    assert rows[label][3] == pytest.approx(ratio)
+    assert rows[label][4] is passed
+    assert all(row[4] for other, row in rows.items() if other != label)
+
+
+def test_a_zero_sample_sigma_fails():
+    rows = check.compare(tool(), measured(sigma_lsb=0.0))
+    assert [row[0] for row in rows if not row[4]] == ["sigma(LSB)"]
+
+
+@pytest.mark.parametrize("broken", [{"sigma_lsb": math.nan}, {"sigma_width": {True: 1e-10}},
+                                    {"fail_share": "half"}, {"sigma_edge": {}}])
+def test_a_missing_or_garbled_tool_figure_is_refused(broken):
+    with pytest.raises(check.CheckError):
+        check.tool_figures(tool(**broken))
+
+
+# Statistics
+
+def test_pooled_sigma_by_hand():
+    # Cell A 0, 3, 6 and cell B 10, 13, 16 ps: 18 + 18 ps^2 about their own means,
+    # over 2 cells times (3 - 1) degrees of freedom, is 9 ps^2, so sigma is 3 ps.
+    # Pooling without the cell means would give 6.2 ps, and 3 * 2 degrees of freedom 2.4 ps.
+    rows = [[0e-12, 10e-12], [3e-12, 13e-12], [6e-12, 16e-12]]
+    assert check.pooled_sigma(rows) == pytest.approx(3e-12)
+
+
+def test_pooled_sigma_needs_two_samples():
+    with pytest.raises(check.CheckError):
+        check.pooled_sigma([[1e-12, 2e-12]])
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_dnl_and_inl_in_both_orders(order):
+    values = {1: {"dnl": 0.62, "inl": 0.4}, 2: {"dnl": 0.31, "inl": 1.7}}
+    samples = {seed: values[seed] for seed in order}
+    assert check.worst(samples, "dnl") == (1, 0.62)
+    assert check.worst(samples, "inl") == (2, 1.7)
+
+
+def test_summary_counts_samples_past_either_limit():
+    samples = {seed: figures_of(log_text(edge_times(seed))) for seed in (1, 2, 3)}
+    samples[1] = dict(samples[1], dnl=0.51, inl=0.2)
+    samples[2] = dict(samples[2], dnl=0.2, inl=1.01)
+    samples[3] = dict(samples[3], dnl=0.5, inl=1.0)
+    assert check.summary(samples)["failing"] == 2
+
+
+# Logs and figures of one sample
+
+def test_a_good_log_gives_stage_delays_and_widths():
+    figures = figures_of(log_text(edge_times(1)))
+    stage = figures["stages"][("s", check.EVEN_LAP)][3]
+    assert stage == pytest.approx(STAGES[("s", True)] + offset(1, "s", 3, True), abs=1e-15)
+    width = figures["widths"][check.ODD_LAP][0]
+    expected = STAGES[("s", False)] - STAGES[("f", False)] + offset(1, "s", 0, False) - offset(1, "f", 0, False)
+    assert width == pytest.approx(expected, abs=1e-15)
+    widths = figures["widths"][check.EVEN_LAP] + figures["widths"][check.ODD_LAP]
+    assert figures["lsb"] == pytest.approx(sum(widths) / 16)
+    assert figures["dnl"] == pytest.approx(max(abs(value / figures["lsb"] - 1) for value in widths))
+
+
+def test_a_missing_measure_fails():
+    times = edge_times()
+    del times["t_f0_l3"]
+    with pytest.raises(check.CheckError, match="t_f0_l3"):
+        figures_of(log_text(times))
+
+
+def test_a_failed_measure_fails():
+    times = edge_times()
+    del times["t_s5_l2"]
+    text = log_text(times, "\nError: measure  t_s5_l2  when(WHEN) : out of interval"
+                           "\n meas tran t_s5_l2 when v(tap_s5)=0.6 rise=2 td=4e-08 failed!")
+    with pytest.raises(check.CheckError, match="t_s5_l2"):
+        figures_of(text)
+
+
+def test_a_garbled_number_fails():
+    text = re.sub(r"(t_s2_l1 += +)(\S+)", r"\g<1>5.0x6e-08", log_text())
+    assert "5.0x6e-08" in text
+    with pytest.raises(check.CheckError, match="t_s2_l1"):
+        figures_of(text)
+
+
+@pytest.mark.parametrize("first, second", [("t_f3_l1", "t_f4_l1"), ("t_s7_l0", "t_s0_l1"), ("t_s7_l2", "t_s0_l3")])
+def test_tap_times_out_of_order_fail(first, second):
+    times = edge_times()
+    times[first], times[second] = times[second], times[first]
+    with pytest.raises(check.CheckError, match="not after"):
+        figures_of(log_text(times))
+
+
+def test_a_bias_still_moving_at_the_launch_fails():
+    text = log_text().replace("vbn_launch          =  4.155188e-01", "vbn_launch          =  4.158188e-01")
+    with pytest.raises(check.CheckError, match="vbn"):
+        figures_of(text)
+
+
+def test_deck_measures_every_edge_with_its_seed():
+    text = check.deck(NETLIST, 17)
+    assert ".option seed=17" in text
+    assert "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert re.search(r"^meas tran t_f0_l3 when v\(tap_f0\)=0.6 fall=2 td=4e-08$", text, re.MULTILINE)
+    assert re.search(r"^meas tran t_s4_l2 when v\(tap_s4\)=0.6 rise=2 td=4e-08$", text, re.MULTILINE)
+    measures = re.findall(r"^meas tran (\S+)", text, re.MULTILINE)
+    assert sorted(measures) == sorted(check.measure_names())
+
+
+# Whole run, with ngspice replaced by made-up logs
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    """run() with made-up logs; the returned list records the seeds that were simulated."""
+    simulated = []
+
+    def simulate(job):
+        text, _ = job
+        seed = int(re.search(r"seed=(\d+)", text).group(1))
+        simulated.append(seed)
+        return log_text(edge_times(seed)), None, 1.0
+    monkeypatch.setattr(check.check_model, "build_netlist", lambda sizing, folder: NETLIST)
+    monkeypatch.setattr(check, "environment", lambda: "kit test\n")
+    monkeypatch.setattr(check.check_model, "simulate", simulate)
+    monkeypatch.setattr(check, "ProcessPoolExecutor", ThreadPoolExecutor)
+    return simulated
+
+
+def stub_tool(monkeypatch, figures):
+    module = types.ModuleType("avelo_vernier.mismatch")
+    module.predict = lambda sizes, corner="tt", temp=27.0, vdd=1.2, tables=None: figures
+    monkeypatch.setitem(sys.modules, "avelo_vernier.mismatch", module)
+    monkeypatch.setattr(check, "load", lambda path: {})
+
+
+def sample_summary(count=4):
+    return check.summary({seed: figures_of(log_text(edge_times(seed))) for seed in range(1, count + 1)})
+
+
+def test_whole_run_passes_with_the_samples_own_figures(fake_runs, monkeypatch, tmp_path, capsys):
+    found = sample_summary()
+    stub_tool(monkeypatch, tool(sigma_width=found["sigma_width"], sigma_lsb=found["sigma_lsb"]))
+    assert check.run(jobs=2, samples=4, build=tmp_path) == 0
+    assert sorted(fake_runs) == [1, 2, 3, 4]
+    assert "passed" in capsys.readouterr().out
+
+
+def test_whole_run_fails_with_a_tool_figure_twice_the_samples(fake_runs, monkeypatch, tmp_path, capsys):
+    found = sample_summary()
+    stub_tool(monkeypatch, tool(sigma_width={True: 2 * found["sigma_width"][True], False: found["sigma_width"][False]},
+                                sigma_lsb=found["sigma_lsb"]))
+    assert check.run(jobs=2, samples=4, build=tmp_path) == 1
+    assert "FAILED: sigma(delta_i) even lap" in capsys.readouterr().out
+
+
+def test_a_run_error_fails(fake_runs, monkeypatch, tmp_path, capsys):
+    good = check.check_model.simulate
+
+    def broken(job):
+        if "seed=3\n" in job[0]:
+            return None, "run.cir: ngspice exit 1", 1.0
+        return good(job)
+    monkeypatch.setattr(check.check_model, "simulate", broken)
+    assert check.run(jobs=2, samples=4, build=tmp_path, samples_only=True) == 1
+    assert "FAILED: sample 3: run.cir: ngspice exit 1" in capsys.readouterr().out
+
+
+def test_a_missing_tool_fails(fake_runs, monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "avelo_vernier.mismatch", None)
+    assert check.run(jobs=2, samples=4, build=tmp_path) == 1
+    assert check.run(jobs=2, samples=4, build=tmp_path, samples_only=True) == 0
+
+
+def test_a_rerun_reads_the_cache_and_reruns_a_garbled_log(fake_runs, tmp_path):
+    assert check.run(jobs=2, samples=3, build=tmp_path, samples_only=True) == 0
+    assert check.run(jobs=2, samples=3, build=tmp_path, samples_only=True) == 0
+    assert sorted(fake_runs) == [1, 2, 3]
+    victim = sorted((tmp_path / "cache").glob("*.log"))[0]
+    victim.write_text(victim.read_text()[:300])
+    assert check.run(jobs=2, samples=3, build=tmp_path, samples_only=True) == 0
+    assert len(fake_runs) == 4
+
+
+def test_cell_to_cell_sigma_takes_out_the_shift_of_a_whole_ring():
+    # A sample that only shifts every cell alike has no cell-to-cell spread
+    assert check.pooled_sigma([[0.0, 3.0, 6.0], [10.0, 13.0, 16.0]], cell_to_cell=True) == 0.0
+    # Residuals of +-0.5 in four places over (2 - 1) * (2 - 1) degrees of freedom: sqrt(1 / 1) = 1
+    assert check.pooled_sigma([[1.0, 0.0], [0.0, 1.0]], cell_to_cell=True) == pytest.approx(1.0)
+    with pytest.raises(check.CheckError):
+        check.pooled_sigma([[1.0], [2.0]], cell_to_cell=True)
