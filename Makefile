@@ -66,7 +66,7 @@ $(GDS): $(SIZING) $(wildcard layout/*.py) avelo_vernier/sizing_file.py | $(INSTA
 	$(PYTHON) layout/vernier_core.py --sizing $(SIZING) --out $@
 
 # Unit tests, the tool against ngspice, sign-off, then the tool against the extracted core
-test: all unit check-model signoff check-model-extracted
+test: all unit check-model check-mismatch signoff check-model-extracted
 
 unit: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

@@ -33,6 +33,10 @@ RESTORING_KEYS = ("cell.rest_n", "cell.rest_p")
 
 NODE_POINTS = 121
 SHARING_PASSES = 4
+# Largest switch-on step, as a share of the swing to the restoring threshold. The
+# ten pinned sizings of the proof reach 2 to 4 %; study sizings at 46 to 51 % ran
+# 35 to 55 % slower in ngspice than the model gave.
+SHARE_LIMIT = 0.25
 BISECTIONS = 32
 
 # Passes of the edge integration, each fed with the last one's output
@@ -554,6 +558,17 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
             shared += float(np.trapezoid(np.interp(points, voltage[order], capacitance[order]), points))
         start = vdd - shared / float(np.interp(vdd, grid, capacitance_grid))
 
+    # The model puts the whole switch-on step at the start of the edge, while
+    # in the circuit it follows the input edge; a large step makes the delay
+    # untrustworthy, so it is refused rather than reported.
+    threshold = switching_threshold(devices, vdd)
+    swing = vdd - (threshold if falling else vdd - threshold)
+    share = (vdd - start) / swing
+    if share > SHARE_LIMIT:
+        raise ModelError(f"ring {ring}, {'falling' if falling else 'rising'} starved node at {vdd:g} V: the "
+                         f"switch-on step takes {share:.1%} of the swing to the restoring threshold, "
+                         f"more than the {SHARE_LIMIT:.0%} that the edge model holds")
+
     node_cap = Uniform(grid[0], grid[1] - grid[0], capacitance_grid)
     source = wave.rescaled(vdd) if wave is not None else InputEdge(vdd)
     guess = float(np.interp(half, grid, capacitance_grid)) * vdd / max(conducting.current(half, vdd), 1e-12)
@@ -612,7 +627,6 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
         rest = solve_ivp(drawn, (crossing, crossing + 30 * guess), ahead.y[:, -1], events=settled, **tolerances)
         charge = float(rest.y[2][-1])
 
-    threshold = switching_threshold(devices, vdd)
     threshold = threshold if falling else vdd - threshold
     times = np.linspace(used.begin, crossing, 2000)
     passed = np.nonzero(solution.sol(times)[0] <= threshold)[0]

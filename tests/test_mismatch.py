@@ -5,9 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from avelo_vernier import delay, kick, mismatch
+from avelo_vernier import delay, kick, mismatch, vernier
 from avelo_vernier.devices import DeviceTables
 from avelo_vernier.sizing_file import load
+from conftest import CASES
 
 RINGS = ("s", "f")
 
@@ -149,3 +150,19 @@ def test_kick_against_a_hand_calculation():
     hand = float(starve.capacitance("cgd", 0.43, level / 2)) * level
     print(f"charge {result['s']['charge'] * 1e15:.2f} fC against {hand * 1e15:.2f} fC by hand")
     assert result["s"]["charge"] == pytest.approx(hand, rel=0.35)
+
+
+def test_a_switch_on_step_past_its_limit_is_refused(monkeypatch):
+    # The committed cell's rising edge loses 3.5 % of its swing at switch-on
+    devices = delay.Devices(load(), "tt", 27.0)
+    reference = {"vbn": 0.42500560522753, "vbp": 0.6089049066882579}
+    monkeypatch.setattr(delay, "SHARE_LIMIT", 0.036)
+    delay.edge(devices, "s", 1.2, reference, False)
+    monkeypatch.setattr(delay, "SHARE_LIMIT", 0.034)
+    with pytest.raises(delay.ModelError, match="switch-on step takes 3.5%"):
+        delay.edge(devices, "s", 1.2, reference, False)
+
+
+def test_a_study_cell_with_a_large_switch_on_step_is_refused():
+    with pytest.raises(delay.ModelError, match="switch-on step"):
+        vernier.predict(load(CASES / "mismatch_study_cand1.toml"), supply=False)

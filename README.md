@@ -39,6 +39,7 @@ Other targets:
 | `make venv` | creates or renews `.venv` after a change of `pyproject.toml` or `constraints.txt` |
 | `make size` | runs `avelo-vernier size` on the release's sizing targets and rewrites `sizing/vernier_core.toml` and its table of predictions |
 | `make check-model` | compares the tool's tau_s, tau_f, delta and S with ngspice at the ten sizings in `tests/cases/` |
+| `make check-mismatch` | compares the tool's mismatch figures with 40 fixed-seed Monte Carlo samples of the two rings' schematic |
 | `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (not timed in this release) |
 
 `make` runs the sizing search into `build/sizing/` and stops if the sizing
@@ -101,8 +102,44 @@ The model behind the tool:
 | `avelo_vernier.devices` | device tables of sg13_lv_nmos and sg13_lv_pmos against VGS, VDS, L and finger width at tt, ss and ff and -20, 27 and 85 C, with Pelgrom coefficients from a fixed-seed Monte Carlo run of the kit's mismatch models |
 | `avelo_vernier.delay` | the starved node's charge over its swing, the stack current, the restoring inverter driven by the slow ramp, the tap load, both edge polarities |
 | `avelo_vernier.bias` | the constant-gm reference from the tables and the rppd formula, the mirrored starving currents, the supply sensitivity S |
-| `avelo_vernier.vernier` | tau_s, tau_f, delta, range, quantisation noise, lap-time margin, converting current and sigma(delta) |
+| `avelo_vernier.vernier` | tau_s, tau_f, delta, range, quantisation noise, lap-time margin and converting current |
+| `avelo_vernier.mismatch` | the spread of every edge from every device of the cell, the code widths and the LSB it gives, and the share of chips beyond the DNL or INL limit |
+| `avelo_vernier.kick` | the step that one transition puts on the bias lines vbn and vbp, and the capacitance that would hold it |
 | `avelo_vernier.race` | behavioural race of the START and STOP edges through both rings, with per-stage delays of each tap and polarity, mismatch, jitter and arbiter offsets; code edges, DNL, end-point INL and the linearity check; the Icarus harness of the counter |
+
+## Mismatch
+
+`avelo-vernier mismatch` (or `make size`, which writes the same budget to
+`sizing/vernier_core.mismatch.md`) gives the spread of every edge of the
+committed sizing at tt, 27 C, device by device. Each device of a cell gets
+its own threshold and current-factor offset from the kit's Pelgrom
+coefficients, and the tool's edge model is run once more with that one
+device moved, on the output of an unmoved cell before it. This takes in
+the starving devices through their current, the restoring inverter through
+its threshold against the starved node's ramp, the input and gating devices,
+the load capacitors, and the tap buffer's threshold against the cell's
+output edge. A code width holds both rings' edges and four tap-buffer
+offsets, so the tool gives sigma of a code width for each polarity, sigma of
+the LSB (with the bias devices, which move both rings alike), and the share
+of 20000 drawn chips whose largest |DNL| passes 0.5 LSB or whose INL passes
+1 LSB. The budget allows 1 chip in 100.
+
+`make check-mismatch` runs 40 fixed-seed samples (seeds 1 to 40, the kit's
+mismatch sections and `.option seed`) of the two rings' schematic at tt,
+27 C and fails when the tool's sigma of a code width of either polarity, or
+its sigma of the LSB, lies more than 25 % from the samples'. A tool figure
+twice too large fails (`tests/faults/mismatch_sigma.patch`). For the
+committed sizing, `make check-mismatch` at commit f16633f gave:
+
+| figure | tool | samples |
+|---|---|---|
+| sigma of a code width, even laps (NMOS-timed) | 120.2 ps | 126.7 ps |
+| sigma of a code width, odd laps (PMOS-timed) | 102.7 ps | 106.2 ps |
+| sigma of the LSB | 27.8 ps | 25.4 ps |
+| chips beyond 0.5 LSB DNL or 1 LSB INL | 100 % | 40 of 40 |
+
+The present cell is about ten times short of its budget (about 9.4 ps per
+code width), so the DNL and INL rows stay open; see `signoff/pending`.
 
 ## The race model and the counter
 
