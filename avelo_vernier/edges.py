@@ -29,13 +29,20 @@ def edge_name(ring, tap, lap):
     return f"t_{ring}{tap}_l{lap}"
 
 
-def edge_keys():
+def check_laps(laps):
+    if not isinstance(laps, int) or isinstance(laps, bool) or laps < 1:
+        raise EdgeError(f"laps must be a whole number of at least 1, not {laps!r}")
+    return laps
+
+
+def edge_keys(laps=LAPS):
     """(ring, tap, lap) of every edge a conversion reads, in time order per ring."""
+    check_laps(laps)
     keys = []
     for ring in RINGS:
-        for lap in range(LAPS):
+        for lap in range(laps):
             keys += [(ring, tap, lap) for tap in range(TAPS)]
-        keys.append((ring, 0, LAPS))
+        keys.append((ring, 0, laps))
     return keys
 
 
@@ -78,9 +85,9 @@ def read_values(text, names, source="log"):
     return found
 
 
-def read_edges(text, source="log"):
+def read_edges(text, source="log", laps=LAPS):
     """Edge times in seconds, keyed (ring, tap, lap)."""
-    names = {key: edge_name(*key) for key in edge_keys()}
+    names = {key: edge_name(*key) for key in edge_keys(laps)}
     values = read_values(text, list(names.values()), source)
     edges = {key: values[name] for key, name in names.items()}
     for key, time in edges.items():
@@ -89,9 +96,13 @@ def read_edges(text, source="log"):
     return edges
 
 
-def stage_delays(edges, ring):
-    """Delay of every ring stage after the launch stage, keyed (lap, tap)."""
-    order = [(lap, tap) for lap in range(LAPS) for tap in range(TAPS)] + [(LAPS, 0)]
+def stage_delays(edges, ring, laps=LAPS):
+    """Delay of every ring stage after the launch stage, keyed (lap, tap), in time order."""
+    check_laps(laps)
+    order = [(lap, tap) for lap in range(laps) for tap in range(TAPS)] + [(laps, 0)]
+    missing = [edge_name(ring, tap, lap) for lap, tap in order if (ring, tap, lap) not in edges]
+    if missing:
+        raise EdgeError(f"ring {ring}: no time for {', '.join(missing)}")
     times = [edges[(ring, tap, lap)] for lap, tap in order]
     delays = {}
     for (lap, tap), before, after in zip(order[1:], times, times[1:]):
@@ -108,10 +119,17 @@ def stage_delays(edges, ring):
     return delays
 
 
-def figures(edges):
+def code_widths(edges, laps=LAPS):
+    """Stage differences tau_s - tau_f keyed (lap, tap), in code order from code 1."""
+    slow = stage_delays(edges, "s", laps)
+    fast = stage_delays(edges, "f", laps)
+    return {key: slow[key] - fast[key] for key in slow}
+
+
+def figures(edges, laps=LAPS):
     """Conversion figures from the tap edges of both rings."""
-    slow = stage_delays(edges, "s")
-    fast = stage_delays(edges, "f")
+    slow = stage_delays(edges, "s", laps)
+    fast = stage_delays(edges, "f", laps)
     delta = {key: slow[key] - fast[key] for key in slow}
 
     # group by tap and by polarity

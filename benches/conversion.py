@@ -20,20 +20,28 @@ ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORN
                "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
 
 # Timing in seconds. On the schematic the bias is within 0.2 mV of its final
-# value 32 ns after the supply ramp starts (ss, -20 C), so enable waits until 40 ns.
+# value 32 ns after the supply ramp starts (ss, -20 C), so enable waits 40 ns.
+# Larger starving devices or more bias decoupling settle later, and BIAS_WAIT must then grow.
 RAMP = 10e-9
-ENABLE = 40e-9
-LAUNCH = 41e-9
+BIAS_WAIT = 40e-9
+ENABLE = BIAS_WAIT
+ENABLE_TO_LAUNCH = 1e-9
+LAUNCH = ENABLE + ENABLE_TO_LAUNCH
 EDGE = 50e-12
-MAX_STEP = 10e-12
-RELTOL = 1e-4
+
+# The tolerances alone set the time step. ngspice caps every step at the print
+# step unless nostepsizelimit is set, so the deck sets it.
+RELTOL = 5e-7
+MAX_STEP = None
+PRINT_STEP = 1e-9
 
 # The run stops once the slow ring has passed its last measured edge. Its first
 # lap sets that time, with this margin. A ring slower than STAGE_LIMIT per stage
 # (or a dead one) stops at the first-lap deadline and fails there.
 STOP_MARGIN = 1.1
+STOP_EXTRA = 2e-9
 STAGE_LIMIT = 10e-9
-STAGES = edges.LAPS * edges.TAPS + 1
+BIAS_NETS = ("vbn", "vbp")
 
 
 class BenchError(Exception):
@@ -83,28 +91,40 @@ def check_ports(netlist):
                          f"expected {' '.join(PORTS)}")
 
 
-def deck(header, netlist, vdd, seed, max_step=MAX_STEP):
+def deck(header, netlist, vdd, seed, reltol=RELTOL, max_step=MAX_STEP, laps=edges.LAPS, title="conversion"):
     """The transient deck: supply ramp, bias wait, enable, both rings launched together."""
     half = vdd / 2
     taps = " ".join(PORTS[3:-2])
+    stages = laps * edges.TAPS + 1
     deadline = LAUNCH + (edges.TAPS + 1) * STAGE_LIMIT
-    limit = LAUNCH + STAGES * STAGE_LIMIT
-    span = STAGES / edges.TAPS * STOP_MARGIN
+    limit = LAUNCH + stages * STAGE_LIMIT
+    span = stages / edges.TAPS * STOP_MARGIN
+    probes = " ".join(f"v(xdut.{net})" for net in BIAS_NETS)
+    if max_step is None:
+        step_lines = ["set nostepsizelimit"]
+        analysis = f"tran {PRINT_STEP:g} {limit:g}"
+    else:
+        step_lines = []
+        analysis = f"tran {max_step:g} {limit:g} 0 {max_step:g}"
 
     measures = []
-    for ring, tap, lap in edges.edge_keys():
+    for ring, tap, lap in edges.edge_keys(laps):
         direction, count = edges.crossing(lap)
         measures.append(f"meas tran {edges.edge_name(ring, tap, lap)} "
                         f"when v(tap_{ring}{tap})={half:g} {direction}={count} td={LAUNCH:g}")
-    last = edges.edge_name("s", 0, edges.LAPS)
+    last = edges.edge_name("s", 0, laps)
+    for net in BIAS_NETS:
+        for kind in ("max", "min"):
+            measures.append(f"meas tran {net}_{kind} {kind} v(xdut.{net}) from={LAUNCH:g} to=$&{last}")
 
     return "\n".join([
-        f"* {CELL} conversion",
+        f"* {CELL} {title}",
         f".include {header}",
         f".include {netlist}",
         "",
-        "* Tighten reltol from the default 1e-3, which moves the LSB by about 0.5 ps.",
-        f".option reltol={RELTOL:g}",
+        "* reltol sets the accuracy of the edge times. Ten times tighter must move delta",
+        "* by less than 0.2 ps.",
+        f".option reltol={reltol:g}",
         "* KLU runs the extracted netlist several times faster than the default solver. The kit's",
         "* .spiceinit warns that it does not suit every simulation; on the schematic at tt, 27 C",
         "* it gave the same lsb_ps, tau_s_ns and current_ma to four decimals.",
@@ -118,21 +138,23 @@ def deck(header, netlist, vdd, seed, max_step=MAX_STEP):
         "",
         ".control",
         "set num_threads=1",
+        *step_lines,
         *([f"set rndseed={seed}"] if seed is not None else []),
-        f"save {taps} vdd#branch",
+        f"save {taps} {probes} vdd#branch",
         "",
         "* run to the end of the first lap, then on to the last edge",
         f"stop when v(tap_s7) > {half:g} when time > {LAUNCH:g}",
         f"stop when time > {deadline:g}",
-        f"tran {max_step:g} {limit:g} 0 {max_step:g}",
+        analysis,
         "let first_lap = 0",
         f"meas tran first_lap when v(tap_s7)={half:g} rise=1 td={LAUNCH:g}",
         "if first_lap > 0",
-        f"  let stop_time = {LAUNCH:g} + (first_lap - {LAUNCH:g}) * {span:g} + 2n",
+        f"  let stop_time = {LAUNCH:g} + (first_lap - {LAUNCH:g}) * {span:g} + {STOP_EXTRA:g}",
         "  delete all",
         "  stop when time > $&stop_time",
         "  resume",
         "end",
+        "rusage tranpoints accept rejected traniter",
         "",
         *measures,
         f"meas tran supply avg i(vdd) from={LAUNCH:g} to=$&{last}",
@@ -144,11 +166,16 @@ def deck(header, netlist, vdd, seed, max_step=MAX_STEP):
     ])
 
 
-def convert(values, run_dir, max_step=MAX_STEP):
-    """Run the deck once and return its figures."""
+def convert(values, run_dir, reltol=RELTOL, max_step=MAX_STEP):
+    """Run the conversion deck once and return its log."""
     check_ports(values["SIGNOFF_NETLIST"])
-    text = deck(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                values["SIGNOFF_VDD"], values["SIGNOFF_SEED"], max_step)
+    text = deck(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VDD"],
+                values["SIGNOFF_SEED"], reltol, max_step)
+    return run_deck(text, run_dir)
+
+
+def run_deck(text, run_dir, name="conversion"):
+    """Run a deck in its folder and return the log."""
     # Run from the run folder, because spicelib writes its console log
     # relative to the working directory.
     run_dir = Path(run_dir).resolve()
@@ -156,13 +183,30 @@ def convert(values, run_dir, max_step=MAX_STEP):
     home = Path.cwd()
     os.chdir(run_dir)
     try:
-        log = spice.run(text, run_dir, name="conversion")
+        return spice.run(text, run_dir, name=name)
     finally:
         os.chdir(home)
-    source = f"{run_dir}/conversion.log"
+
+
+def results(log, source="log"):
+    """Conversion figures of a log."""
     result = edges.figures(edges.read_edges(log, source))
     result["current_ma"] = current_ma(log, source)
+    result.update(excursions_mv(log, source))
     return result
+
+
+def excursions_mv(log, source="log"):
+    """Largest minus smallest value of each bias net between the launch and the last edge."""
+    names = [f"{net}_{kind}" for net in BIAS_NETS for kind in ("max", "min")]
+    values = edges.read_values(log, names, source)
+    excursions = {}
+    for net in BIAS_NETS:
+        span = values[f"{net}_max"] - values[f"{net}_min"]
+        if span < 0:
+            raise BenchError(f"{source}: {net} has its maximum below its minimum")
+        excursions[f"{net}_excursion_mv"] = span * 1e3
+    return excursions
 
 
 def current_ma(log, source="log"):
@@ -179,7 +223,8 @@ def main():
         run_dir = values["SIGNOFF_DIR"] / "conversion"
         print(f"conversion: {values['SIGNOFF_CORNER']} at {values['SIGNOFF_TEMP']} C, "
               f"running in {run_dir}", file=sys.stderr)
-        result = convert(values, run_dir)
+        log = convert(values, run_dir)
+        result = results(log, f"{run_dir}/conversion.log")
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"conversion: ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
     except (BenchError, spice.SimulationError, edges.EdgeError, OSError) as error:
@@ -189,7 +234,7 @@ def main():
     order = ["lsb_ps", "full_scale_ns", "current_ma",
              *[f"delta_tap{tap}_ps" for tap in range(edges.TAPS)],
              "delta_even_ps", "delta_odd_ps", "even_odd_ps", "tap_spread_ps",
-             "tau_s_ns", "tau_f_ns"]
+             "tau_s_ns", "tau_f_ns", "vbn_excursion_mv", "vbp_excursion_mv"]
     for name in order:
         print(f"{name} = {result[name]:.4f}")
     return 0

@@ -19,19 +19,41 @@ from avelo_vernier import edges, sizing_file, spice  # noqa: E402
 import conversion  # noqa: E402
 
 BAR_PS = 0.2
-STEPS = (conversion.MAX_STEP, conversion.MAX_STEP / 2)
 COMPARED = ("lsb_ps", "delta_even_ps", "delta_odd_ps")
 PROCESS, RES, TEMP, VDD, SEED = "tt", "typ", 27, 1.2, 1
+COUNTS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
+          "rejected": "Rejected timepoints"}
 
 
-def run(values, step):
-    run_dir = values["SIGNOFF_DIR"] / f"step_{step * 1e12:g}ps"
-    result = conversion.convert(values, run_dir, max_step=step)
-    log = (run_dir / "conversion.log").read_text(errors="replace")
+def tightened(reltol=conversion.RELTOL, max_step=conversion.MAX_STEP):
+    """The testbench's accuracy setting, then the same with reltol tenfold and any maximum step halved."""
+    return [("chosen", reltol, max_step),
+            ("tightened", reltol / 10, None if max_step is None else max_step / 2)]
+
+
+def describe(reltol, max_step):
+    step = "no maximum step" if max_step is None else f"maximum step {max_step * 1e12:g} ps"
+    return f"reltol {reltol:g}, {step}"
+
+
+def run_cost(log, source="log"):
+    """ngspice's analysis time in s and its time-point counts, from the log."""
     cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
     if not cpu:
-        raise spice.SimulationError(f"{run_dir}: no analysis time in the log")
-    return result, float(cpu.group(1))
+        raise spice.SimulationError(f"{source}: no analysis time in the log")
+    cost = {"cpu_s": float(cpu.group(1))}
+    for key, label in COUNTS.items():
+        found = re.findall(rf"^\s*{label} = (\d+)\s*$", log, re.MULTILINE)
+        cost[key] = int(found[-1]) if found else None
+    return cost
+
+
+def run(values, setting):
+    label, reltol, max_step = setting
+    run_dir = values["SIGNOFF_DIR"] / label
+    log = conversion.convert(values, run_dir, reltol=reltol, max_step=max_step)
+    source = f"{run_dir}/conversion.log"
+    return conversion.results(log, source), run_cost(log, source)
 
 
 def shown(path):
@@ -51,19 +73,25 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(path, command, netlist, header, about, results, revision=None):
+def report(path, command, netlist, header, about, settings, results, revision=None):
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:16]
-    (coarse, coarse_cpu), (fine, fine_cpu) = results
-    checks = {name: edges.step_check(coarse[name], fine[name], BAR_PS) for name in COMPARED}
+    (chosen, _), (fine, _) = results
+    checks = {name: edges.step_check(chosen[name], fine[name], BAR_PS) for name in COMPARED}
     moved = {name: check[0] for name, check in checks.items()}
     worst = max(moved, key=moved.get)
     passed = all(check[1] for check in checks.values())
 
-    rows = [("maximum step", "lsb_ps", "delta_even_ps", "delta_odd_ps", "tau_s_ns", "CPU s")]
-    for step, (result, cpu) in zip(STEPS, results):
-        rows.append((f"{step * 1e12:g} ps", *(f"{result[name]:.3f}" for name in COMPARED),
-                     f"{result['tau_s_ns']:.4f}", f"{cpu:.0f}"))
-    rows.append(("moved", *(f"{moved[name]:.3f}" for name in COMPARED), "", ""))
+    def count(value):
+        return "" if value is None else str(value)
+
+    rows = [("reltol", "maximum step", "lsb_ps", "delta_even_ps", "delta_odd_ps", "tau_s_ns",
+             "CPU s", "core-min", "time points", "rejected")]
+    for (_, reltol, max_step), (result, cost) in zip(settings, results):
+        step = "none" if max_step is None else f"{max_step * 1e12:g} ps"
+        rows.append((f"{reltol:g}", step, *(f"{result[name]:.3f}" for name in COMPARED),
+                     f"{result['tau_s_ns']:.4f}", f"{cost['cpu_s']:.0f}", f"{cost['cpu_s'] / 60:.1f}",
+                     count(cost["points"]), count(cost["rejected"])))
+    rows.append(("moved", "", *(f"{moved[name]:.3f}" for name in COMPARED), "", "", "", "", ""))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
     table = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)), rule]
@@ -90,8 +118,9 @@ def report(path, command, netlist, header, about, results, revision=None):
         "=====================================",
         "",
         paragraph("The conversion testbench reads every tap edge by linear interpolation between "
-                  "time points, so the LSB it reports must not depend on the maximum time step. "
-                  f"The testbench runs at a maximum step of {STEPS[0] * 1e12:g} ps. Halving the step "
+                  "time points, so the LSB it reports must not depend on how ngspice chooses its steps. "
+                  f"The testbench sets its accuracy by tolerances ({describe(*settings[0][1:])}). "
+                  "Tightening reltol tenfold, and halving any maximum step, "
                   f"must move the LSB and both polarity deltas by less than {BAR_PS} ps."),
         "",
         "Result",
@@ -99,7 +128,9 @@ def report(path, command, netlist, header, about, results, revision=None):
         "",
         paragraph(f"At the typical corner (mos_{PROCESS}, res_{RES}, {TEMP} C, {VDD} V) the largest "
                   f"movement is {moved[worst]:.3f} ps ({worst}), which is {verdict} the {BAR_PS} ps bar. "
-                  "CPU s is the analysis time that ngspice reports for the whole run."),
+                  "CPU s is the analysis time that ngspice reports for the whole run, and core-min "
+                  "the same in minutes of one core. Time points counts every step that ngspice tried, "
+                  "rejected ones included."),
         "",
         *table,
         "",
@@ -148,11 +179,17 @@ def main():
         values = {"SIGNOFF_DIR": work, "SIGNOFF_HEADER": used, "SIGNOFF_NETLIST": netlist,
                   "SIGNOFF_VDD": VDD, "SIGNOFF_SEED": SEED}
 
-        # run both steps side by side
-        print(f"timestep: {netlist} at {', '.join(f'{s * 1e12:g} ps' for s in STEPS)}", file=sys.stderr)
+        # run both settings side by side
+        settings = tightened()
+        print(f"timestep: {netlist} at {'; '.join(describe(*setting[1:]) for setting in settings)}",
+              file=sys.stderr)
         with ProcessPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(run, [values] * len(STEPS), STEPS))
-        moved, passed = report(Path(args.out), command, netlist, header, args.about, results, revision)
+            results = list(pool.map(run, [values] * len(settings), settings))
+        for (label, *_), (_, cost) in zip(settings, results):
+            print(f"timestep: {label} took {cost['cpu_s']:.0f} s of CPU, {cost['points']} time points",
+                  file=sys.stderr)
+        moved, passed = report(Path(args.out), command, netlist, header, args.about, settings, results,
+                               revision)
     except (conversion.BenchError, spice.SimulationError, edges.EdgeError, OSError) as error:
         print(f"timestep: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Tests of the tap-edge arithmetic and the conversion testbench set-up."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -190,7 +191,7 @@ def test_deck_measures_every_edge():
     text = conversion.deck("header.spice", "core.spice", 1.2, 7)
     assert "set num_threads=1" in text
     assert "set rndseed=7" in text
-    assert ".option reltol=0.0001" in text
+    assert f".option reltol={conversion.RELTOL:g}" in text
     for key in edges.edge_keys():
         assert f"meas tran {edges.edge_name(*key)} when" in text
     assert "rise=3 td=4.1e-08" in text
@@ -263,10 +264,15 @@ def test_timestep_report(tmp_path, fine_odd, verdict):
     coarse = {"lsb_ps": 70.7, "delta_even_ps": 69.3, "delta_odd_ps": 72.191, "tau_s_ns": 3.3}
     fine = dict(coarse, delta_odd_ps=fine_odd)
     out = tmp_path / "timestep.rst"
+    costs = [{"cpu_s": 300.0, "points": 9120, "accepted": 7002, "rejected": 2118},
+             {"cpu_s": 600.0, "points": None, "accepted": None, "rejected": None}]
     moved, passed = timestep.report(out, "python3 benches/timestep.py", netlist, None, "",
-                                    [(coarse, 100.0), (fine, 200.0)])
+                                    timestep.tightened(3e-6, None), list(zip([coarse, fine], costs)))
     assert moved == pytest.approx(abs(fine_odd - 72.191))
     assert passed is (verdict == "within")
     text = out.read_text()
     assert f"which is {verdict} the 0.2 ps bar" in text
     assert "python3 benches/timestep.py" in text
+    assert "reltol 3e-06, no maximum step" in " ".join(text.split())
+    assert re.search(r"^3e-06 +none +70\.700 .* 300 +5\.0 +9120 +2118$", text, re.MULTILINE)
+    assert re.search(r"^3e-07 +none .* 600 +10\.0$", text, re.MULTILINE)
