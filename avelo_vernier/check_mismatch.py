@@ -290,15 +290,8 @@ def print_comparison(tool, measured, rows):
 # Simulation with a cache
 
 def environment():
-    digest = hashlib.sha256()
-    try:
-        folder = spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice"
-        for name in MISMATCH_FILES:
-            digest.update(name.encode())
-            digest.update((folder / name).read_bytes())
-    except (OSError, spice.SimulationError) as error:
-        raise CheckError(f"cannot read the kit's mismatch files: {error}") from None
-    return check_model.environment() + f"mismatch files {digest.hexdigest()}\n"
+    digest = check_model.run_files_digest(MISMATCH_FILES, "mismatch files")
+    return check_model.environment() + f"mismatch files {digest}\n"
 
 
 def cached_log(cache, key):

@@ -309,15 +309,15 @@ def ngspice_version():
     raise CheckError(f"{executable[0]} -v and --version print no ngspice version")
 
 
-def run_files_digest():
+def run_files_digest(names=KIT_RUN_FILES, what="simulation files"):
     digest = hashlib.sha256()
     try:
         folder = spice.pdk_root() / spice.KIT / "libs.tech" / "ngspice"
-        for name in KIT_RUN_FILES:
+        for name in names:
             digest.update(name.encode())
             digest.update((folder / name).read_bytes())
     except (OSError, spice.SimulationError) as error:
-        raise CheckError(f"cannot read the kit's simulation files: {error}") from None
+        raise CheckError(f"cannot read the kit's {what}: {error}") from None
     return digest.hexdigest()
 
 

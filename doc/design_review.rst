@@ -1,12 +1,14 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R16 of the Design review of the
-architecture plan (R11 to R16 come from its second review of the plan). For
-each finding it gives the failing case, the severity, the fix and the test or
-run that covers it in this repository. Where the test does not exist yet, the
-entry says "not yet built" and names the build step of the architecture plan
-(section Build order) that will add it, and the pending list
+This table follows the findings R1 to R16, R19, R21 and R23 of the Design
+review of the architecture plan (R11 to R16 come from its second review of
+the plan, R19 and R21 from the review of the revised plan and R23 from the
+Monte Carlo run of the first build). R17, R18, R20 and R22 are not in the
+table yet. For each finding it gives the failing case, the severity, the fix
+and the test or run that covers it in this repository. Where the test does not
+exist yet, the entry says "not yet built" and names the build step of the
+architecture plan (section Build order) that will add it, and the pending list
 (``signoff/pending``) holds the case. A figure that came from a run which the
 repository cannot repeat (an edited netlist, or a script that was not kept)
 is marked "not reproducible from the repository".
@@ -186,20 +188,20 @@ is marked "not reproducible from the repository".
      - Blocks lsb_sigma (stretch).
      - One shared bias node pair for both rings, trim by small legs in
        every slow cell, and starving devices of roughly 100 um2 (NMOS) and
-       20 um2 (PMOS) per cell.
+       20 um2 (PMOS) per cell (superseded by R19 and R23).
      - ``tests/test_structure.py``: every starving device of both rings
        takes its gate from the same vbn and vbp nodes, set by the bias
        generator's diodes, and a case with a separate bias for one ring is
-       found. The tool computes sigma(delta) from the kit's mismatch
-       coefficients (``avelo_vernier/vernier.py``); the table written by
-       ``avelo-vernier size`` gives 18.46 ps at tt, 27 C for the present
-       starving devices of about 3 um2, far below the plan's 100 um2 and
-       20 um2, because larger devices coupled the rings through the shared
-       bias nodes (35 to 85 ps of tap spread in runs of the first hand
-       sizing, which are not reproducible from the repository). The tool's
-       sigma(delta) has not been compared with a Monte Carlo run. The mismatch
-       bench (all 40 samples calibrate into the window) is not yet built:
-       build steps 4 and 9.
+       found. The tool's whole-cell model (``avelo_vernier/mismatch.py``)
+       gives the bias devices 1.67 ps of the LSB's spread and the cells
+       27.74 ps, and ``make check-mismatch`` (40 samples of the schematic,
+       commit f16633f) measured 25.35 ps for the LSB against the tool's
+       27.79 ps. In those samples each ring's stages shift together by
+       about 110 ps from the bias generator's own mismatch, and the shift
+       cancels in the code widths because both rings share the bias.
+       The mismatch bench runs on the extracted core (see R21). The test of
+       this finding, all 40 samples calibrated into the window, waits for
+       the trim and the calibration model (build step 4).
    * - R10
      - The cell alone gives S near +0.33 with an ideal current, -0.7 with a
        plain rppd reference and -0.5 with a VDD-proportional current, so the
@@ -226,11 +228,17 @@ is marked "not reproducible from the repository".
      - Budget sigma(delta_i) of each code width, per polarity, near 10 ps,
        and report the DNL and INL of one lap of each polarity in every
        mismatch sample.
-     - Not yet built, and still open for the present cell: the tool gives
-       sigma of the mean delta only (18.46 ps at tt, 27 C in the committed
-       table of ``avelo-vernier size``), and the mismatch bench does not
-       exist. Build steps 4 and 9. The pending list holds the case under
-       ``unbuilt:bench:mismatch``.
+     - The tool gives sigma of each code width per polarity and the share
+       of drawn chips beyond 0.5 LSB DNL or 1 LSB INL
+       (``sizing/vernier_core.mismatch.md``, written by ``make size``), and
+       ``make check-mismatch`` holds its width and LSB figures within 25 %
+       of 40 fixed-seed samples: 120.2 against 126.7 ps on even laps, 102.7
+       against 106.2 ps on odd laps (commit f16633f).
+       ``tests/test_mismatch.py`` puts the share just inside (7.2 ps per
+       edge, 0.91 %) and just past (7.35 ps, 1.18 %) the 1 % budget. The
+       mismatch bench (``benches/mismatch.py``) prints the DNL and INL of
+       one lap of each polarity for every sample. Still open for the present
+       cell, about ten times over its budget; see R23.
    * - R12
      - With cal high the core must launch its rings from internal edges
        8.0 ns apart, but its ports had no clock, so nothing on chip could
@@ -308,3 +316,70 @@ is marked "not reproducible from the repository".
        plus and minus 0.3 ns, and at 26.53 ns. A planted copy without the
        delay reads code 0 with overflow clear at one START lap plus delta
        and at 26.53 ns, and is caught.
+   * - R19
+     - With the first build's bias (NMOS gm/I 12.3 /V) 100 um2 of starving
+       NMOS gives 16 ps per code width, so about one chip in five misses
+       DNL, and the device would be 58 by 1.7 um with six to nine times the
+       gate-drain overlap and the bias kick.
+     - Blocks DNL over mismatch.
+     - Size each polarity from the tool's per-edge sigma, bias the starving
+       devices at a lower gm/I, and budget the kick and the charge shared at
+       switch-on at the chosen width.
+     - The tool gives each device's share of each edge of each ring
+       (``sizing/vernier_core.mismatch.md``). ``make check-mismatch`` prints
+       the samples' cell-to-cell stage sigma beside the tool's per-edge
+       sigma: 88.5 against 85.9 ps (slow ring, NMOS-timed), 73.5 against
+       72.9 ps, 86.4 against 83.0 ps and 75.9 against 71.1 ps. The tool
+       computes the kick of one transition on each bias line
+       (``avelo_vernier/kick.py``): 0.47 mV on vbn and 0.75 mV on vbp for
+       the present cell, against 0.05 mV, which would take 37.5 and 57.4 pF
+       of line capacitance; ``tests/test_mismatch.py`` compares the line
+       capacitance and the step's charge with a hand calculation. The edge
+       model refuses a switch-on step larger than 25 % of the swing to the
+       restoring threshold. A study of larger cells in this topology (below,
+       R23) found the charge shared at switch-on and the kick both growing
+       with the starving area, so the sizing is not yet changed.
+   * - R21
+     - With one lap per trim code, code A is read on one polarity and code
+       B on the other, and 5 ps of even-odd difference per sample tilts the
+       two-point line by 2.5 ps sigma, 3.6 % of the LSB.
+     - Hides an lsb_sigma miss.
+     - Two laps, one of each polarity, at each trim code.
+     - The mismatch bench (``benches/mismatch.py``) runs two laps, one of
+       each polarity, and prints ``delta_even_ps`` and ``delta_odd_ps`` with
+       the width of every tap of each polarity, for every sample; its tests
+       are in ``tests/test_benches.py``. At two trim codes: not yet built
+       (build step 4).
+   * - R23
+     - A fixed-seed Monte Carlo run of the first build's rings gave sigma of
+       a code width of 120 ps (NMOS-timed) and 90 ps (PMOS-timed) against
+       about 9.4 ps, every sample non-monotonic, and the LSB spread by 32 %.
+       The devices other than the starving ones gave 73 and 90 ps alone.
+     - Blocks DNL, INL and lsb_sigma over mismatch.
+     - The tool's mismatch model covers every device that sets an edge
+       time, per edge and per polarity, and sizes the cell against the
+       per-width budget, the current row and the area row.
+     - ``avelo_vernier/mismatch.py`` moves each device of a cell by its own
+       threshold and current-factor offset and reruns the edge model on the
+       output of an unmoved cell; the tap buffer's threshold enters against
+       the cell's output edge. For the committed sizing the restoring
+       inverter gives 33.6 and 26.6 ps of the NMOS-timed edge and 60.9 and
+       14.7 ps of the PMOS-timed one, the starving devices 71.3 and 36.6 ps.
+       ``make check-mismatch`` passes (see R11), and
+       ``tests/faults/mismatch_sigma.patch`` (every sigma twice too large)
+       is caught by it as a fault of ``signoff/vernier_tdc.toml``. The cell
+       that meets the budget is not built. A study of the present topology
+       with the tool and 40 Monte Carlo samples per candidate (study
+       scripts not kept in the repository; the three candidate sizings are
+       ``tests/cases/mismatch_study_cand1.toml`` to ``cand3``) reached 10.3
+       and 8.9 ps per width in the tool at about 18900 um2 of core, but the
+       samples gave 13.5 ps, 27 to 39 of 40 samples missed DNL or INL, and
+       each transition kicked the bias lines by 6 to 8 mV. The starving
+       device's drain lifts to about 0.6 V at switch-on, which takes about
+       half the swing to the restoring threshold and moves the bias lines
+       by a charge that grows with the device's area, so no decoupling
+       holds it. The model puts that step at the start of the edge and ran
+       35 to 55 % fast there; it now refuses such a cell. The next cell keeps
+       the starving current flowing while the cell is idle (current
+       steering), which the pending list holds as
+       ``unbuilt:cell:mismatch_budget``.

@@ -30,7 +30,7 @@ Edge spread by device at tt, 27 C (ps, one sigma)
 | sigma of the LSB | 27.79 ps over 70.11 ps |
 | chips beyond 0.5 LSB DNL | 100.00% |
 | chips beyond 1.0 LSB INL | 99.98% |
-| chips beyond either | 100.00% |
+| chips beyond either | 100.00% (budget 1%) |
 | LSB spread from bias.diode_n | 1.33 ps |
 | LSB spread from bias.mult_n | 0.48 ps |
 | LSB spread from bias.mirror_p | 0.71 ps |
