@@ -216,6 +216,15 @@ temperature: a stretch row `even_odd` carries the conversion bench's
 `even_odd_ps` to a `[[goal]]` on its worst value, which gates, because
 signoff passes a bench's figures to goals only through a row.
 
+| bench | what one run does | figures |
+|---|---|---|
+| conversion (`benches/conversion.py`) | both rings launched together, four laps, at every corner and temperature | lsb_ps, full_scale_ns, current_ma, delta per tap and per polarity, tap spread, and the largest excursion of vbn and vbp while it measures |
+| mismatch (`benches/mismatch.py`) | one fixed-seed mismatch sample at tt, 27 C, two laps (one of each polarity), 40 samples for the stretch row lsb_sigma | lsb_ps, delta_even_ps, delta_odd_ps, the DNL and INL of each lap, the width of every tap of each polarity |
+
+Both benches set their accuracy by reltol alone (5e-7, no maximum time
+step). `doc/timestep.rst` shows that a tenfold tighter reltol moves the LSB
+and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (the other corners were not rerun).
+
 ## Repository
 
 | path | contents |
@@ -254,8 +263,9 @@ signoff passes a bench's figures to goals only through a row.
 |---|---|---|
 | `make size JOBS=4` | 48 s wall, 1.8 core-minutes | the run that wrote the committed prediction table (commit a471b41), on an 8-core machine shared with other simulations |
 | `make check-model`, all 30 ngspice runs | 11.4 core-minutes, 346 s wall with 2 jobs | `python3 -m avelo_vernier.check_model --jobs 2` with an empty cache, code of commit 8d87d91 |
-| `make all unit check-model` | 14.2 core-minutes, 2.8 minutes wall with 8 jobs | the set-up of the timing report (commit a91c2e4), with an empty cache |
-| conversion bench, one corner on the extracted core | 12 to 23 core-minutes | the nine runs of the signoff run in `doc/timing.rst` (commit a91c2e4) |
+| `make all unit check-model check-mismatch` | 34.1 core-minutes, 9.0 minutes wall with 8 jobs | the set-up of the timing report (commit e32b2d2), with an empty cache |
+| conversion bench, one corner on the extracted core | 7.5 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit e32b2d2) |
+| mismatch bench, one sample on the extracted core | 4.4 core-minutes on average | the 40 samples of the same run |
 
 The timing report `doc/timing.rst` gives the whole sign-off run and the
 projection for a 2-core machine.
