@@ -130,7 +130,7 @@ def figures(edges, laps=LAPS):
     """Conversion figures from the tap edges of both rings."""
     slow = stage_delays(edges, "s", laps)
     fast = stage_delays(edges, "f", laps)
-    delta = {key: slow[key] - fast[key] for key in slow}
+    delta = code_widths(edges, laps)
 
     # group by tap and by polarity
     by_tap = [statistics.fmean(delta[(lap, tap)] for lap, t in delta if t == tap)
