@@ -91,7 +91,7 @@ def check_ports(netlist):
                          f"expected {' '.join(PORTS)}")
 
 
-def deck(header, netlist, vdd, seed, reltol=RELTOL, max_step=MAX_STEP, laps=edges.LAPS, title="conversion"):
+def deck(header, netlist, vdd, reltol=RELTOL, max_step=MAX_STEP, laps=edges.LAPS, title="conversion"):
     """The transient deck: supply ramp, bias wait, enable, both rings launched together."""
     half = vdd / 2
     taps = " ".join(PORTS[3:-2])
@@ -139,7 +139,6 @@ def deck(header, netlist, vdd, seed, reltol=RELTOL, max_step=MAX_STEP, laps=edge
         ".control",
         "set num_threads=1",
         *step_lines,
-        *([f"set rndseed={seed}"] if seed is not None else []),
         f"save {taps} {probes} vdd#branch",
         "",
         "* run to the end of the first lap, then on to the last edge",
@@ -169,8 +168,7 @@ def deck(header, netlist, vdd, seed, reltol=RELTOL, max_step=MAX_STEP, laps=edge
 def convert(values, run_dir, reltol=RELTOL, max_step=MAX_STEP):
     """Run the conversion deck once and return its log."""
     check_ports(values["SIGNOFF_NETLIST"])
-    text = deck(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VDD"],
-                values["SIGNOFF_SEED"], reltol, max_step)
+    text = deck(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VDD"], reltol, max_step)
     return run_deck(text, run_dir)
 
 

@@ -21,7 +21,7 @@ NAME = "mismatch"
 
 def deck(header, netlist, vdd):
     """The conversion deck over two laps. The seed comes from the header alone."""
-    return conversion.deck(header, netlist, vdd, None, laps=LAPS, title=NAME)
+    return conversion.deck(header, netlist, vdd, laps=LAPS, title=NAME)
 
 
 def figures(log, source="log"):

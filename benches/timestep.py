@@ -20,7 +20,7 @@ import conversion  # noqa: E402
 
 BAR_PS = 0.2
 COMPARED = ("lsb_ps", "delta_even_ps", "delta_odd_ps")
-PROCESS, RES, TEMP, VDD, SEED = "tt", "typ", 27, 1.2, 1
+PROCESS, RES, TEMP, VDD = "tt", "typ", 27, 1.2
 COUNTS = {"points": "Transient timepoints", "accepted": "Accepted timepoints",
           "rejected": "Rejected timepoints"}
 
@@ -177,7 +177,7 @@ def main():
         else:
             raise conversion.BenchError(f"no header {header}")
         values = {"SIGNOFF_DIR": work, "SIGNOFF_HEADER": used, "SIGNOFF_NETLIST": netlist,
-                  "SIGNOFF_VDD": VDD, "SIGNOFF_SEED": SEED}
+                  "SIGNOFF_VDD": VDD, "SIGNOFF_SEED": None}
 
         # run both settings side by side
         settings = tightened()

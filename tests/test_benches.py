@@ -195,7 +195,7 @@ def tran_lines(text):
 
 
 def test_conversion_deck_has_no_whole_run_maximum_step():
-    text = conversion.deck("h", "n", 1.2, None)
+    text = conversion.deck("h", "n", 1.2)
     [words] = tran_lines(text)
     assert len(words) == 3
     assert "set nostepsizelimit" in text
@@ -203,7 +203,7 @@ def test_conversion_deck_has_no_whole_run_maximum_step():
 
 
 def test_conversion_deck_with_a_maximum_step():
-    text = conversion.deck("h", "n", 1.2, None, max_step=5e-12)
+    text = conversion.deck("h", "n", 1.2, max_step=5e-12)
     [words] = tran_lines(text)
     assert words[-1] == "5e-12"
     assert "nostepsizelimit" not in text
@@ -212,7 +212,7 @@ def test_conversion_deck_with_a_maximum_step():
 def test_bias_wait_comes_before_the_launch():
     assert conversion.ENABLE >= conversion.BIAS_WAIT > conversion.RAMP
     assert conversion.LAUNCH > conversion.ENABLE + conversion.EDGE
-    text = conversion.deck("h", "n", 1.2, None)
+    text = conversion.deck("h", "n", 1.2)
     assert f"pwl(0 0 {conversion.ENABLE:g} 0" in text
     assert f"td={conversion.LAUNCH:g}" in text
 
@@ -254,7 +254,7 @@ def test_edges_over_laps(laps):
 def test_four_laps_stay_the_default():
     assert edges.LAPS == 4
     assert edges.edge_keys() == edges.edge_keys(4)
-    text = conversion.deck("h", "n", 1.2, None)
+    text = conversion.deck("h", "n", 1.2)
     assert "t_s0_l4 when" in text and "t_s1_l4" not in text
 
 

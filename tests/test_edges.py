@@ -188,9 +188,9 @@ def test_step_check_needs_numbers():
 
 # testbench set-up
 def test_deck_measures_every_edge():
-    text = conversion.deck("header.spice", "core.spice", 1.2, 7)
+    text = conversion.deck("header.spice", "core.spice", 1.2)
     assert "set num_threads=1" in text
-    assert "set rndseed=7" in text
+    assert "rndseed" not in text
     assert f".option reltol={conversion.RELTOL:g}" in text
     for key in edges.edge_keys():
         assert f"meas tran {edges.edge_name(*key)} when" in text
@@ -241,7 +241,7 @@ def test_settings_take_an_empty_seed(monkeypatch, tmp_path):
     values = conversion.settings()
     assert values["SIGNOFF_SEED"] is None
     assert values["SIGNOFF_VDD"] == 1.2
-    assert "rndseed" not in conversion.deck("h", "n", 1.2, None)
+    assert "rndseed" not in conversion.deck("h", "n", 1.2)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
     with pytest.raises(conversion.BenchError, match="unreadable"):
         conversion.settings()
