@@ -47,8 +47,12 @@ def measure_names():
     return names + ["vbn_enable", "vbp_enable", "vbn_launch", "vbp_launch"]
 
 
-def deck(netlist_text, seed, vdd=VDD):
-    """Both rings with the kit's mismatch drawn from seed, from tap 0 of lap 0 to tap 0 of lap 3."""
+def deck(netlist_text, seed, vdd=VDD, held_supply=False):
+    """Both rings with the kit's mismatch drawn from seed, from tap 0 of lap 0 to tap 0 of lap 3.
+
+    held_supply starts from the operating point at the full supply instead
+    of a supply ramp, for a bias that takes microseconds to start.
+    """
     taps = [f"tap_{ring}{index}" for ring in RINGS for index in range(CELLS)]
     probes = check_model.bias_nets(netlist_text)
     netlist_text = "\n".join(line for line in netlist_text.splitlines() if not line.lstrip().startswith("*"))
@@ -60,7 +64,7 @@ def deck(netlist_text, seed, vdd=VDD):
              f".temp {TEMP:g}",
              f".option reltol={check_model.RELTOL:g}",
              netlist_text.strip(),
-             f"vdd vdda 0 pwl(0 0 {check_model.RAMP:g} {vdd:g})",
+             f"vdd vdda 0 {vdd:g}" if held_supply else f"vdd vdda 0 pwl(0 0 {check_model.RAMP:g} {vdd:g})",
              "vss vssa 0 0",
              f"ven enable 0 pwl(0 0 {check_model.ENABLE:g} 0 {check_model.ENABLE + edge:g} {vdd:g})",
              f"vstart start 0 pwl(0 0 {launch:g} 0 {launch + edge:g} {vdd:g})",
@@ -311,12 +315,12 @@ def cpu_used(start_cpu, children_start):
             + end.ru_stime - children_start.ru_stime)
 
 
-def simulate_samples(text, seeds, jobs, build, log):
+def simulate_samples(text, seeds, jobs, build, log, held_supply=False):
     """Logs keyed by seed, the failures, and the ngspice CPU time of the runs that were simulated."""
     environment_text = environment()
     cache = build / "cache"
     cache.mkdir(parents=True, exist_ok=True)
-    decks = {seed: deck(text, seed) for seed in seeds}
+    decks = {seed: deck(text, seed, held_supply=held_supply) for seed in seeds}
     keys = {seed: hashlib.sha256((environment_text + decks[seed]).encode()).hexdigest() for seed in seeds}
     logs, failed, cpu = {}, [], []
     for seed in seeds:
@@ -342,19 +346,40 @@ def simulate_samples(text, seeds, jobs, build, log):
     return logs, failed, cpu
 
 
-def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False, log=print):
-    """Monte Carlo run and comparison; returns the exit status."""
+def read_netlist(path):
+    """A netlist of vernier_core written by hand, as for a study of another cell."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read the netlist {path}: {error}") from None
+    check_model.bias_nets(text)
+    return text
+
+
+def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False, log=print, netlist_file=None,
+        held_supply=False):
+    """Monte Carlo run and comparison; returns the exit status.
+
+    netlist_file runs the samples on that netlist instead of the sizing's,
+    and then the tool is not compared. held_supply is passed to deck().
+    """
     start_wall = time.time()
     start_cpu = time.process_time()
     children_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     build = Path(build)
     seeds = list(range(1, samples + 1))
+    if netlist_file is not None:
+        samples_only = True
 
     # Netlist the sizing and simulate every sample
     try:
-        text = check_model.build_netlist(sizing, build / "netlist")
-        log(f"check_mismatch: {shown(sizing)} netlisted into {shown(build / 'netlist')}")
-        logs, failed, cpu = simulate_samples(text, seeds, jobs, build, log)
+        if netlist_file is None:
+            text = check_model.build_netlist(sizing, build / "netlist")
+            log(f"check_mismatch: {shown(sizing)} netlisted into {shown(build / 'netlist')}")
+        else:
+            text = read_netlist(netlist_file)
+            log(f"check_mismatch: samples of {shown(netlist_file)}")
+        logs, failed, cpu = simulate_samples(text, seeds, jobs, build, log, held_supply)
     except (CheckError, SizingError, netlist.NetlistError, spice_netlist.NetlistFormatError) as error:
         log(f"check_mismatch: FAILED: {error}")
         return 1
@@ -382,7 +407,9 @@ def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False
         return 1
 
     # Print every sample and the statistics
-    print(f"\n{shown(sizing)} at {CORNER}, {TEMP:g} C, {VDD:g} V, seeds 1 to {samples}")
+    start = "the operating point at full supply" if held_supply else "a supply ramp"
+    print(f"\n{shown(netlist_file if netlist_file is not None else sizing)} at {CORNER}, {TEMP:g} C, {VDD:g} V, "
+          f"seeds 1 to {samples}, from {start}")
     print_samples(found)
     write_samples(found, build / "samples.tsv")
     measured = summary(found)
@@ -420,13 +447,19 @@ def main(argv=None):
     parser.add_argument("--sizing", type=Path, default=DEFAULT)
     parser.add_argument("--samples-only", action="store_true",
                         help="print the statistics of the samples without the tool's figures")
+    parser.add_argument("--netlist", type=Path,
+                        help="sample this netlist of vernier_core instead of the sizing's (implies --samples-only)")
+    parser.add_argument("--held-supply", action="store_true",
+                        help="start from the operating point at the full supply instead of a supply ramp")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
     if arguments.samples < 2:
         parser.error("--samples must be at least 2")
     os.environ["PDK"] = spice.KIT
-    return run(arguments.jobs, arguments.samples, arguments.sizing, samples_only=arguments.samples_only)
+    build = BUILD if arguments.netlist is None else BUILD.parent / f"check_mismatch_{arguments.netlist.stem}"
+    return run(arguments.jobs, arguments.samples, arguments.sizing, build, samples_only=arguments.samples_only,
+               netlist_file=arguments.netlist, held_supply=arguments.held_supply)
 
 
 if __name__ == "__main__":

@@ -376,7 +376,14 @@ is marked "not reproducible from the repository".
        half the swing to the restoring threshold and moves the bias lines
        by a charge that grows with the device's area, so no decoupling
        holds it. The model puts that step at the start of the edge and ran
-       35 to 55 % fast there; it now refuses such a cell. The next cell keeps
-       the starving current flowing while the cell is idle (current
-       steering), which the pending list holds as
+       35 to 55 % fast there; it now refuses such a cell. Two more cells were
+       tried in SPICE (``doc/delay_cell_study.rst``, netlists in
+       ``study/delay_cell/``). A steered cell, whose starving currents never
+       stop, gave 17.52 and 13.01 ps per width over 40 samples at 0.943 mA,
+       with 9 of 40 samples beyond the limits (reproducible with
+       ``check_mismatch --netlist``); its sensing inverter alone is over the
+       budget at that current. A cell with its starving devices at the
+       starved node and ring-local bias lines gave 12.19 and 11.13 ps but
+       needs about 50000 um2 of line decoupling (not reproducible from the
+       repository). The budget stays open as
        ``unbuilt:cell:mismatch_budget``.

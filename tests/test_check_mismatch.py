@@ -262,3 +262,56 @@ def test_cell_to_cell_sigma_takes_out_the_shift_of_a_whole_ring():
     assert check.pooled_sigma([[1.0, 0.0], [0.0, 1.0]], cell_to_cell=True) == pytest.approx(1.0)
     with pytest.raises(check.CheckError):
         check.pooled_sigma([[1.0], [2.0]], cell_to_cell=True)
+
+
+# samples of a netlist written by hand
+
+def test_a_given_netlist_is_sampled_without_the_tool(fake_runs, monkeypatch, tmp_path, capsys):
+    monkeypatch.setitem(sys.modules, "avelo_vernier.mismatch", None)
+    path = tmp_path / "study.spice"
+    path.write_text(NETLIST)
+    assert check.run(jobs=2, samples=3, build=tmp_path / "build", netlist_file=path) == 0
+    output = capsys.readouterr().out
+    assert "tool not compared" in output
+    assert "study.spice at tt" in output
+
+
+@pytest.mark.parametrize("text", [None, ".subckt vernier_core a b\nxbias a b vdl_bias\n.ends\n",
+                                  ".subckt other a b\n.ends\n"])
+def test_a_missing_or_unfit_netlist_fails(fake_runs, tmp_path, capsys, text):
+    path = tmp_path / "study.spice"
+    if text is not None:
+        path.write_text(text)
+    assert check.run(jobs=2, samples=3, build=tmp_path / "build", netlist_file=path) == 1
+    assert "FAILED" in capsys.readouterr().out
+    assert fake_runs == []
+
+
+def test_held_supply_starts_from_the_operating_point():
+    ramped = check.deck(NETLIST, 5)
+    held = check.deck(NETLIST, 5, held_supply=True)
+    assert re.search(r"^vdd vdda 0 pwl\(0 0 ", ramped, re.MULTILINE)
+    assert re.search(r"^vdd vdda 0 1\.2$", held, re.MULTILINE)
+    assert ramped.replace("\n", " ").count("meas tran") == held.replace("\n", " ").count("meas tran")
+
+
+def test_held_supply_reaches_every_sample(fake_runs, monkeypatch, tmp_path):
+    seen = []
+    good = check.check_model.simulate
+
+    def recording(job):
+        seen.append("vdd vdda 0 1.2\n" in job[0])
+        return good(job)
+    monkeypatch.setattr(check.check_model, "simulate", recording)
+    path = tmp_path / "study.spice"
+    path.write_text(NETLIST)
+    assert check.run(jobs=2, samples=3, build=tmp_path / "build", netlist_file=path, held_supply=True) == 0
+    assert seen == [True, True, True]
+
+
+@pytest.mark.parametrize("name", ["steered", "local_lines"])
+def test_study_netlists_fit_the_deck(name):
+    path = check.check_model.ROOT / "study" / "delay_cell" / f"{name}.spice"
+    text = check.read_netlist(path)
+    assert "set num_threads=1" in check.deck(text, 1, held_supply=True)
+    assert not re.search(r"(?im)^x\S*\s.*\bvdl_\w+\s+m=", text)

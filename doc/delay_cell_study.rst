@@ -1,0 +1,278 @@
+Delay cell study
+================
+
+The converter needs a delay cell whose code widths keep their size over
+mismatch. A code width is the difference between the delays of cell i of the
+slow ring and cell i of the fast ring on one edge polarity, and the budget of
+about 1 chip in 100 beyond 0.5 LSB of DNL or 1 LSB of INL allows a sigma of
+about 9.4 ps per width (Architecture plan, section Delay cell and rings). Each
+cell's edge may therefore spread by about 6.6 ps, or 0.2 % of a 3.3 ns stage.
+This page gives the bounds that set the cell's size and records the cells
+that were tried against them.
+
+Bounds
+------
+
+Three parts of a cell set its edge time to first order.
+
+The sensing inverter switches when the ramp on the starved node crosses its
+threshold. An offset of its threshold moves the edge by the offset over the
+ramp's slope, so
+
+.. math::
+
+   \sigma_t = \sigma_{VM} \, \tau / \Delta V ,
+
+where :math:`\Delta V` is the ramp from its start to the threshold. With the
+kit's Pelgrom coefficients (5.37 mV um for sg13_lv_nmos and 3.20 mV um for
+sg13_lv_pmos, from the project's device tables) and the NMOS and PMOS areas
+split in the ratio of those coefficients, the inverter's threshold spreads by
+about :math:`4.28\ \mathrm{mV\,um} / \sqrt{A_n + A_p}`. The sensing gates
+also load the starved node, so a sensing area :math:`A` needs at least the
+current :math:`I = C_{ox} A \, \Delta V / \tau`, with :math:`C_{ox}` near
+8.5 fF/um2. Together,
+
+.. math::
+
+   I \ge C_{ox} \, (4.28\ \mathrm{mV\,um})^2 \, \tau / (\Delta V \, \sigma_t^2) .
+
+The bound does not depend on how the cell is split into stages. Several
+faster stages add their errors in quadrature, but each carries a shorter ramp
+and a smaller sensing area for the same current, and the two effects cancel.
+
+.. list-table:: Sensing bound at a 3.3 ns stage
+   :header-rows: 1
+
+   * - Ramp to threshold
+     - Edge sigma from sensing
+     - Sensing area
+     - Stage current
+     - 32 such currents
+   * - 0.6 V
+     - 4 ps
+     - 34.7 um2
+     - 53.6 uA
+     - 1.72 mA
+   * - 0.6 V
+     - 5 ps
+     - 22.2 um2
+     - 34.3 uA
+     - 1.10 mA
+   * - 0.6 V
+     - 6 ps
+     - 15.4 um2
+     - 23.8 uA
+     - 0.76 mA
+   * - 0.3 V
+     - 5 ps
+     - 88.8 um2
+     - 68.6 uA
+     - 2.20 mA
+
+The starving current spreads by :math:`(g_m/I) A_{VT} / \sqrt{WL}`. At
+0.1 % this needs 462 um2 of NMOS and 163 um2 of PMOS at a gm/I of 4 /V, and
+722 and 255 um2 at 5 /V. In strong inversion, at a fixed current, the spread
+falls only with L, so the current sets the length of the device.
+
+The third part is the bias kick. In a cell that turns its starving current on
+and off, the starving device passes from triode at zero drain voltage to
+saturation and back at every edge, and its gate takes or gives about a third
+of :math:`W L C_{ox} V_{ov}`. On a line that carries 16 such gates this moves
+the line by about :math:`V_{ov} / 48`, some 6 mV at 0.3 V of overdrive,
+whatever the device's size. Holding it to 0.05 mV would take about 120 times
+the starving gates' capacitance in decoupling. A cell whose starving devices
+stay in saturation at a fixed drain voltage (current steering) has no such
+kick, but its 32 starving currents flow all the time, so the sensing bound
+above becomes a bound on the converter's current.
+
+Cells tried
+-----------
+
+Three cells have been tried against these bounds, all at tt, 27 C on the
+schematic, with the kit's mismatch models drawn by ``.option seed`` (seeds 1
+to 40). None meets the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - Cell
+     - sigma(delta_i), even laps
+     - sigma(delta_i), odd laps
+     - Samples beyond 0.5 LSB DNL or 1 LSB INL
+     - Supply current, converting
+     - What stops it
+   * - Present topology, larger devices
+     - 13.5 ps
+     - not split from the even laps
+     - 27 to 39 of 40
+     - not recorded
+     - switch-on step of half the swing, bias kick of 6 to 8 mV
+   * - Steered cell
+     - 17.52 ps
+     - 13.01 ps
+     - 9 of 40
+     - 0.943 mA
+     - the sensing bound within the current row
+   * - Starving devices at the starved node, ring-local bias lines
+     - 12.19 ps
+     - 11.13 ps
+     - 3 of 40
+     - 1.004 mA
+     - about 50000 um2 of line decoupling, 17.4 ps spread of delta over taps
+
+Present topology with larger devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first attempt kept the present cell and enlarged the starving devices,
+the restoring inverter and the input devices (the three candidates are
+``tests/cases/mismatch_study_cand1.toml`` to ``cand3``). The tool gave 10.3
+and 8.9 ps per code width at about 18900 um2 of core, but 40 samples gave
+13.5 ps, and 27 to 39 of 40 samples missed DNL or INL. The starving device's
+drain lifts to about 0.6 V at switch-on, which takes about half the swing to
+the restoring threshold, and every transition kicked the bias lines by 6 to
+8 mV. The study scripts of this attempt were not kept, so its figures are not
+reproducible from the repository.
+
+Steered cell
+~~~~~~~~~~~~
+
+Each starving device stays in saturation and its current is steered either
+into the starved node sn or into a dump (``study/delay_cell/steered.spice``).
+A NAND of the input and the gate signal gives x and its complement. The
+NMOS current enters sn through two series switches, driven by x and by the
+tap buffer's first stage (the complement of the cell output), and goes to
+the dump through two parallel switches otherwise, so it flows into sn only
+from the input edge until the cell has switched. Small unstarved finishers
+then take sn to the rail. The PMOS side is the mirror image. The sensing
+inverter on sn is the node's main load.
+
+.. list-table:: Sizing of the steered cell (um)
+   :header-rows: 1
+
+   * - Group
+     - Devices, W / L, fingers
+   * - Starving
+     - MNS 20.8 / 10, 4 (fast ring 21.243); MPS 35.3 / 8, 8 (fast ring 36.398)
+   * - NMOS steering
+     - MNI1 and MNI2 0.6 / 0.3; MND1 0.6 / 1.0; MND2 0.4 / 0.67
+   * - PMOS steering
+     - MPI1 and MPI2 4.0 / 0.3; MPD1 4.0 / 0.45; MPD2 1.5 / 0.17
+   * - Sensing inverter
+     - MNR 4.0 / 1.35; MPR 9.0 / 0.36
+   * - Finishers
+     - MNF1 1.5 / 0.2; MNF2 1.5 / 0.13; MPF1 3.0 / 0.2; MPF2 3.0 / 0.13
+   * - Gating
+     - NAND MNG1 1.0 / 0.4, MNG2 1.0 / 0.13, MPG1 1.0 / 0.4, MPG2 0.5 / 0.13;
+       inverter MNX 1.0 / 0.13, MPX 2.0 / 0.13
+   * - Tap buffer
+     - MNB1 0.8 / 0.4; MPB1 1.6 / 0.4; MNB2 1.0 / 0.13; MPB2 2.0 / 0.13
+   * - Bias
+     - MN1 10 / 10, 2; MN2 40 / 10, 8; MP3 and MP4 18 / 8, 4; rppd 0.5 by
+       19.4; start-up as today; no decoupling
+
+The cell's gate area is 509 um2 (slow ring) and 522 um2 (fast ring), of
+which the starving pair takes 490 um2. A ring takes about 4100 um2 and the
+bias 790 um2.
+
+.. list-table:: Steered cell at tt, 27 C
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - tau_s, tau_f
+     - 3.290 ns, 3.220 ns
+   * - LSB, delta_even, delta_odd
+     - 69.89 ps, 70.03 ps, 69.76 ps
+   * - Supply current converting, rings held in reset
+     - 0.943 mA, 0.878 mA
+   * - Supply current converting at ff, 85 C and at ss, -20 C
+     - 1.366 mA, 0.662 mA
+   * - Largest excursion of vbn and vbp after the launch
+     - 0.85 mV, 0.65 mV
+   * - Spread of delta over taps and STOP delays of 0 to 2.4 ns
+     - 14.06 ps (odd laps), 8.40 ps (even laps)
+   * - Monte Carlo, sigma(delta_i) even and odd laps
+     - 17.52 ps, 13.01 ps
+   * - Monte Carlo, sigma and mean of the LSB
+     - 3.89 ps, 70.17 ps
+   * - Monte Carlo, worst DNL and INL
+     - 0.77 LSB (seed 20), 0.91 LSB (seed 36)
+
+Kept on one group of devices at a time (10 seeds each), the mismatch gave
+these widths (even and odd laps): starving pair 6.35 and 2.50 ps, sensing
+inverter 10.17 and 9.60 ps, steering switches and dumps 8.25 and 6.35 ps,
+gating, finishers and buffers 8.71 and 7.41 ps. The sensing inverter alone
+is over the budget, as the bound above predicts for 0.94 mA, and holding it
+to the budget would take about twice the sensing area and so about twice the
+current, beyond the current row.
+
+Three defects remain. The dump turns off before the steering switch turns
+on, so the starving drain dips to about 0.2 V for a few hundred ps at every
+edge, and the switch stack enters triode near the end of the ramp; each
+moves the bias lines by 0.1 to 0.3 mV, above the 0.05 mV budget, and the
+spread of delta follows the STOP delay. 3000 um2 of MOS decoupling on each
+line cut that spread to 8.85 ps (odd) and 5.35 ps (even). The bias carries
+about 40 pF of starving gate and settles over microseconds, so the samples
+start from the operating point at the full supply.
+
+The Monte Carlo figures come from::
+
+    python3 -m avelo_vernier.check_mismatch --netlist study/delay_cell/steered.spice --held-supply --samples 40 --jobs 3
+
+which reproduced them exactly on the committed netlist (1594 s of CPU). The
+other figures of this section, and the breakdown by group, came from study
+scripts that were not kept, so they are not reproducible from the
+repository.
+
+Starving devices at the starved node, with ring-local bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This cell keeps the present switching but puts each starving device next to
+sn and the input and gating switches at the rails, so that no charge is
+shared out of sn at switch-on (``study/delay_cell/local_lines.spice``). Each
+ring gets its own bias lines, fed from the shared generator through rppd
+resistors that carry no DC current and held by MOS decoupling, so that the
+edges of one ring reach the other ring's lines only through two RC filters.
+
+The idle starving device's channel charge, about its current times its
+transit time, is moved through sn at every edge, so long devices are slow:
+with 500 um2 of NMOS at L = 10 um the first lap ran at 41 to 50 ns a stage.
+The devices were shortened to L = 2.6 um (NMOS, 364 um2) and 1.3 um (PMOS).
+The same charge kicks the lines at every edge, and the kicks of one lap add
+up: with 12000 um2 of decoupling on each line the lines move by 35 mV over a
+lap, and the stage delay grows by 15 to 18 % from cell 1 to cell 6.
+
+With a larger tap buffer (first stage 3 / 0.5 and 6 / 0.5 um) and a 100 um
+input PMOS, 40 samples gave 12.19 and 11.13 ps, sigma(LSB) 3.76 ps over a
+mean of 71.60 ps, and 3 of 40 samples beyond the limits, at 1.004 mA. With
+today's tap buffer the same cell gave 24.52 and 17.82 ps and 29 of 40. The
+local lines cut the spread of delta over taps and STOP delays from 173.7 ps
+(lines shared) to 17.4 ps, still over 10 ps, and delta_even and delta_odd
+part at the corners (121.7 and 81.4 ps at ss, -20 C). The line decoupling
+alone is about 50000 um2, 2.5 times the area row.
+
+These samples ran on the study's own deck, which enables the rings 3 us after
+the supply ramp; the scripts were not kept, so the figures are not
+reproducible from the repository. ``check_mismatch --held-supply`` on the
+committed netlist does not reproduce them: from the operating point the
+generator settles at vbn = 0.377 V instead of 0.438 V, and the samples gave a
+mean LSB of 125.45 ps (sigma(delta_i) 17.54 and 12.85 ps, 40 of 40 beyond
+the limits).
+
+Outcome
+-------
+
+Within the current row (1.5 mA at every corner, about 1.0 mA at tt, 27 C) no
+cell tried reaches 9.4 ps per code width. The steered cell is the one whose
+remaining faults are understood and bounded: its starving devices take 6.35
+and 2.50 ps of the 9.4 ps, its bias kick is about thirty times smaller than
+the present cell's, and what is left is the sensing inverter, which the bound
+ties to the current row. Its next build closes the gap between dump and
+switch, gives the bias a fast start and its lines some decoupling, and is
+then modelled by the tool. The
+local-lines cell reached smaller widths but needs 2.5 times the area row in
+decoupling and still moves its edges by 17 ps with the STOP delay. With the
+analysis above, these three attempts show the budget out of reach for a
+single current-starved stage within the current row, and it stays open in
+the pending list with the best figures here.

@@ -141,6 +141,14 @@ committed sizing, `make check-mismatch` at commit f16633f gave:
 The present cell is about ten times short of its budget (about 9.4 ps per
 code width), so the DNL and INL rows stay open; see `signoff/pending`.
 
+`python3 -m avelo_vernier.check_mismatch --netlist FILE` runs the same
+samples on a netlist of `vernier_core` written by hand and prints their
+figures without the tool's; `--held-supply` starts each sample from the
+operating point at the full supply, for a bias that takes microseconds to
+start. `doc/delay_cell_study.rst` uses it on the study netlists in
+`study/delay_cell/`, and gives the bounds that set the cell's size and the
+three cells tried against the budget.
+
 ## The race model and the counter
 
 `avelo-vernier race` races the two rings of the committed sizing (or
