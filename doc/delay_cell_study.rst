@@ -36,9 +36,13 @@ current :math:`I = C_{ox} A \, \Delta V / \tau`, with :math:`C_{ox}` near
 
    I \ge C_{ox} \, (4.28\ \mathrm{mV\,um})^2 \, \tau / (\Delta V \, \sigma_t^2) .
 
-The bound does not depend on how the cell is split into stages. Several
-faster stages add their errors in quadrature, but each carries a shorter ramp
-and a smaller sensing area for the same current, and the two effects cancel.
+For a cell whose current flows only while it switches, the bound does not
+depend on how the cell is split into stages. Several faster stages add their
+errors in quadrature, but each carries a shorter ramp and a smaller sensing
+area for the same current, and the two effects cancel. Where every stage's
+current flows all the time, as in the steered cell below, the same current
+buys each of N stages only 1/N^2 of one stage's sensing area, and the split
+makes the cell worse by the square root of N.
 
 .. list-table:: Sensing bound at a 3.3 ns stage
    :header-rows: 1
