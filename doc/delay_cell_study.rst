@@ -92,8 +92,8 @@ above becomes a bound on the converter's current.
 Cells tried
 -----------
 
-Three cells have been tried against these bounds, all at tt, 27 C on the
-schematic, with the kit's mismatch models drawn by ``.option seed`` (seeds 1
+Three cells have been tried against these bounds, one of them in two builds,
+all at tt, 27 C on the schematic, with the kit's mismatch models drawn by ``.option seed`` (seeds 1
 to 40). None meets the budget.
 
 .. list-table::
@@ -118,6 +118,12 @@ to 40). None meets the budget.
      - 9 of 40
      - 0.943 mA
      - the sensing bound within the current row
+   * - Steered cell, make-before-break handover
+     - 21.73 ps
+     - 15.65 ps
+     - 26 of 40
+     - 0.957 mA
+     - short switches add their mismatch at every handover
    * - Starving devices at the starved node, ring-local bias lines
      - 12.19 ps
      - 11.13 ps
@@ -229,6 +235,67 @@ other figures of this section, and the breakdown by group, came from study
 scripts that were not kept, so they are not reproducible from the
 repository.
 
+Steered cell with a make-before-break handover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second build of the steered cell went after its first two defects
+(``study/delay_cell/steered_handover.spice``). Each dump became a two-device
+stack like the steering path, so that the starving drain sits at one level in
+every state. Delayed copies of x and of the tap drive the dumps and the
+steering switch next to the starving drain, so that every handover is
+make-before-break, and the finishers moved to a delayed copy of the tap. The
+steering and dump switches became 1.2 / 0.13 um (NMOS) and 6 / 0.15 um (PMOS),
+and the fast ring's starving widths were retuned (MNS 21.19 um, MPS 36.23 um).
+The starving devices, the sensing inverter, the gating, the tap buffer and the
+bias are those of the first build, without line decoupling.
+
+.. list-table:: Steered cell, first and second build, at tt, 27 C
+   :header-rows: 1
+
+   * - Figure
+     - First build
+     - Second build
+   * - tau_s, tau_f
+     - 3.290 ns, 3.220 ns
+     - 3.660 ns, 3.590 ns
+   * - LSB, delta_even, delta_odd
+     - 69.89, 70.03, 69.76 ps
+     - 70.03, 70.14, 69.91 ps
+   * - Supply current converting at tt, 27 C and at ff, 85 C
+     - 0.943 mA, 1.366 mA
+     - 0.957 mA, 1.430 mA
+   * - Largest step of vbn and vbp between stages
+     - 0.126 mV, 0.366 mV
+     - 0.025 mV, 0.041 mV
+   * - Spread of delta over taps and STOP delays, odd and even laps
+     - 14.06 ps, 8.40 ps
+     - 3.68 ps, 1.84 ps
+   * - Swing of the starving drains ns and ps over a lap
+     - 267 mV, 228 mV
+     - 162 mV, 182 mV
+   * - Monte Carlo, sigma(delta_i) even and odd laps
+     - 17.52 ps, 13.01 ps
+     - 21.73 ps, 15.65 ps
+   * - Monte Carlo, sigma and mean of the LSB
+     - 3.89 ps, 70.17 ps
+     - 5.29 ps, 70.65 ps
+   * - Monte Carlo, samples beyond the limits
+     - 9 of 40
+     - 26 of 40
+
+The handover took the bias steps under the 0.05 mV budget and the spread of
+delta well under 10 ps, but the code widths spread more. The short switches
+give each path its own drain level through their threshold mismatch, and
+that charge moves at every handover; no breakdown by group was run to confirm
+it. The starving drains still fall by about 60 mV along the ramp, because the
+switch gates sit at the full rail. A faster start of the bias was tried with a
+switched copy of the multiplier and precharge devices, but none settled at
+the right level within 35 ns, so the second build keeps the first build's
+start-up. Its Monte Carlo figures come from ``check_mismatch --netlist
+study/delay_cell/steered_handover.spice --held-supply --samples 40`` (run on
+the same netlist under another name); the other figures came from study
+scripts that were not kept, so they are not reproducible from the repository.
+
 Starving devices at the starved node, with ring-local bias lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -272,11 +339,12 @@ cell tried reaches 9.4 ps per code width. The steered cell is the one whose
 remaining faults are understood and bounded: its starving devices take 6.35
 and 2.50 ps of the 9.4 ps, its bias kick is about thirty times smaller than
 the present cell's, and what is left is the sensing inverter, which the bound
-ties to the current row. Its next build closes the gap between dump and
-switch, gives the bias a fast start and its lines some decoupling, and is
-then modelled by the tool. The
-local-lines cell reached smaller widths but needs 2.5 times the area row in
-decoupling and still moves its edges by 17 ps with the STOP delay. With the
+ties to the current row. Its second build showed that the handover can hold
+the bias lines within budget. The next build keeps that handover with
+switches long enough to match, gives the bias a fast start, and is then
+modelled by the tool. The local-lines cell reached smaller widths but needs
+2.5 times the area row in decoupling and still moves its edges by 17 ps with
+the STOP delay. With the
 analysis above, these three attempts show the budget out of reach for a
 single current-starved stage within the current row, and it stays open in
 the pending list with the best figures here.

@@ -309,7 +309,7 @@ def test_held_supply_reaches_every_sample(fake_runs, monkeypatch, tmp_path):
     assert seen == [True, True, True]
 
 
-@pytest.mark.parametrize("name", ["steered", "local_lines"])
+@pytest.mark.parametrize("name", ["steered", "steered_handover", "local_lines"])
 def test_study_netlists_fit_the_deck(name):
     path = check.check_model.ROOT / "study" / "delay_cell" / f"{name}.spice"
     text = check.read_netlist(path)
