@@ -382,7 +382,9 @@ is marked "not reproducible from the repository".
        stop, gave 17.52 and 13.01 ps per width over 40 samples at 0.943 mA,
        with 9 of 40 samples beyond the limits (reproducible with
        ``check_mismatch --netlist``); its sensing inverter alone is over the
-       budget at that current. A cell with its starving devices at the
+       budget at that current. Its second build, with a make-before-break
+       handover, held the bias steps within 0.05 mV but gave 21.73 and
+       15.65 ps. A cell with its starving devices at the
        starved node and ring-local bias lines gave 12.19 and 11.13 ps but
        needs about 50000 um2 of line decoupling (not reproducible from the
        repository). The budget stays open as
