@@ -422,7 +422,7 @@ def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False
     # Compare the tool with the samples
     try:
         mismatch = importlib.import_module("avelo_vernier.mismatch")
-        tool = tool_figures(mismatch.predict(load(sizing), corner=CORNER, temp=TEMP, vdd=VDD))
+        tool = tool_figures(mismatch.predict(load(sizing), corner=CORNER, temp=TEMP, vdd=VDD, jobs=jobs))
     except Exception as error:
         print_cpu()
         print(f"check_mismatch: FAILED: no prediction from the tool: {type(error).__name__}: {error}")

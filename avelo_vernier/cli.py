@@ -33,9 +33,10 @@ def main(argv=None):
     racing.add_argument("--png", default=str(race.PNG), help="plot to write")
     spread = commands.add_parser("mismatch", help="mismatch budget of the cells, device by device")
     spread.add_argument("--sizing", default=str(DEFAULT), help="sizing file (default: the committed one)")
+    spread.add_argument("--jobs", type=int, default=1, help="processes for the differences (default 1)")
     args = parser.parse_args(argv)
     if args.command == "mismatch":
-        return mismatch.main(["--sizing", args.sizing])
+        return mismatch.main(["--sizing", args.sizing, "--jobs", str(args.jobs)])
     if args.command == "race":
         return race_command(args)
 

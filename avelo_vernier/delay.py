@@ -47,6 +47,8 @@ CONVERGED = 0.005e-12
 SETTLING_STEP = 2e-12
 RAMP = 100e-12
 SAMPLE = 0.25e-12
+RTOL = 1e-8
+ATOL = 1e-9
 FINISHED = 0.995
 
 
@@ -233,10 +235,12 @@ class Device:
         ratio Cdep / Cox sets how far the threshold moves with the source.
         """
         if self._body is None:
+            # Sample the device without its mismatch shift, because the onset is picked on a
+            # 10 mV grid and a shifted copy would jump from one grid point to the next
             vgs = np.linspace(0.0, TABLE_TOP, 121)
             vds = np.full_like(vgs, TABLE_VDS_LOW)
-            total = self.capacitance("cgg", vgs, vds)
-            channel = self.capacitance("cgs", vgs, vds) + self.capacitance("cgd", vgs, vds)
+            total = self._sample("cgg", vgs, vds)
+            channel = self._sample("cgs", vgs, vds) + self._sample("cgd", vgs, vds)
             overlap = channel[0]
             oxide = total[-1] - overlap
             onset = np.nonzero(channel - overlap >= 0.05 * oxide)[0]
@@ -522,7 +526,7 @@ class InputEdge:
 
 
 def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, current_scale=1.0, wave=None,
-         supply=False, fixed_input=False):
+         supply=False, fixed_input=False, rtol=RTOL, atol=ATOL):
     """One edge of the cell, timed from its input crossing VDD / 2.
 
     falling is True for the starved node falling through the NMOS starving
@@ -533,7 +537,7 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
     that settles in fewer passes. supply adds the charge that the restoring
     inverter draws from the supply over the whole edge. fixed_input runs
     one pass on wave as it stands, for a cell that differs from the one
-    before it.
+    before it. rtol and atol (in V) set the integration's accuracy.
     """
     if fixed_input and wave is None:
         raise ModelError("a fixed input needs the edge of the cell before")
@@ -598,7 +602,7 @@ def edge(devices, ring, vdd, bias, falling, extra_current=0.0, extra_load=0.0, c
 
         span = (source.begin, source.begin + 30 * guess)
         solution = solve_ivp(derivative, span, [start, 0.0], events=(crossed, finished), dense_output=True,
-                             rtol=1e-8, atol=1e-9, max_step=guess / 50)
+                             rtol=rtol, atol=atol, max_step=guess / 50)
         if solution.status != 1 or not len(solution.t_events[0]):
             raise ModelError(f"ring {ring}, {'falling' if falling else 'rising'} starved node at {vdd:g} V: "
                              f"the restoring inverter did not switch ({solution.message})")

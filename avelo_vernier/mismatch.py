@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -21,9 +22,14 @@ CELL_KEYS = ("cell.inv_n", "cell.inv_p", "cell.gate_n", "cell.gate_p", "cell.cap
 BIAS_KEYS = ("bias.diode_n", "bias.mult_n", "bias.mirror_p", "bias.out_p")
 TAP_KEYS = ("cell.buf1_n", "cell.buf1_p")
 
-# Finite-difference steps: threshold in V, current factor
-VT_STEP = 1e-3
-BETA_STEP = 0.01
+# Central-difference steps: threshold in V, log of the current factor
+VT_STEP = 5e-3
+BETA_STEP = 0.02
+# Edge integration for the differences. At the sizing's own accuracy the
+# step sequence of the solver leaves 10 to 200 fs of noise in a 3 ns edge,
+# which is the whole of a small device's difference.
+RTOL = 1e-10
+ATOL = 1e-12
 
 # Chips drawn for the yield figure, and the share of them that may miss DNL or INL
 CHIPS = 20000
@@ -73,29 +79,34 @@ class Model:
     def edge(self, devices, reference, ring, falling):
         # The cell before is a like cell without mismatch, so its edge is the input
         source = self.waves[(ring, falling)]
-        return delay.edge(devices, ring, self.vdd, reference, falling, wave=source, fixed_input=True)
+        return delay.edge(devices, ring, self.vdd, reference, falling, wave=source, fixed_input=True,
+                          rtol=RTOL, atol=ATOL)
 
     def shifted(self, key, shift, gain):
         return self.devices.mismatched(key, shift, gain)
 
     def slopes(self, key, ring, falling):
         """d t / d VT in s/V and d t / d ln(beta) in s of one edge, for one device of its cell."""
-        base = self.nominal[(ring, falling)].delay
-        raised = self.edge(self.shifted(key, VT_STEP, 1.0), self.reference, ring, falling).delay
-        scaled = self.edge(self.shifted(key, 0.0, 1 + BETA_STEP), self.reference, ring, falling).delay
-        return (raised - base) / VT_STEP, (scaled - base) / math.log(1 + BETA_STEP)
+        def moved(shift, gain):
+            return self.edge(self.shifted(key, shift, gain), self.reference, ring, falling).delay
+        return central(moved)
 
     def bias_slopes(self, key):
         """d LSB / d VT and d LSB / d ln(beta) of one bias device, every edge of both rings moved."""
-        widths = []
-        for shift, gain in ((VT_STEP, 1.0), (0.0, 1 + BETA_STEP)):
+        def moved(shift, gain):
             devices = self.shifted(key, shift, gain)
             reference = bias.solve(devices, self.vdd, self.temp, self.corner)
-            moved = {(ring, falling): self.edge(devices, reference, ring, falling).delay
-                     for ring in RINGS for falling in POLARITIES}
-            widths.append(sum(moved[("s", falling)] - moved[("f", falling)] for falling in POLARITIES) / 2)
-        base = sum(self.mean_widths.values()) / 2
-        return (widths[0] - base) / VT_STEP, (widths[1] - base) / math.log(1 + BETA_STEP)
+            delays = {(ring, falling): self.edge(devices, reference, ring, falling).delay
+                      for ring in RINGS for falling in POLARITIES}
+            return sum(delays[("s", falling)] - delays[("f", falling)] for falling in POLARITIES) / 2
+        return central(moved)
+
+
+def central(moved):
+    """Slopes of moved(shift, gain) against the threshold and the log of the current factor, by central differences."""
+    per_vt = (moved(VT_STEP, 1.0) - moved(-VT_STEP, 1.0)) / (2 * VT_STEP)
+    per_beta = (moved(0.0, math.exp(BETA_STEP)) - moved(0.0, math.exp(-BETA_STEP))) / (2 * BETA_STEP)
+    return per_vt, per_beta
 
 
 def threshold_slopes(devices, vdd, keys):
@@ -113,14 +124,11 @@ def threshold_slopes(devices, vdd, keys):
         return float(delay.bisect(difference, 0.0, vdd, 0.0))
 
     base = threshold({})
-    slopes = {}
-    for key in keys:
-        slopes[key] = ((threshold({key: (VT_STEP, 1.0)}) - base) / VT_STEP,
-                       (threshold({key: (0.0, 1 + BETA_STEP)}) - base) / math.log(1 + BETA_STEP))
+    slopes = {key: central(lambda shift, gain, key=key: threshold({key: (shift, gain)})) for key in keys}
     return base, slopes
 
 
-def budget(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None):
+def budget(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, jobs=1):
     """Every device's share of every edge's spread, in s, with the totals.
 
     Returns a dict:
@@ -130,17 +138,22 @@ def budget(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None):
       sigma_edge, sigma_tap: {(ring, falling): s}
       sigma_width: {falling: s}, sigma_lsb, lsb, mean_widths
     falling is True for the starved node falling (tap rising, NMOS-timed, even laps).
+    jobs > 1 works the differences out in that many processes, with the same result.
     """
     model = Model(sizes, corner, temp, vdd, tables)
+    cells = [(key, ring, falling) for ring in RINGS for falling in POLARITIES
+             for key in (f"{SECTIONS[ring]}.starve_n", f"{SECTIONS[ring]}.starve_p") + CELL_KEYS]
+    found = all_slopes(model, cells + list(BIAS_KEYS), jobs)
+
     terms, tap_terms = {}, {}
     for ring in RINGS:
-        section = SECTIONS[ring]
-        keys = (f"{section}.starve_n", f"{section}.starve_p") + CELL_KEYS
         for falling in POLARITIES:
             entries = []
-            for key in keys:
+            for key, edge_ring, edge_falling in cells:
+                if (edge_ring, edge_falling) != (ring, falling):
+                    continue
                 sigma_vt, sigma_beta = device_sigmas(model.tables, model.devices.models[key], size_of(sizes, key))
-                per_vt, per_beta = model.slopes(key, ring, falling)
+                per_vt, per_beta = found[(key, ring, falling)]
                 entries.append((key, math.hypot(per_vt * sigma_vt, per_beta * sigma_beta)))
             terms[(ring, falling)] = entries
 
@@ -159,12 +172,40 @@ def budget(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None):
     bias_terms = []
     for key in BIAS_KEYS:
         sigma_vt, sigma_beta = device_sigmas(model.tables, model.devices.models[key], size_of(sizes, key))
-        per_vt, per_beta = model.bias_slopes(key)
+        per_vt, per_beta = found[key]
         bias_terms.append((key, math.hypot(per_vt * sigma_vt, per_beta * sigma_beta)))
 
     result = combine(terms, tap_terms, bias_terms, model.mean_widths)
     result.update(terms=terms, tap_terms=tap_terms, bias_terms=bias_terms)
     return result
+
+
+def slopes_of(model, task):
+    """A cell device's slopes on one edge for (key, ring, falling), a bias device's on the LSB for its key."""
+    if isinstance(task, str):
+        return model.bias_slopes(task)
+    return model.slopes(*task)
+
+
+_worker_model = None
+
+
+def _start_worker(sizes, corner, temp, vdd, tables):
+    global _worker_model
+    _worker_model = Model(sizes, corner, temp, vdd, tables)
+
+
+def _worker_slopes(task):
+    return slopes_of(_worker_model, task)
+
+
+def all_slopes(model, tasks, jobs=1):
+    """Slopes of every task, keyed by task; each process builds the same model once."""
+    if jobs <= 1:
+        return {task: slopes_of(model, task) for task in tasks}
+    arguments = (model.sizes, model.corner, model.temp, model.vdd, model.tables)
+    with ProcessPoolExecutor(max_workers=jobs, initializer=_start_worker, initargs=arguments) as pool:
+        return dict(zip(tasks, pool.map(_worker_slopes, tasks)))
 
 
 def quadrature(values):
@@ -257,9 +298,9 @@ def yield_problems(figures, budget=YIELD_BUDGET):
     return []
 
 
-def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, chips=CHIPS, seed=SEED):
+def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, chips=CHIPS, seed=SEED, jobs=1):
     """The budget with the shares of failing chips added."""
-    figures = budget(sizes, corner, temp, vdd, tables)
+    figures = budget(sizes, corner, temp, vdd, tables, jobs)
     shares = fail_share(figures, chips, seed)
     figures["fail_share"] = shares["either"]
     figures["fail_dnl"], figures["fail_inl"] = shares["dnl"], shares["inl"]
@@ -306,9 +347,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="avelo-vernier mismatch",
                                      description="Mismatch budget of the delay cells, device by device.")
     parser.add_argument("--sizing", default=str(DEFAULT))
+    parser.add_argument("--jobs", type=int, default=1, help="processes for the differences (default 1)")
     arguments = parser.parse_args(argv)
     try:
-        figures = predict(load(arguments.sizing))
+        figures = predict(load(arguments.sizing), jobs=max(arguments.jobs, 1))
     except (SizingError, MismatchError, delay.ModelError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

@@ -194,9 +194,15 @@ def compare(committed_path, built_path):
     return differences(read(committed_path), read(built_path), str(committed_path), str(built_path))
 
 
-# Mismatch budget: every number within this fraction, or this much in its last printed places
-BUDGET_RELATIVE = 0.005
-BUDGET_ABSOLUTE = 0.05
+# Mismatch budget: every number within this fraction, or this much in its last printed
+# places. One 5 nm step of the restoring NMOS width moves its rising-edge term by 0.44 %
+# and the odd-lap width by 0.34 %, so a real change of one device still fails here.
+BUDGET_RELATIVE = 0.001
+BUDGET_ABSOLUTE = 0.02
+
+
+def budget_tolerance(value):
+    return max(BUDGET_ABSOLUTE, BUDGET_RELATIVE * abs(value))
 
 
 def budget_differences(committed_text, built_text, committed_source, built_source):
@@ -212,7 +218,7 @@ def budget_differences(committed_text, built_text, committed_source, built_sourc
             continue
         for before, after in zip(old_numbers, new_numbers):
             before, after = float(before), float(after)
-            if abs(after - before) > max(BUDGET_ABSOLUTE, BUDGET_RELATIVE * abs(before)):
+            if abs(after - before) > budget_tolerance(before):
                 problems.append(f"line {number}: {committed_source} has {before:g}, {built_source} has {after:g}")
     return problems
 

@@ -353,7 +353,7 @@ def size(base_path, out_path, table_path, spec_path=None, jobs=1, log=print):
     log(f"size: predicting {len(CORNERS) * len(TEMPERATURES)} corner and temperature points")
     predictions = predict_all(sizes, jobs)
     log("size: mismatch of every device of the cells at tt, 27 C")
-    spread = mismatch.predict(sizes)
+    spread = mismatch.predict(sizes, jobs=jobs)
     verdicts = [judge_target(spec["target"], result)] + judge(spec, predictions)
     source = f"specification {spec_path}" if spec_path else "built-in specification"
     failed = [v for v in verdicts if not v["met"]]

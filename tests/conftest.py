@@ -23,3 +23,16 @@ def core_netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xschem")
     schematic.write(ROOT / "sizing" / "vernier_core.toml", folder)
     return netlist.write(folder / "vernier_core.sch", folder / "vernier_core.spice")
+
+
+# Processes for the mismatch budget's differences; the result is the same for any count
+BUDGET_JOBS = max(1, min(4, os.cpu_count() or 1))
+
+
+@pytest.fixture(scope="session")
+def committed_budget():
+    """The tool's mismatch budget of the committed sizing at tt, 27 C, with its failing shares."""
+    from avelo_vernier import mismatch
+    from avelo_vernier.sizing_file import load
+
+    return mismatch.predict(load(ROOT / "sizing" / "vernier_core.toml"), jobs=BUDGET_JOBS)

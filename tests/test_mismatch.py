@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from avelo_vernier import delay, kick, mismatch, vernier
+from avelo_vernier import delay, kick, mismatch, predicted, vernier
 from avelo_vernier.devices import DeviceTables
 from avelo_vernier.sizing_file import load
-from conftest import CASES
+from conftest import BUDGET_JOBS, CASES
 
 RINGS = ("s", "f")
 
@@ -166,3 +166,57 @@ def test_a_switch_on_step_past_its_limit_is_refused(monkeypatch):
 def test_a_study_cell_with_a_large_switch_on_step_is_refused():
     with pytest.raises(delay.ModelError, match="switch-on step"):
         vernier.predict(load(CASES / "mismatch_study_cand1.toml"), supply=False)
+
+
+# Steadiness of the budget's differences
+
+def in_ps(figures):
+    """Every figure of a budget in ps, keyed by where it stands."""
+    found = {}
+    for group in ("terms", "tap_terms"):
+        for edge, entries in figures[group].items():
+            found.update({(group, key, *edge): sigma * 1e12 for key, sigma in entries})
+    found.update({("bias", key): sigma * 1e12 for key, sigma in figures["bias_terms"]})
+    found.update({("width", falling): sigma * 1e12 for falling, sigma in figures["sigma_width"].items()})
+    for name in ("sigma_lsb_cells", "sigma_lsb_bias", "sigma_lsb", "lsb"):
+        found[(name,)] = figures[name] * 1e12
+    return found
+
+
+def test_budget_holds_still_when_its_inputs_move_by_one_part_in_1e9(committed_budget):
+    sizes = load()
+    for section in sizes.values():
+        for device in section.values() if isinstance(section, dict) else ():
+            if isinstance(device, dict):
+                device.update({key: device[key] * (1 + 1e-9) for key in ("w", "l") if key in device})
+    moved = mismatch.budget(sizes, vdd=1.2 * (1 + 1e-9), jobs=BUDGET_JOBS)
+    base, other = in_ps(committed_budget), in_ps(moved)
+    assert base.keys() == other.keys()
+    shares = {key: abs(other[key] - value) / predicted.budget_tolerance(value) for key, value in base.items()}
+    worst = max(shares, key=shares.get)
+    print(f"largest move {shares[worst]:.4f} of the compare tolerance, at {worst}: "
+          f"{base[worst]:.5f} against {other[worst]:.5f} ps")
+    assert shares[worst] < 0.1
+
+
+def test_one_step_of_the_restoring_nmos_fails_the_budget_compare(committed_budget):
+    sizes = load()
+    sizes["cell"]["rest_n"]["w"] = round(sizes["cell"]["rest_n"]["w"] + 0.005, 6)
+    stepped = mismatch.predict(sizes, jobs=BUDGET_JOBS)
+    problems = predicted.budget_differences(mismatch.report(committed_budget), mismatch.report(stepped),
+                                            "committed", "stepped")
+    print("\n".join(problems))
+    assert any("60." in problem or "59." in problem for problem in problems)
+
+
+def test_central_slope_converges_for_a_small_term(monkeypatch):
+    # The fast ring's rising edge barely sees cell.inv_n (about -20 ps/V), so its
+    # difference is a few fs and shows any noise of the edge integration
+    model = mismatch.Model(load())
+    found = {}
+    for step in (2.5e-3, 5e-3, 10e-3):
+        monkeypatch.setattr(mismatch, "VT_STEP", step)
+        found[step] = model.slopes("cell.inv_n", "f", False)[0] * 1e12
+    print("d t / d VT by step: " + ", ".join(f"{step * 1e3:g} mV {slope:.3f} ps/V" for step, slope in found.items()))
+    assert max(found.values()) - min(found.values()) < 0.2
+    assert -23 < found[5e-3] < -17

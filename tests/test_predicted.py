@@ -155,16 +155,17 @@ def test_target_row_takes_each_figure_tolerance(tmp_path, old, new, passes):
     assert (problems == []) is passes
 
 
-# Mismatch budget beside the table
-BUDGET = "| cell.rest_n | 33.55 | 60.94 |\n| chips beyond either | 100.00% |\n"
+# Mismatch budget beside the table: 0.1 % of the figure, or 0.02 in its last places
+BUDGET = "| cell.rest_n | 33.55 | 60.94 | 0.23 |\n| chips beyond either | 100.00% |\n"
 
 
 def test_budget_repeated_within_its_tolerance_passes():
-    built = BUDGET.replace("60.94", "60.98").replace("33.55", "33.60")
+    built = BUDGET.replace("60.94", "60.99").replace("33.55", "33.52").replace("0.23", "0.25")
     assert predicted.budget_differences(BUDGET, built, "committed", "built") == []
 
 
-@pytest.mark.parametrize("old, new", [("60.94", "61.30"), ("33.55", "33.35"), ("100.00", "99.40")])
+@pytest.mark.parametrize("old, new", [("60.94", "61.01"), ("33.55", "33.51"), ("0.23", "0.26"),
+                                      ("100.00", "99.88")])
 def test_budget_number_just_past_its_tolerance_fails(old, new):
     problems = predicted.budget_differences(BUDGET, BUDGET.replace(old, new), "committed", "built")
     assert len(problems) == 1 and "line" in problems[0]

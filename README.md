@@ -113,8 +113,13 @@ The model behind the tool:
 `sizing/vernier_core.mismatch.md`) gives the spread of every edge of the
 committed sizing at tt, 27 C, device by device. Each device of a cell gets
 its own threshold and current-factor offset from the kit's Pelgrom
-coefficients, and the tool's edge model is run once more with that one
-device moved, on the output of an unmoved cell before it. This takes in
+coefficients. The tool's edge model is run with that one device moved by
+5 mV of threshold either way, and by 2 % of current factor either way, on
+the output of an unmoved cell before it, and the central differences give
+the slopes. These runs integrate the edge a hundred times tighter than the
+sizing does, because a small device moves a 3 ns edge by only some 100 fs,
+and the solver's step sequence left 10 to 200 fs of noise at the sizing's
+own accuracy. This takes in
 the starving devices through their current, the restoring inverter through
 its threshold against the starved node's ramp, the input and gating devices,
 the load capacitors, and the tap buffer's threshold against the cell's
@@ -122,7 +127,14 @@ output edge. A code width holds both rings' edges and four tap-buffer
 offsets, so the tool gives sigma of a code width for each polarity, sigma of
 the LSB (with the bias devices, which move both rings alike), and the share
 of 20000 drawn chips whose largest |DNL| passes 0.5 LSB or whose INL passes
-1 LSB. The budget allows 1 chip in 100.
+1 LSB. The budget allows 1 chip in 100. `--jobs N` works the differences
+out in N processes with the same result.
+
+`make sizing-check` compares every number of the budget with the committed
+one within 0.1 % or 0.02 in its last places (`avelo_vernier/predicted.py`).
+`tests/test_mismatch.py` moves every width, length and the supply by one part
+in 1e9 and requires every figure to hold within a tenth of that, and it
+requires one 5 nm step of the restoring NMOS width to fail the compare.
 
 `make check-mismatch` runs 40 fixed-seed samples (seeds 1 to 40, the kit's
 mismatch sections and `.option seed`) of the two rings' schematic at tt,

@@ -6,34 +6,34 @@ Edge spread by device at tt, 27 C (ps, one sigma)
 
 | device | slow, node falling | slow, node rising | fast, node falling | fast, node rising |
 |---|---|---|---|---|
-| starve_n | 71.33 | 0.00 | 68.62 | 0.00 |
-| starve_p | 0.00 | 36.64 | 0.00 | 35.33 |
-| cell.inv_n | 19.60 | 0.23 | 19.18 | 0.33 |
-| cell.inv_p | 0.17 | 5.52 | 0.16 | 5.43 |
-| cell.gate_n | 8.47 | 0.00 | 8.35 | 0.00 |
+| starve_n | 70.88 | 0.00 | 68.19 | 0.00 |
+| starve_p | 0.00 | 36.47 | 0.00 | 35.17 |
+| cell.inv_n | 18.79 | 0.22 | 18.45 | 0.21 |
+| cell.inv_p | 0.15 | 5.38 | 0.15 | 5.32 |
+| cell.gate_n | 8.27 | 0.00 | 8.13 | 0.00 |
 | cell.gate_p | 0.00 | 0.00 | 0.00 | 0.00 |
-| cell.cap_n | 0.24 | 2.42 | 0.23 | 2.36 |
+| cell.cap_n | 0.23 | 2.41 | 0.23 | 2.35 |
 | cell.cap_p | 1.30 | 0.10 | 1.27 | 0.10 |
-| cell.rest_n | 33.55 | 60.94 | 32.63 | 59.66 |
-| cell.rest_p | 26.59 | 14.74 | 26.04 | 14.41 |
+| cell.rest_n | 33.54 | 60.86 | 32.56 | 59.67 |
+| cell.rest_p | 26.60 | 14.79 | 26.03 | 14.40 |
 | cell.buf1_n (tap offset) | 6.29 | 6.15 | 6.19 | 6.06 |
 | cell.buf1_p (tap offset) | 2.68 | 2.62 | 2.64 | 2.58 |
-| edge | 85.90 | 72.87 | 83.01 | 71.07 |
+| edge | 85.32 | 72.72 | 82.44 | 70.99 |
 | tap offset | 6.84 | 6.68 | 6.73 | 6.58 |
 
 | figure | value |
 |---|---|
-| sigma of a code width, even laps (node falling) | 120.22 ps |
-| sigma of a code width, odd laps (node rising) | 102.65 ps |
-| sigma of the LSB from the cells | 27.74 ps |
-| sigma of the LSB from the bias | 1.67 ps |
-| sigma of the LSB | 27.79 ps over 70.11 ps |
+| sigma of a code width, even laps (node falling) | 119.41 ps |
+| sigma of a code width, odd laps (node rising) | 102.48 ps |
+| sigma of the LSB from the cells | 27.61 ps |
+| sigma of the LSB from the bias | 1.68 ps |
+| sigma of the LSB | 27.67 ps over 70.11 ps |
 | chips beyond 0.5 LSB DNL | 100.00% |
 | chips beyond 1.0 LSB INL | 99.98% |
 | chips beyond either | 100.00% (budget 1%) |
-| LSB spread from bias.diode_n | 1.33 ps |
-| LSB spread from bias.mult_n | 0.48 ps |
-| LSB spread from bias.mirror_p | 0.71 ps |
+| LSB spread from bias.diode_n | 1.34 ps |
+| LSB spread from bias.mult_n | 0.47 ps |
+| LSB spread from bias.mirror_p | 0.72 ps |
 | LSB spread from bias.out_p | 0.54 ps |
 
 | bias line | capacitance pF | kick of one transition mV | limit mV | capacitance for the limit pF | time constant ns |
