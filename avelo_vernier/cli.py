@@ -31,6 +31,8 @@ def main(argv=None):
     racing.add_argument("--jitter-launch", type=float, default=0.0, help="START and STOP launch jitter in ps")
     racing.add_argument("--jitter-stage", type=float, default=0.0, help="jitter of every stage in ps")
     racing.add_argument("--png", default=str(race.PNG), help="plot to write")
+    racing.add_argument("--spec", help="specification file whose lap bits set the code count "
+                        "(default: the built-in specification)")
     spread = commands.add_parser("mismatch", help="mismatch budget of the cells, device by device")
     spread.add_argument("--sizing", default=str(DEFAULT), help="sizing file (default: the committed one)")
     args = parser.parse_args(argv)
@@ -50,7 +52,7 @@ def main(argv=None):
     if not met:
         for verdict in verdicts:
             if not verdict["met"]:
-                print(f"avelo-vernier size: row not met, best figure {sizing.describe(verdict)}", file=sys.stderr)
+                print(f"avelo-vernier size: row not met: {sizing.describe_miss(verdict)}", file=sys.stderr)
         print(f"avelo-vernier size: {args.out} left untouched ({seconds:.0f} s)", file=sys.stderr)
         return 1
     print(f"avelo-vernier size: wrote {args.out} and {table} ({seconds:.0f} s)")
@@ -62,9 +64,10 @@ def race_command(args):
                    (("mismatch_slow", args.mismatch_s), ("mismatch_fast", args.mismatch_f),
                     ("jitter_launch", args.jitter_launch), ("jitter_stage", args.jitter_stage))}
     try:
+        lap_bits = sizing.load_spec(args.spec)["converter"]["lap_bits"]
         rings = race.sizing_rings(args.sizing)
-        result = race.study(rings, args.interval * 1e-9, args.shots, args.seed, **picoseconds)
-    except (SizingError, ModelError, TableError, race.RaceError) as error:
+        result = race.study(rings, args.interval * 1e-9, args.shots, args.seed, lap_bits=lap_bits, **picoseconds)
+    except (SizingError, sizing.SpecError, ModelError, TableError, race.RaceError) as error:
         print(f"avelo-vernier race: {error}", file=sys.stderr)
         return 2
     print(f"avelo-vernier race: {args.sizing}")

@@ -202,6 +202,8 @@ def chip_widths(figures, chips=CHIPS, seed=SEED, cells=CELLS, codes=CODES):
     A stage runs from the tap before it, which for cell 0 is tap 7 of the
     lap before, read on the other polarity.
     """
+    if isinstance(codes, bool) or not isinstance(codes, int) or codes % cells or codes < 2 * cells:
+        raise MismatchError(f"{codes!r} codes are not a whole number of at least two laps of {cells} cells")
     random = np.random.default_rng(seed)
     laps = codes // cells
     widths = {}
@@ -238,9 +240,9 @@ def linearity(widths):
             np.where(working, np.abs(inl).max(axis=1), np.inf))
 
 
-def fail_share(figures, chips=CHIPS, seed=SEED):
+def fail_share(figures, chips=CHIPS, seed=SEED, codes=CODES):
     """Shares of drawn chips beyond the DNL limit, the INL limit and either."""
-    dnl, inl = linearity(chip_widths(figures, chips, seed))
+    dnl, inl = linearity(chip_widths(figures, chips, seed, codes=codes))
     beyond_dnl, beyond_inl = dnl > DNL_LIMIT, inl > INL_LIMIT
     return {"dnl": float(beyond_dnl.mean()), "inl": float(beyond_inl.mean()),
             "either": float((beyond_dnl | beyond_inl).mean())}
@@ -257,10 +259,10 @@ def yield_problems(figures, budget=YIELD_BUDGET):
     return []
 
 
-def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, chips=CHIPS, seed=SEED):
+def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, chips=CHIPS, seed=SEED, codes=CODES):
     """The budget with the shares of failing chips added."""
     figures = budget(sizes, corner, temp, vdd, tables)
-    shares = fail_share(figures, chips, seed)
+    shares = fail_share(figures, chips, seed, codes)
     figures["fail_share"] = shares["either"]
     figures["fail_dnl"], figures["fail_inl"] = shares["dnl"], shares["inl"]
     return figures

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 CELLS = 8
-CODES = 256
+LAP_BITS = 5
+CODES = CELLS * 2 ** LAP_BITS
 FULL_LAPS = CODES // CELLS
-SATURATION = 63
+SATURATION = 2 * FULL_LAPS - 1
 STOP_STAGES = CELLS * (SATURATION + 3)
 
 START_LAP_DELAY = 200e-12
@@ -34,6 +35,19 @@ class RaceError(Exception):
 
 class CounterError(Exception):
     """A Verilog run of the counter that did not give one result per conversion."""
+
+
+def counter(lap_bits):
+    """Codes, full laps, saturated count and STOP stages run of a counter with lap_bits lap bits.
+
+    The count holds one bit more than the lap, so that its top bit marks
+    the overflow, and it saturates at all ones.
+    """
+    if isinstance(lap_bits, bool) or not isinstance(lap_bits, int) or lap_bits < 1:
+        raise RaceError(f"lap bits {lap_bits!r} is not a whole number of at least 1")
+    full_laps = 2 ** lap_bits
+    saturation = 2 * full_laps - 1
+    return CELLS * full_laps, full_laps, saturation, CELLS * (saturation + 3)
 
 
 def stages(even, odd=None):
@@ -96,12 +110,14 @@ class Race:
     (8, 2) array of errors. offset is the
     arbiter offset per tap in s, positive favouring START. jitter_start and
     jitter_stop are launch sigmas, jitter_stage the sigma of every stage
-    of both rings, all drawn per shot.
+    of both rings, all drawn per shot. lap_bits sets the counter's code
+    count and its overflow.
     """
 
     def __init__(self, slow, fast, mismatch_slow=0.0, mismatch_fast=0.0, offset=0.0, jitter_start=0.0,
                  jitter_stop=0.0, jitter_stage=0.0, seed=1, start_lap_delay=START_LAP_DELAY,
-                 stop_delay=STOP_DELAY):
+                 stop_delay=STOP_DELAY, lap_bits=LAP_BITS):
+        self.codes, self.full_laps, self.saturation, self.stop_stages = counter(lap_bits)
         self.random = np.random.default_rng(seed)
         self.nominal_slow = _delays("slow", slow)
         self.nominal_fast = _delays("fast", fast)
@@ -159,9 +175,10 @@ class Race:
         # Run START far enough to pass the last STOP stage
         finite = dt[np.isfinite(dt)]
         reach = max(float(finite.max()), 0.0) if finite.size else 0.0
-        start_count = max(STOP_STAGES, math.ceil((reach + STOP_STAGES * fast.max()) / slow.min())) + 2 * CELLS
+        start_count = (max(self.stop_stages, math.ceil((reach + self.stop_stages * fast.max()) / slow.min()))
+                       + 2 * CELLS)
         start_count += (-start_count) % CELLS
-        stop = self._ring_times(fast, launch_stop, STOP_STAGES)
+        stop = self._ring_times(fast, launch_stop, self.stop_stages)
         start = self._ring_times(slow, launch_start, start_count)
         last = np.where(np.isfinite(stop[:, -1]), stop[:, -1], -np.inf) + self.offset.max()
         if np.any(start[:, -1] <= last):
@@ -212,11 +229,11 @@ class Race:
         caught = stop <= start[:, :stop.shape[1]]
         crossing = np.where(caught.any(axis=1), caught.argmax(axis=1), -1)
 
-        # Latch, then bit 5 of the hit's saturated lap count
+        # Latch, then the top bit of the hit's saturated lap count
         latched = start[:, CELLS] + self.start_lap_delay < launch_stop + self.stop_delay
-        count = np.minimum((hit - 1) // CELLS, SATURATION)
-        overflow = latched | ~found | (count >= FULL_LAPS)
-        code = np.where(overflow, CODES - 1, hit - 1)
+        count = np.minimum((hit - 1) // CELLS, self.saturation)
+        overflow = latched | ~found | (count >= self.full_laps)
+        code = np.where(overflow, self.codes - 1, hit - 1)
         return code, overflow.astype(int), crossing, hit, latched.astype(int)
 
     def convert(self, dt, shots=1, new_chip=False):
@@ -235,10 +252,10 @@ class Race:
 
         Code k reads from its arbiter's edge up to the next one, so a code
         whose edge lies below an earlier one is missing. Element 0 is -inf
-        (code 0 reaches down to STOP before START) and element 256 starts
-        the overflow.
+        (code 0 reaches down to STOP before START) and the last element
+        (256 with 5 lap bits) starts the overflow.
         """
-        n = np.arange(1, CODES + 1)
+        n = np.arange(1, self.codes + 1)
         slow = np.cumsum(self.slow[(n - 1) % CELLS, ((n - 1) // CELLS) % 2])
         fast = np.cumsum(self.fast[(n - 1) % CELLS, ((n - 1) // CELLS) % 2])
         edge = slow - fast - self.offset[(n - 1) % CELLS]
@@ -289,15 +306,15 @@ class Race:
         return events, end
 
 
-def table_result(dt, delta):
+def table_result(dt, delta, codes=CODES):
     """Code and overflow flag that the transfer function gives with ideal rings."""
     if dt is None or dt == math.inf:
-        return CODES - 1, 1
+        return codes - 1, 1
     if dt < 0:
         return 0, 0
     code = math.floor(dt / delta)
-    if code >= CODES:
-        return CODES - 1, 1
+    if code >= codes:
+        return codes - 1, 1
     return code, 0
 
 
@@ -535,13 +552,13 @@ def sizing_rings(sizing, tables=None):
 
 
 def study(rings, interval, shots, seed, mismatch_slow=None, mismatch_fast=None, jitter_launch=0.0,
-          jitter_stage=0.0):
+          jitter_stage=0.0, lap_bits=LAP_BITS):
     """Linearity of one chip and the crossing-stage spread of one interval over as many chips as shots."""
     mismatch_slow = rings["sigma_slow"] if mismatch_slow is None else mismatch_slow
     mismatch_fast = rings["sigma_fast"] if mismatch_fast is None else mismatch_fast
     chip = Race(rings["slow"], rings["fast"], mismatch_slow, mismatch_fast, jitter_start=jitter_launch,
-                jitter_stop=jitter_launch, jitter_stage=jitter_stage, seed=seed)
-    nominal = Race(rings["slow"], rings["fast"])
+                jitter_stop=jitter_launch, jitter_stage=jitter_stage, seed=seed, lap_bits=lap_bits)
+    nominal = Race(rings["slow"], rings["fast"], lap_bits=lap_bits)
     widths = np.diff(chip.edges())[1:]
     crossing = chip.convert([interval], shots, new_chip=True).crossing[:, 0]
     stages_seen, counts = np.unique(crossing, return_counts=True)

@@ -7,7 +7,8 @@ import numpy as np
 from avelo_vernier import bias, delay
 from avelo_vernier.devices import DeviceTables
 
-CODES = 256
+LAP_BITS = 5
+CODES = 8 * 2 ** LAP_BITS
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 SUPPLY_STEP = 0.05
@@ -18,17 +19,24 @@ def lsb(tau_s, tau_f):
     return tau_s - tau_f
 
 
-def full_scale(delta):
-    return CODES * delta
+def code_count(lap_bits=LAP_BITS, cells=8):
+    """Codes of a ring of cells read over 2 ** lap_bits laps."""
+    if isinstance(lap_bits, bool) or not isinstance(lap_bits, int) or lap_bits < 1:
+        raise delay.ModelError(f"lap bits {lap_bits!r} is not a whole number of at least 1")
+    return cells * 2 ** lap_bits
+
+
+def full_scale(delta, codes=CODES):
+    return codes * delta
 
 
 def quantisation_noise(delta):
     return delta / math.sqrt(12)
 
 
-def lap_margin(tau_s, delta, cells=8):
+def lap_margin(tau_s, delta, cells=8, codes=CODES):
     """START lap time over the full-scale range; the converter needs more than 1."""
-    return cells * tau_s / (CODES * delta)
+    return cells * tau_s / (codes * delta)
 
 
 def _edges(devices, vdd, temp, corner, proportional, waves=None, supply=False):
@@ -87,7 +95,8 @@ def converting_current(devices, vdd, reference, edges, taus):
     return reference["supply"] + rings
 
 
-def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.0, supply=True):
+def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.0, supply=True,
+            lap_bits=LAP_BITS):
     """Every predicted figure of one sizing at one corner, temperature and supply.
 
     corner is the MOS corner; the rppd corner follows it (tt with typ, ss
@@ -95,12 +104,14 @@ def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.
     every starving current, in A per V of supply; the present reference
     has none. Times are in s, currents in A, voltages in V. supply=False
     leaves out the runs at VDD (1 +/- 5 %), and with them the sensitivity S.
+    lap_bits sets the code count, and with it the range and the lap margin.
     """
     if corner not in CORNERS:
         raise delay.ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     tables = tables if tables is not None else DeviceTables()
     devices = delay.Devices(sizes, corner, temp, tables)
     cells = sizes["ring"]["cells"]
+    codes = code_count(lap_bits, cells)
 
     reference, edges = _edges(devices, vdd, temp, corner, proportional, supply=True)
     taus = _taus(edges)
@@ -127,9 +138,9 @@ def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.
         "tau_f_rising": taus["tau_f_rising"], "tau_f_falling": taus["tau_f_falling"],
         "delta_rising": lsb(taus["tau_s_rising"], taus["tau_f_rising"]),
         "delta_falling": lsb(taus["tau_s_falling"], taus["tau_f_falling"]),
-        "range": full_scale(delta),
+        "range": full_scale(delta, codes),
         "quantisation_noise": quantisation_noise(delta),
-        "lap_margin": lap_margin(tau_s, delta, cells),
+        "lap_margin": lap_margin(tau_s, delta, cells, codes),
         "current": converting_current(devices, vdd, reference, edges, taus),
         "sensitivity": sensitivity,
         "lsb_change": change,
@@ -144,8 +155,8 @@ def predict(sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, proportional=0.
     return figures
 
 
-def predict_corners(sizes, vdd=1.2, tables=None, proportional=0.0):
+def predict_corners(sizes, vdd=1.2, tables=None, proportional=0.0, lap_bits=LAP_BITS):
     """predict() at the three corners and three temperatures."""
     tables = tables if tables is not None else DeviceTables()
-    return {(corner, temp): predict(sizes, corner, temp, vdd, tables, proportional)
+    return {(corner, temp): predict(sizes, corner, temp, vdd, tables, proportional, lap_bits=lap_bits)
             for corner in CORNERS for temp in TEMPERATURES}

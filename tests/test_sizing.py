@@ -3,7 +3,7 @@ import re
 import pytest
 
 from avelo_vernier import cli, sizing, sizing_file
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 SIZING = ROOT / "sizing" / "vernier_core.toml"
 TARGET = {"tau_s_ns": 3.3, "lsb_ps": 70.0, "corner": "tt", "temp": 27.0}
@@ -89,7 +89,7 @@ def test_unmet_specification_leaves_the_sizing_file(tmp_path, monkeypatch):
     out.write_text(SIZING.read_text())
     before = out.read_text()
     monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base))
-    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 50, 90)))
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1, lap_bits=5: fake_predictions((70, 50, 90)))
     spec = tmp_path / "spec.toml"
     spec.write_text(ONE_ROW_SPEC)
     sizes, predictions, verdicts, met = sizing.size(out, out, tmp_path / "table.md", spec)
@@ -164,13 +164,13 @@ def test_unreachable_target_fails_through_the_command(tmp_path, monkeypatch, cap
     spec.write_text(ONE_ROW_SPEC)
     monkeypatch.setattr(sizing, "DeviceTables", lambda: None)
     monkeypatch.setattr(sizing, "_target_point", slow_floor_model)
-    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 70, 70)))
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1, lap_bits=5: fake_predictions((70, 70, 70)))
     print("sizing against a slow ring that cannot reach tau_s = 3.3 ns")
     status = cli.main(["size", "--spec", str(spec), "--base", str(SIZING), "--out", str(out)])
     captured = capsys.readouterr()
     print(captured.err)
     assert status == 1
-    found = re.search(r"row not met, best figure target: tau_s_ns (\d+\.\d+) \(\+[\d.]+%\) and lsb_ps (\d+\.\d+)",
+    found = re.search(r"row not met: target: tau_s_ns (\d+\.\d+) \(\+[\d.]+%\) and lsb_ps (\d+\.\d+)",
                       captured.err)
     assert found, captured.err
     assert float(found.group(1)) > 3.3 * (1 + sizing.TAU_S_TOLERANCE)
@@ -183,7 +183,7 @@ def test_unreachable_target_fails_through_the_command(tmp_path, monkeypatch, cap
 def test_met_target_row_is_written_to_the_table(tmp_path, monkeypatch):
     out = tmp_path / "sizing.toml"
     monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base, 3.31e-9, 70.5e-12, "grid"))
-    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1: fake_predictions((70, 70, 70)))
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1, lap_bits=5: fake_predictions((70, 70, 70)))
     spec = tmp_path / "spec.toml"
     spec.write_text(ONE_ROW_SPEC)
     sizes, predictions, verdicts, met = sizing.size(SIZING, out, tmp_path / "table.md", spec)
@@ -243,3 +243,171 @@ def test_release_targets_read():
     spec = sizing.load_spec(ROOT / "sizing" / "targets.toml")
     assert [row["name"] for row in spec["row"]] == ["lsb", "full_scale", "current", "lsb_supply", "lap_margin",
                                                     "even_odd"]
+    assert spec["converter"] == {"lap_bits": 5}
+    assert [row["corners"] for row in spec["row"][:3]] == [["tt"], ["tt"], ["tt", "ss", "ff"]]
+
+
+def test_every_key_of_a_case_reads():
+    spec = sizing.load_spec(CASES / "sizing_spec_4_lap_bits.toml")
+    assert spec["converter"] == {"lap_bits": 4}
+    assert spec["target"] == TARGET
+    assert [(row["name"], row["corners"], row["temps"]) for row in spec["row"]] == [
+        ("lsb", ["tt"], [27.0]), ("full_scale", ["tt", "ss"], [-20.0, 27.0, 85.0]),
+        ("lap_margin", ["tt", "ss", "ff"], [-20.0, 27.0, 85.0])]
+
+
+def test_built_in_specification_has_five_lap_bits():
+    assert sizing.load_spec()["converter"] == {"lap_bits": 5}
+
+
+# Misspelt and unknown keys
+
+SPEC_TEXT = ONE_ROW_SPEC + 'corners = ["tt"]\n'
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('corners = ["tt"]', 'corner = ["tt"]', ["row 'lsb'", "unknown key 'corner'"]),
+    ("temps = [27.0]", "temp = [27.0]", ["row 'lsb'", "unknown key 'temp'"]),
+    ("name = \"lsb\"", "nmae = \"lsb\"", ["row 1", "unknown key 'nmae'"]),
+    ("lsb_ps = 70\n", "lsb_ps = 70\ntau_f_ns = 3.2\n", ["target", "unknown key 'tau_f_ns'"]),
+    ("[target]", "[converter]\nlap_bit = 4\n[target]", ["converter", "unknown key 'lap_bit'"]),
+    ("[target]", "[targets]\ntau_s_ns = 3.3\n[target]", ["top level", "unknown key 'targets'"]),
+    ("[target]", "rows = 1\n[target]", ["top level", "unknown key 'rows'"]),
+])
+def test_misspelt_keys_are_refused(tmp_path, old, new, words):
+    assert old in SPEC_TEXT
+    path = tmp_path / "misspelt.toml"
+    path.write_text(SPEC_TEXT.replace(old, new, 1))
+    with pytest.raises(sizing.SpecError) as error:
+        sizing.load_spec(path)
+    print(error.value)
+    assert str(error.value).startswith(f"{path}: ")
+    for word in words:
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("0", True), ("-1", True), ("4.0", True), ('"4"', True), ("true", True), ("1", False), ("4", False),
+])
+def test_lap_bits_must_be_a_whole_number_from_one(tmp_path, value, refused):
+    path = tmp_path / "spec.toml"
+    path.write_text(f"[converter]\nlap_bits = {value}\n{ONE_ROW_SPEC}")
+    if refused:
+        with pytest.raises(sizing.SpecError, match=r"converter\.lap_bits .* is not a whole number of at least 1"):
+            sizing.load_spec(path)
+    else:
+        assert sizing.load_spec(path)["converter"]["lap_bits"] == int(value)
+
+
+def test_converter_must_be_a_table(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(f"converter = 4\n{ONE_ROW_SPEC}")
+    with pytest.raises(sizing.SpecError, match="converter is not a table"):
+        sizing.load_spec(path)
+
+
+# Lap bits through the prediction
+
+def test_four_lap_bits_by_hand():
+    # The committed table gives tau_s = 3.318 ns and delta = 70.11 ps at tt, 27 C.
+    # With 4 lap bits there are 8 * 2**4 = 128 codes, so by hand
+    #   full scale = 128 * delta = 128 * 70.11 ps = 8.974 ns
+    #   lap margin = 8 * tau_s / (128 * delta) = 26.544 ns / 8.974 ns = 2.958
+    # Tolerances: the table's own (0.05 ps on delta, 0.002 ns on tau_s) and half its last digit,
+    # 128 * 0.055 ps = 0.007 ns on the full scale and 0.15 % (0.005) on the lap margin.
+    spec = sizing.load_spec(CASES / "sizing_spec_4_lap_bits.toml")
+    sizes = sizing_file.load(SIZING)
+    print("predicting the committed sizing at tt, 27 C with 4 lap bits")
+    figures = sizing._one_point((sizes, "tt", 27.0, spec["converter"]["lap_bits"]))
+    tau_s, delta = figures["tau_s"], figures["delta"]
+    print(f"tau_s {tau_s * 1e9:.4f} ns, delta {delta * 1e12:.3f} ps: full scale {figures['range'] * 1e9:.4f} ns, "
+          f"lap margin {figures['lap_margin']:.4f}")
+    assert figures["range"] == pytest.approx(128 * delta, rel=1e-12)
+    assert figures["lap_margin"] == pytest.approx(8 * tau_s / (128 * delta), rel=1e-12)
+    assert figures["range"] * 1e9 == pytest.approx(8.974, abs=0.007)
+    assert figures["lap_margin"] == pytest.approx(2.958, abs=0.005)
+    assert sizing.FIGURES["full_scale_ns"](figures) == pytest.approx(8.974, abs=0.007)
+
+
+def test_lap_bits_reach_the_prediction_and_the_mismatch_budget(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_predict_all(sizes, jobs=1, lap_bits=5):
+        seen["lap_bits"] = lap_bits
+        return fake_predictions((50, 50, 90))
+
+    def fake_mismatch(sizes, codes=256):
+        seen["codes"] = codes
+        return {}
+    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base))
+    monkeypatch.setattr(sizing, "predict_all", fake_predict_all)
+    monkeypatch.setattr(sizing.mismatch, "predict", fake_mismatch)
+    out = tmp_path / "sizing.toml"
+    met = sizing.size(SIZING, out, tmp_path / "table.md", CASES / "sizing_spec_4_lap_bits.toml")[3]
+    print(seen)
+    assert met is False and not out.exists()
+    assert seen == {"lap_bits": 4, "codes": 128}
+    print("the built-in specification leaves the counter at 5 lap bits")
+    sizing.size(SIZING, out, tmp_path / "table.md")
+    assert seen == {"lap_bits": 5, "codes": 256}
+
+
+# Refusal of a missed row
+
+@pytest.mark.parametrize("values, text", [
+    ((70, 50, 55), "lsb: lsb_ps 50 at ss, 27 C, needs min 63"),
+    ((70, 55, 50), "lsb: lsb_ps 50 at ff, 27 C, needs min 63"),
+])
+def test_missed_min_row_names_the_lowest_point(values, text):
+    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0})
+    verdict = sizing.judge(spec, fake_predictions(values))[0]
+    print(sizing.describe_miss(verdict))
+    assert verdict["met"] is False
+    assert sizing.describe_miss(verdict) == text
+
+
+@pytest.mark.parametrize("values, text", [
+    ((70, 90, 85), "lsb: lsb_ps 90 at ss, 27 C, needs max 77"),
+    ((70, 85, 90), "lsb: lsb_ps 90 at ff, 27 C, needs max 77"),
+])
+def test_missed_max_row_names_the_highest_point(values, text):
+    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0, "max": 77.0})
+    verdict = sizing.judge(spec, fake_predictions(values))[0]
+    print(sizing.describe_miss(verdict))
+    assert verdict["met"] is False
+    assert sizing.describe_miss(verdict) == text
+
+
+@pytest.mark.parametrize("values, text", [
+    ((70, 50, 90), "lsb: lsb_ps 50 at ss, 27 C, needs min 63, and lsb_ps 90 at ff, 27 C, needs max 77"),
+    ((70, 90, 50), "lsb: lsb_ps 50 at ff, 27 C, needs min 63, and lsb_ps 90 at ss, 27 C, needs max 77"),
+])
+def test_row_missing_both_bounds_names_both_points(values, text):
+    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0, "max": 77.0})
+    verdict = sizing.judge(spec, fake_predictions(values))[0]
+    print(sizing.describe_miss(verdict))
+    assert sizing.describe_miss(verdict) == text
+
+
+def test_met_row_keeps_its_range_text():
+    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0, "max": 77.0})
+    verdict = sizing.judge(spec, fake_predictions((70, 64, 76)))[0]
+    assert verdict["met"] is True
+    assert sizing.describe(verdict) == ("lsb: lsb_ps from 64 (ss, 27 C) to 76 (ff, 27 C), "
+                                        "needs min 63 and max 77")
+
+
+def test_refusal_names_the_worst_point_through_the_command(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "sizing.toml"
+    out.write_text(SIZING.read_text())
+    spec = tmp_path / "spec.toml"
+    spec.write_text(ONE_ROW_SPEC)
+    monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base))
+    monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1, lap_bits=5: fake_predictions((70, 104.8, 72)))
+    monkeypatch.setattr(sizing.mismatch, "predict", lambda sizes, codes=256: {})
+    status = cli.main(["size", "--spec", str(spec), "--base", str(SIZING), "--out", str(out)])
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert status == 1
+    assert "avelo-vernier size: row not met: lsb: lsb_ps 104.8 at ss, 27 C, needs max 77\n" in captured.err
+    assert "best figure" not in captured.err
