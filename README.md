@@ -64,8 +64,10 @@ sizing file given with `--base`. The tool then predicts every figure at the
 three corners and three temperatures and judges the rows of the
 specification. When every row is met it writes the sizing file and a table of
 predicted figures beside it (`sizing/vernier_core.predicted.md`). When a row
-is not met it names the row and its best figure, exits with status 1 and
-leaves the sizing file as it was.
+is not met it names the row and the point that misses it, with its figure
+(the lowest point for a `min` bound, the highest for a `max` bound, and both
+when a row misses both), exits with status 1 and leaves the sizing file as
+it was.
 
 | option | meaning |
 |---|---|
@@ -74,15 +76,37 @@ leaves the sizing file as it was.
 | `--out FILE` | the sizing file to write (default `sizing/vernier_core.toml`) |
 | `--jobs N` | corner and temperature points predicted side by side |
 
+A specification file is TOML with the tables below. A key that is not in
+this list, such as `corner` for `corners` in a row, is refused with the
+file, the table and the key, so a misspelt key never falls back to its
+default.
+
+| table | key | meaning |
+|---|---|---|
+| `[target]` | `tau_s_ns`, `lsb_ps` | targets of the search, both required |
+| `[target]` | `corner`, `temp` | point of the search (default tt, 27 C) |
+| `[converter]` | `lap_bits` | bits of the lap count, a whole number from 1 (default 5). The converter has 8 x 2^lap_bits codes (256 for 5 bits), which set the full scale, the lap-time margin and the drawn chips of the mismatch budget |
+| `[[row]]` | `name`, `figure` | name of the row and the predicted figure it judges (`lsb_ps`, `full_scale_ns`, `current_ma`, `lsb_change_pct`, `lap_margin`, `even_odd_ps`, `tau_s_ns`, `sensitivity`) |
+| `[[row]]` | `min`, `max` | bounds of the figure, at least one required |
+| `[[row]]` | `corners`, `temps` | points the row is judged at (default every corner and temperature) |
+
+The lap bits reach the tool's predictions, its mismatch budget and the race
+model. The conversion bench of `signoff` measures the product of the locked
+specification, so its full scale is always that of 256 codes.
+
 The built-in specification holds the rows of the locked specification that
 the model predicts (lsb, full_scale, current, lsb_supply) with the lap-time
 margin and the polarity bound of the architecture plan. In this release it is
 not met, because the trim legs do not exist yet and the LSB follows tau_s
 over corners and temperature. `avelo-vernier size --base
-sizing/vernier_core.toml --out /tmp/builtin_spec/vernier_core.toml --jobs 4`
-(at commit 8841df1, with the pinned packages) exits 1 and reports lsb from
-45.91 ps (ff, 85 C) to 104.8 ps (ss, -20 C) against 63 to 77 ps, and
-full_scale down to 11.75 ns against 16 ns.
+sizing/vernier_core.toml --out /tmp/spec_builtin/vernier_core.toml --jobs 2`
+(at commit 9093e7c, with the pinned packages) exits 1 and prints:
+
+```
+avelo-vernier size: row not met: lsb: lsb_ps 45.91 at ff, 85 C, needs min 63, and lsb_ps 104.8 at ss, -20 C, needs max 77
+avelo-vernier size: row not met: full_scale: full_scale_ns 11.75 at ff, 85 C, needs min 16
+```
+
 `make size` therefore sizes against `sizing/targets.toml`, which places the
 LSB at the typical corner and 27 C only. signoff still judges every row at
 every corner and temperature, and those rows stay in `signoff/pending`.
@@ -160,8 +184,10 @@ chip drawn with `--seed`, delta_even and delta_odd, the spread of the
 crossing stage of one interval (`--interval`, in ns) over `--shots` chips,
 and the verdict of the linearity check, and writes a plot of the
 crossing-stage histogram and of DNL and INL against code (`--png`, default
-`build/race/race.png`). A failed linearity check is printed as FAILED
-without failing the command, because the model is a study.
+`build/race/race.png`). `--spec FILE` takes the lap bits of a
+specification file, so that the counter has its code count and overflow
+(default: the built-in specification, 5 bits). A failed linearity check is
+printed as FAILED without failing the command, because the model is a study.
 
 The linearity check judges DNL (0.5 LSB), end-point INL (1 LSB) and the
 polarity bound |delta_even - delta_odd| (7 ps). The bound is judged on its
