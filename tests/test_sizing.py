@@ -405,7 +405,7 @@ def test_refusal_names_the_worst_point_through_the_command(tmp_path, monkeypatch
     spec.write_text(ONE_ROW_SPEC)
     monkeypatch.setattr(sizing, "search", lambda base, target, log=print: on_target(base))
     monkeypatch.setattr(sizing, "predict_all", lambda sizes, jobs=1, lap_bits=5: fake_predictions((70, 104.8, 72)))
-    monkeypatch.setattr(sizing.mismatch, "predict", lambda sizes, codes=256: {})
+    monkeypatch.setattr(sizing.mismatch, "predict", lambda sizes, codes=256, jobs=1: {})
     status = cli.main(["size", "--spec", str(spec), "--base", str(SIZING), "--out", str(out)])
     captured = capsys.readouterr()
     print(captured.err)
