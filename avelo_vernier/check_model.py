@@ -38,8 +38,8 @@ SUPPLIES = (NOMINAL, LOW, HIGH)
 
 # Bench timing. The bias of these sizings settles within about 30 ns of
 # the supply ramp, which every run checks before the launch. Lap 0 gives
-# the rising taps and the first stages of lap 1 the falling ones; the run
-# stops on its own once START tap 3 has fallen in lap 1.
+# the rising taps and lap 1 the falling ones; the run stops on its own
+# once START tap 7 has fallen in lap 1.
 RAMP = 2e-9
 ENABLE = 35e-9
 LAUNCH = 40e-9
@@ -55,13 +55,28 @@ SETTLED = 0.2e-3
 CELLS = 8
 RINGS = ("s", "f")
 EDGES = {"rising": "r", "falling": "f"}
-# Last tap of each polarity: all of lap 0 rising, cells 1 to 3 of lap 1 falling
-LAST_TAP = {"r": CELLS - 1, "f": 3}
+
+# Even-odd figure |delta_rising - delta_falling| at the nominal supply and
+# 27 C of each corner, limited in ps because it can be near zero. The tool
+# is allowed 1 ps, 15 % of the 7 ps polarity bound as delta is allowed 15 %
+# of itself, and ngspice's own figure 0.9 ps more. At this reltol that figure
+# lay up to 0.88 ps (rms 0.45 ps) from runs with a hundredfold tighter
+# reltol over the ten sizings at the three corners (--reltol 1e-7), and
+# runs at 1e-6 within 0.1 ps of those. A tool figure three times too high
+# fails from 1 ps up.
+EVEN_ODD_CORNERS = ("tt", "ss", "ff")
+EVEN_ODD_LIMIT = 2e-12
 
 LIMITS = {"tau_s": 0.15, "tau_f": 0.15, "delta": 0.15, "sensitivity": 0.1}
 RELATIVE = ("tau_s", "tau_f", "delta")
+EVEN_ODD = tuple(f"even_odd_{corner}" for corner in EVEN_ODD_CORNERS)
+LIMITS.update({figure: EVEN_ODD_LIMIT for figure in EVEN_ODD})
 AIM = 0.05
-FIGURES = ("tau_s", "tau_f", "delta", "sensitivity")
+FIGURES = ("tau_s", "tau_f", "delta", "sensitivity", *EVEN_ODD)
+
+# Runs of each sizing, as (corner, supply), and the one of the extracted core
+RUNS = (*((CORNER, vdd) for vdd in SUPPLIES), *((corner, NOMINAL) for corner in EVEN_ODD_CORNERS if corner != CORNER))
+EXTRACTED_RUN = ("extracted", CORNER, NOMINAL)
 
 # The extracted core must carry the chosen sizing's gate area and resistor squares
 GATE_AREA_MATCH = 0.02
@@ -153,7 +168,7 @@ def build_netlist(sizing, folder):
 
 def tap_names():
     return [f"tap_{ring}{index}_{edge}" for ring in RINGS for edge in EDGES.values()
-            for index in range(LAST_TAP[edge] + 1)]
+            for index in range(CELLS)]
 
 
 def measure_names():
@@ -182,8 +197,8 @@ def bias_nets(netlist_text):
     return found
 
 
-def deck(netlist_text, vdd, title):
-    """Both rings from a 0 V supply: settle, enable, launch together, run into the second lap."""
+def deck(netlist_text, vdd, title, corner=CORNER, reltol=RELTOL):
+    """Both rings from a 0 V supply: settle, enable, launch together, run to the end of the second lap."""
     taps = [f"tap_{ring}{index}" for ring in RINGS for index in range(CELLS)]
     probes = bias_nets(netlist_text)
 
@@ -191,10 +206,10 @@ def deck(netlist_text, vdd, title):
     # (as under a fault) finds its runs in the cache
     netlist_text = "\n".join(line for line in netlist_text.splitlines() if not line.lstrip().startswith("*"))
     half = vdd / 2
-    lines = [f"* {title} at {vdd:g} V",
-             *spice.corner_lines(CORNER, bias.RESISTOR_CORNER[CORNER]),
+    lines = [f"* {title} at {corner}, {vdd:g} V",
+             *spice.corner_lines(corner, bias.RESISTOR_CORNER[corner]),
              f".temp {TEMP:g}",
-             f".option reltol={RELTOL:g}",
+             f".option reltol={reltol:g}",
              netlist_text.strip(),
              f"vdd vdda 0 pwl(0 0 {RAMP:g} {vdd:g})",
              "vss vssa 0 0",
@@ -211,7 +226,7 @@ def deck(netlist_text, vdd, title):
              "set num_threads=1",
              "save " + " ".join(f"v({tap})" for tap in taps) + " v(flag) i(vdd) "
              + " ".join(f"v({net})" for net in probes.values()),
-             f"stop when v(flag) > 0.5 when v(tap_s{LAST_TAP['f']}) < {vdd / 4:g}",
+             f"stop when v(flag) > 0.5 when v(tap_s{CELLS - 1}) < {vdd / 4:g}",
              f"tran 1n {GUARD:g}"]
     for name in tap_names():
         tap, edge = name.rsplit("_", 1)
@@ -247,18 +262,17 @@ def stage_figures(found, source="log"):
     """tau and delta from tap times, per edge polarity.
 
     Every tap rises in lap 0 and falls in lap 1. A polarity's stage delay
-    is the mean over cell-to-cell stages of its lap, from tap 0 on; the
-    closing stage carries the ring's inverter and is left out. delta
-    compares stages of the same polarity only.
+    is the mean over the seven cell-to-cell stages of its lap, tap 0 to
+    tap 7; the closing stage carries the ring's inverter and is left out.
+    delta compares stages of the same polarity only.
     """
     result = {}
     for ring in RINGS:
         for edge, suffix in EDGES.items():
-            last = LAST_TAP[suffix]
-            times = [found[f"tap_{ring}{index}_{suffix}"] for index in range(last + 1)]
+            times = [found[f"tap_{ring}{index}_{suffix}"] for index in range(CELLS)]
             if any(later <= earlier for earlier, later in zip(times, times[1:])):
                 raise CheckError(f"{source}: ring {ring} {edge} tap times are out of order")
-            result[f"tau_{ring}_{edge}"] = (times[-1] - times[0]) / last
+            result[f"tau_{ring}_{edge}"] = (times[-1] - times[0]) / (CELLS - 1)
         if found[f"tap_{ring}0_f"] <= found[f"tap_{ring}{CELLS - 1}_r"]:
             raise CheckError(f"{source}: ring {ring} starts its second lap before it ends the first")
         result[f"tau_{ring}"] = 0.5 * (result[f"tau_{ring}_rising"] + result[f"tau_{ring}_falling"])
@@ -269,6 +283,13 @@ def stage_figures(found, source="log"):
         raise CheckError(f"{source}: the STOP ring is not faster than the START ring")
     result["current"] = -found["supply"]
     return result
+
+
+def even_odd_figures(figures, corner):
+    """delta of each polarity and |delta_rising - delta_falling|, in s, named after the corner."""
+    rising, falling = figures["delta_rising"], figures["delta_falling"]
+    return {f"delta_rising_{corner}": rising, f"delta_falling_{corner}": falling,
+            f"even_odd_{corner}": abs(rising - falling)}
 
 
 def bias_settled(found, source="log"):
@@ -371,14 +392,21 @@ def simulate(job):
     return log, error, cpu
 
 
-def model(sizing):
-    """Worker: the tool's prediction of one sizing at the check's corner.
+def model(sizing, corners=EVEN_ODD_CORNERS):
+    """Worker: the tool's prediction of one sizing at the check's corner, and its even-odd figure at corners.
 
     Any exception counts as a failed prediction, so that a crash in the
     tool is reported as a failure of its sizing rather than lost.
     """
     try:
-        return vernier.predict(load(sizing), CORNER, TEMP, NOMINAL), None
+        sizes = load(sizing)
+        figures = vernier.predict(sizes, CORNER, TEMP, NOMINAL)
+
+        # Other corners need neither S nor the runs at the shifted supplies
+        for corner in corners:
+            at_corner = figures if corner == CORNER else vernier.predict(sizes, corner, TEMP, NOMINAL, supply=False)
+            figures.update(even_odd_figures(at_corner, corner))
+        return figures, None
     except (ModelError, SizingError) as failure:
         return None, str(failure)
     except Exception as failure:
@@ -388,9 +416,11 @@ def model(sizing):
 # Comparison
 
 def errors(predicted, measured):
-    """Relative error of tau_s, tau_f and delta, absolute error of S."""
+    """Relative error of tau_s, tau_f and delta, absolute error of S and of the even-odd figures."""
     result = {}
     for figure in FIGURES:
+        if figure not in predicted or figure not in measured:
+            raise CheckError(f"no {figure} from the {'tool' if figure not in predicted else 'ngspice runs'}")
         if figure in RELATIVE:
             result[figure] = (predicted[figure] - measured[figure]) / measured[figure]
         else:
@@ -427,31 +457,51 @@ def worst_failure(table):
 def describe(figure, value):
     if figure in RELATIVE:
         return f"{value * 100:+.1f} %"
+    if figure in EVEN_ODD:
+        return f"{value * 1e12:+.2f} ps"
     return f"{value:+.3f}"
 
 
 def limit_text(figure):
-    return f"{LIMITS[figure] * 100:.0f} %" if figure in RELATIVE else f"{LIMITS[figure]:g}"
+    if figure in RELATIVE:
+        return f"{LIMITS[figure] * 100:.0f} %"
+    if figure in EVEN_ODD:
+        return f"{LIMITS[figure] * 1e12:g} ps"
+    return f"{LIMITS[figure]:g}"
+
+
+def measured_run(name, corner, vdd, logs):
+    source = f"sizing {name} at {corner}, {vdd:g} V"
+    if (name, corner, vdd) not in logs:
+        raise CheckError(f"{source}: no ngspice log")
+    found = parse_log(logs[(name, corner, vdd)], source)
+    bias_settled(found, source)
+    return stage_figures(found, source)
 
 
 def measure(name, logs):
     """Measured figures of one sizing at the nominal supply, with S from the other two."""
-    measured = {}
-    for vdd in SUPPLIES:
-        source = f"sizing {name} at {vdd:g} V"
-        if (name, vdd) not in logs:
-            raise CheckError(f"{source}: no ngspice log")
-        found = parse_log(logs[(name, vdd)], source)
-        bias_settled(found, source)
-        measured[vdd] = stage_figures(found, source)
+    measured = {vdd: measured_run(name, CORNER, vdd, logs) for vdd in SUPPLIES}
     nominal = dict(measured[NOMINAL])
     nominal["sensitivity"] = measured_sensitivity(measured[LOW]["delta"], measured[HIGH]["delta"])
     return nominal
 
 
+def measure_even_odd(name, logs):
+    """delta of each polarity and the even-odd figure from the nominal-supply run of every corner."""
+    result = {}
+    for corner in EVEN_ODD_CORNERS:
+        result.update(even_odd_figures(measured_run(name, corner, NOMINAL, logs), corner))
+    return result
+
+
 def verdict(table, failed, count=CASE_COUNT):
     """Exit status and closing lines: every sizing compared and every figure within its limit."""
     lines = [f"check_model: FAILED: {line}" for line in failed]
+    for case in sorted(table):
+        for figure, value in failures(table[case]):
+            lines.append(f"check_model: FAILED: {figure} at sizing {case}, error {describe(figure, value)} "
+                         f"(limit {limit_text(figure)})")
     worst_case = worst_failure(table)
     if worst_case is not None:
         figure, case, value = worst_case
@@ -609,21 +659,23 @@ def fmt_ps(value):
 
 def print_case(name, predicted, measured, case_errors):
     print(f"\n{name}")
-    print(f"  {'figure':<14}{'tool':>12}{'ngspice':>12}{'error':>10}")
+    print(f"  {'figure':<20}{'tool':>12}{'ngspice':>12}{'error':>11}")
     for figure in FIGURES:
-        if figure in RELATIVE:
-            print(f"  {figure + ' (ps)':<14}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
-                  f"{describe(figure, case_errors[figure]):>10}")
+        if figure in RELATIVE or figure in EVEN_ODD:
+            print(f"  {figure + ' (ps)':<20}{fmt_ps(predicted[figure]):>12}{fmt_ps(measured[figure]):>12}"
+                  f"{describe(figure, case_errors[figure]):>11}")
         else:
-            print(f"  {figure:<14}{predicted[figure]:>12.3f}{measured[figure]:>12.3f}"
-                  f"{describe(figure, case_errors[figure]):>10}")
-    for edge in EDGES:
-        print(f"  {'delta ' + edge:<14}{fmt_ps(predicted[f'delta_{edge}']):>12}"
-              f"{fmt_ps(measured[f'delta_{edge}']):>12}{'':>10}")
-    print(f"  {'current (mA)':<14}{predicted['current'] * 1e3:>12.3f}{measured['current'] * 1e3:>12.3f}")
+            print(f"  {figure:<20}{predicted[figure]:>12.3f}{measured[figure]:>12.3f}"
+                  f"{describe(figure, case_errors[figure]):>11}")
+    for corner in EVEN_ODD_CORNERS:
+        for edge in EDGES:
+            label = f"delta {edge} {corner} (ps)"
+            print(f"  {label:<20}{fmt_ps(predicted[f'delta_{edge}_{corner}']):>12}"
+                  f"{fmt_ps(measured[f'delta_{edge}_{corner}']):>12}")
+    print(f"  {'current (mA)':<20}{predicted['current'] * 1e3:>12.3f}{measured['current'] * 1e3:>12.3f}")
 
 
-def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, chosen=DEFAULT):
+def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, chosen=DEFAULT, reltol=RELTOL):
     """The whole comparison; returns the exit status."""
     start_wall = time.time()
     start_cpu = time.process_time()
@@ -633,6 +685,9 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     cache.mkdir(parents=True, exist_ok=True)
     ngspice_cpu = 0.0
     failed = []
+
+    if reltol != RELTOL:
+        log(f"check_model: reltol {reltol:g} instead of {RELTOL:g}, for which the limits were set")
 
     # Read the kit and ngspice version that key the cache
     try:
@@ -652,8 +707,8 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         name = f"{index:02d}"
         try:
             text = build_netlist(path, build / name)
-            for vdd in SUPPLIES:
-                decks[(name, vdd)] = deck(text, vdd, f"model check, sizing {name}")
+            for corner, vdd in RUNS:
+                decks[(name, corner, vdd)] = deck(text, vdd, f"model check, sizing {name}", corner, reltol)
         except (CheckError, SizingError, netlist.NetlistError, spice_netlist.NetlistFormatError) as error:
             log(f"check_model: FAILED: sizing {name}: {error}")
             return 1
@@ -669,7 +724,7 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     else:
         try:
             text, offsets = extracted_input(extracted, chosen)
-            decks[("extracted", NOMINAL)] = deck(text, NOMINAL, "model check, extracted core")
+            decks[EXTRACTED_RUN] = deck(text, NOMINAL, "model check, extracted core", reltol=reltol)
             log(f"check_model: {shown(extracted)} carries {shown(chosen)}, gate area {area_text(offsets)}")
         except CheckError as error:
             failed.append(f"extracted core: {error}")
@@ -686,25 +741,27 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         else:
             logs[key] = cached
     log(f"check_model: {len(decks) - len(pending)} runs from the cache, {len(pending)} to simulate, {jobs} at once")
-    sizings = {f"{index:02d}": path for index, path in enumerate(files, start=1)}
-    if ("extracted", NOMINAL) in decks:
-        sizings["extracted"] = chosen
+    sizings = {f"{index:02d}": (path, EVEN_ODD_CORNERS) for index, path in enumerate(files, start=1)}
+    if EXTRACTED_RUN in decks:
+        sizings["extracted"] = (chosen, ())
     predictions = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        order = sorted(pending, key=lambda key: key[0] != "extracted")
-        simulations = {key: pool.submit(simulate, (pending[key], build / key[0] / f"run_{key[1]:g}V"))
+        # Start the extracted core and the slow corner first, as they run longest
+        order = sorted(pending, key=lambda key: (key[0] != "extracted", key[1] != "ss"))
+        simulations = {key: pool.submit(simulate, (pending[key], build / key[0] / f"run_{key[1]}_{key[2]:g}V"))
                        for key in order}
-        models = {name: pool.submit(model, path) for name, path in sizings.items()}
+        models = {name: pool.submit(model, *arguments) for name, arguments in sizings.items()}
         for key, future in simulations.items():
             text, error, cpu = future.result()
             ngspice_cpu += cpu
+            where = f"{key[0]} at {key[1]}, {key[2]:g} V"
             if error is not None:
-                failed.append(f"{key[0]} at {key[1]:g} V: {error}")
-                log(f"check_model: simulation failed, {key[0]} at {key[1]:g} V: {error.splitlines()[0]}")
+                failed.append(f"{where}: {error}")
+                log(f"check_model: simulation failed, {where}: {error.splitlines()[0]}")
                 continue
             store_log(cache, pending[key], text)
             logs[key] = text
-            log(f"check_model: simulated {key[0]} at {key[1]:g} V in {cpu:.0f} s")
+            log(f"check_model: simulated {where} in {cpu:.0f} s")
         for name, future in models.items():
             figures, error = future.result()
             if error is not None:
@@ -718,13 +775,14 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     for name in (f"{index:02d}" for index in range(1, CASE_COUNT + 1)):
         try:
             measured = measure(name, logs)
+            measured.update(measure_even_odd(name, logs))
             if name not in predictions:
                 raise CheckError(f"sizing {name}: no prediction from the tool")
+            table[name] = errors(predictions[name], measured)
         except CheckError as error:
             failed.append(str(error))
             log(f"check_model: not compared: {error}")
             continue
-        table[name] = errors(predictions[name], measured)
         print_case(f"sizing {name} ({files[int(name) - 1].name})", predictions[name], measured, table[name])
 
     # Extracted comparison; its figures are not gated, its netlist and run are
@@ -735,11 +793,11 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
         print(f"  {extracted_note}")
     else:
         try:
-            if ("extracted", NOMINAL) not in logs:
+            if EXTRACTED_RUN not in logs:
                 raise CheckError("the extracted run failed")
             if "extracted" not in predictions:
                 raise CheckError("the tool failed on the chosen sizing")
-            found = parse_log(logs[("extracted", NOMINAL)], "extracted core")
+            found = parse_log(logs[EXTRACTED_RUN], "extracted core")
             bias_settled(found, "extracted core")
             measured = stage_figures(found, "extracted core")
             predicted = predictions["extracted"]
@@ -851,11 +909,15 @@ def main(argv=None):
                         help="only print the tool beside signoff's conversion run on the extracted core")
     parser.add_argument("--simulate-extracted", action="store_true",
                         help="simulate the extracted core here instead of reading signoff's conversion run")
+    parser.add_argument("--reltol", type=float, default=RELTOL,
+                        help=f"ngspice reltol of every run (default {RELTOL:g}, for which the limits were set)")
     parser.add_argument("--chosen", type=Path, default=DEFAULT,
                         help="sizing file of the extracted core (default: the project's sizing file)")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if not (math.isfinite(arguments.reltol) and 0 < arguments.reltol < 1):
+        parser.error("--reltol must lie between 0 and 1")
     os.environ["PDK"] = spice.KIT
     if arguments.extracted_only:
         print(f"extracted core at the chosen sizing, {shown(arguments.chosen)} (figures not gated)")
@@ -866,7 +928,8 @@ def main(argv=None):
         extracted = True
     else:
         extracted = "bench"
-    return run(arguments.jobs, arguments.cases, arguments.build, extracted_run=extracted, chosen=arguments.chosen)
+    return run(arguments.jobs, arguments.cases, arguments.build, extracted_run=extracted, chosen=arguments.chosen,
+               reltol=arguments.reltol)
 
 
 if __name__ == "__main__":

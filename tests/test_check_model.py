@@ -30,8 +30,12 @@ def log_text(times=None, extra=""):
     return "\n".join(lines) + extra + "\nTotal analysis time (seconds) = 28.7\n"
 
 
-def logs_of(name="01", deltas=(1.0, 1.0, 1.0)):
-    return {(name, vdd): log_text(tap_times(vdd_scale=scale)) for vdd, scale in zip(check.SUPPLIES, deltas)}
+def logs_of(name="01", deltas=(1.0, 1.0, 1.0), corners=None):
+    """Logs of every run of one sizing; corners maps ss and ff to their stage delays."""
+    logs = {(name, "tt", vdd): log_text(tap_times(vdd_scale=scale)) for vdd, scale in zip(check.SUPPLIES, deltas)}
+    for corner, stages in (corners or {"ss": STAGES, "ff": STAGES}).items():
+        logs[(name, corner, check.NOMINAL)] = log_text(tap_times(stages))
+    return logs
 
 
 # Limits
@@ -66,9 +70,13 @@ def test_a_figure_that_is_not_a_number_fails():
     assert [figure for figure, _ in check.failures(errors)] == ["tau_s"]
 
 
+def even_odd_of(tt=0.0, ss=0.0, ff=0.0):
+    return {"even_odd_tt": tt, "even_odd_ss": ss, "even_odd_ff": ff}
+
+
 def test_relative_errors_and_absolute_sensitivity():
-    predicted = {"tau_s": 3.3e-9, "tau_f": 3.2e-9, "delta": 0.11e-9, "sensitivity": 0.05}
-    measured = {"tau_s": 3.0e-9, "tau_f": 3.2e-9, "delta": 0.10e-9, "sensitivity": -0.05}
+    predicted = {"tau_s": 3.3e-9, "tau_f": 3.2e-9, "delta": 0.11e-9, "sensitivity": 0.05, **even_odd_of()}
+    measured = {"tau_s": 3.0e-9, "tau_f": 3.2e-9, "delta": 0.10e-9, "sensitivity": -0.05, **even_odd_of()}
     errors = check.errors(predicted, measured)
     assert errors["tau_s"] == pytest.approx(0.1)
     assert errors["tau_f"] == pytest.approx(0.0)
@@ -79,7 +87,7 @@ def test_relative_errors_and_absolute_sensitivity():
 # Worst case
 
 def row(**values):
-    base = {"tau_s": 0.0, "tau_f": 0.0, "delta": 0.0, "sensitivity": 0.0}
+    base = {"tau_s": 0.0, "tau_f": 0.0, "delta": 0.0, "sensitivity": 0.0, **even_odd_of()}
     base.update(values)
     return base
 
@@ -119,7 +127,7 @@ def test_good_logs_give_tau_delta_and_sensitivity():
 
 def test_a_missing_log_fails():
     logs = logs_of()
-    del logs[("01", check.HIGH)]
+    del logs[("01", "tt", check.HIGH)]
     with pytest.raises(check.CheckError, match="no ngspice log"):
         check.measure("01", logs)
 
@@ -128,7 +136,7 @@ def test_a_missing_log_fails():
                                   log_text()[: len(log_text()) // 2]])
 def test_a_garbled_log_fails(text):
     logs = logs_of()
-    logs[("01", check.NOMINAL)] = text
+    logs[("01", "tt", check.NOMINAL)] = text
     with pytest.raises(check.CheckError):
         check.measure("01", logs)
 
@@ -138,7 +146,7 @@ def test_a_failed_measurement_fails():
     del times["tap_s3_f"]
     text = log_text(times, "\nError: measure  tap_s3_f  when(WHEN) : out of interval")
     logs = logs_of()
-    logs[("01", check.LOW)] = text
+    logs[("01", "tt", check.LOW)] = text
     with pytest.raises(check.CheckError, match="measure"):
         check.measure("01", logs)
 
@@ -190,11 +198,203 @@ def test_verdict_passes_only_with_every_sizing_inside():
 
 
 def test_swapped_delta_is_caught_as_delta():
-    table = {"01": check.errors({"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": -70e-12, "sensitivity": 0.0},
-                                {"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": 70e-12, "sensitivity": 0.0})}
+    table = {"01": check.errors({"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": -70e-12, "sensitivity": 0.0,
+                                 **even_odd_of()},
+                                {"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": 70e-12, "sensitivity": 0.0,
+                                 **even_odd_of()})}
     status, lines = check.verdict(table, [], count=1)
     assert status == 1
     assert "worst failing figure: delta" in lines[-1]
+
+
+# Even-odd figure
+
+# ss: delta 85 ps rising and 88 ps falling; ff: 58 ps rising and 57 ps falling
+SS_STAGES = {("s", "r"): 4000e-12, ("f", "r"): 3915e-12, ("s", "f"): 4100e-12, ("f", "f"): 4012e-12}
+FF_STAGES = {("s", "r"): 2800e-12, ("f", "r"): 2742e-12, ("s", "f"): 2900e-12, ("f", "f"): 2843e-12}
+
+
+def test_even_odd_of_every_corner_from_its_run():
+    print("reading delta of each polarity at tt, ss and ff from planted logs")
+    measured = check.measure_even_odd("01", logs_of(corners={"ss": SS_STAGES, "ff": FF_STAGES}))
+    expected = {"tt": (70e-12, 72e-12), "ss": (85e-12, 88e-12), "ff": (58e-12, 57e-12)}
+    for corner, (rising, falling) in expected.items():
+        assert measured[f"delta_rising_{corner}"] == pytest.approx(rising, abs=1e-15)
+        assert measured[f"delta_falling_{corner}"] == pytest.approx(falling, abs=1e-15)
+        assert measured[f"even_odd_{corner}"] == pytest.approx(abs(rising - falling), abs=1e-15)
+
+
+def test_the_falling_polarity_takes_the_whole_of_lap_1():
+    # Slow ring's cells 4 to 7 fall 7 ps slower each: 28 ps over the seven stages of the lap
+    times = tap_times()
+    for index in range(4, 8):
+        times[f"tap_s{index}_f"] += (index - 3) * 7e-12
+    figures = check.stage_figures(check.parse_log(log_text(times)))
+    assert figures["delta_falling"] == pytest.approx(76e-12, abs=1e-15)
+    assert figures["delta_rising"] == pytest.approx(70e-12, abs=1e-15)
+
+
+def test_a_run_stopped_before_tap_7_falls_fails():
+    # As the previous deck stopped: falling taps up to cell 3 only
+    times = {name: value for name, value in tap_times().items()
+             if not (name.endswith("_f") and int(name[-3]) > 3)}
+    print("checking a log without falling taps 4 to 7")
+    with pytest.raises(check.CheckError, match="no value for tap_s4_f"):
+        check.parse_log(log_text(times))
+
+
+@pytest.mark.parametrize("garble", ["1.0e-07x", "?", ""])
+def test_a_garbled_falling_tap_7_fails(garble):
+    text = re.sub(r"(tap_f7_f\s*=\s*)\S+", lambda match: match.group(1) + garble, log_text())
+    assert text != log_text()
+    with pytest.raises(check.CheckError):
+        check.parse_log(text)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_a_missing_corner_run_fails(corner):
+    logs = logs_of()
+    del logs[("01", corner, check.NOMINAL)]
+    with pytest.raises(check.CheckError, match=f"sizing 01 at {corner}, 1.2 V: no ngspice log"):
+        check.measure_even_odd("01", logs)
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_a_garbled_corner_run_fails(corner):
+    logs = logs_of()
+    logs[("01", corner, check.NOMINAL)] = log_text()[: len(log_text()) // 2]
+    with pytest.raises(check.CheckError, match=f"sizing 01 at {corner}"):
+        check.measure_even_odd("01", logs)
+
+
+def test_a_bias_still_moving_in_a_corner_run_fails():
+    logs = logs_of()
+    logs[("01", "ss", check.NOMINAL)] = log_text().replace("vbp_launch          =  5.938470e-01",
+                                                           "vbp_launch          =  5.948470e-01")
+    with pytest.raises(check.CheckError, match="sizing 01 at ss, 1.2 V: vbp still moves"):
+        check.measure_even_odd("01", logs)
+
+
+@pytest.mark.parametrize("figure", ["even_odd_tt", "even_odd_ss", "even_odd_ff"])
+def test_even_odd_just_past_2_ps_fails(figure):
+    print(f"checking {figure} errors of 2.01 and 1.99 ps of either sign")
+    for value in (2.01e-12, -2.01e-12):
+        assert check.failures(row(**{figure: value})) == [(figure, value)]
+    for value in (1.99e-12, -1.99e-12):
+        assert check.failures(row(**{figure: value})) == []
+
+
+def test_even_odd_error_is_absolute_in_ps():
+    figures = {"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": 70e-12, "sensitivity": 0.0}
+    predicted = dict(figures, **even_odd_of(3.0e-12, 0.5e-12, 2.0e-12))
+    measured = dict(figures, **even_odd_of(1.0e-12, 0.6e-12, 2.0e-12))
+    errors = check.errors(predicted, measured)
+    assert errors["even_odd_tt"] == pytest.approx(2.0e-12, abs=1e-18)
+    assert errors["even_odd_ss"] == pytest.approx(-0.1e-12, abs=1e-18)
+    assert errors["even_odd_ff"] == pytest.approx(0.0, abs=1e-18)
+    assert check.describe("even_odd_ss", errors["even_odd_ss"]) == "-0.10 ps"
+    assert check.limit_text("even_odd_ss") == "2 ps"
+
+
+def test_a_tool_figure_three_times_too_high_fails_from_1_ps():
+    figures = {"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": 70e-12, "sensitivity": 0.0}
+    measured = dict(figures, **even_odd_of(ss=1.01e-12))
+    predicted = dict(figures, **even_odd_of(ss=3.03e-12))
+    assert [figure for figure, _ in check.failures(check.errors(predicted, measured))] == ["even_odd_ss"]
+
+
+@pytest.mark.parametrize("side", ["tool", "ngspice runs"])
+def test_a_missing_even_odd_figure_fails(side):
+    figures = {"tau_s": 3.3e-9, "tau_f": 3.23e-9, "delta": 70e-12, "sensitivity": 0.0, **even_odd_of()}
+    short = {name: value for name, value in figures.items() if name != "even_odd_ff"}
+    predicted, measured = (short, figures) if side == "tool" else (figures, short)
+    with pytest.raises(check.CheckError, match=f"no even_odd_ff from the {side}"):
+        check.errors(predicted, measured)
+
+
+def test_an_even_odd_error_that_is_not_a_number_fails():
+    assert [figure for figure, _ in check.failures(row(even_odd_ff=float("nan")))] == ["even_odd_ff"]
+
+
+@pytest.mark.parametrize("order", [("01", "02"), ("02", "01")])
+def test_worst_even_odd_in_both_orders(order):
+    values = {"01": row(even_odd_ss=1.5e-12), "02": row(even_odd_ss=-1.8e-12)}
+    table = {name: values[name] for name in order}
+    assert check.worst(table, "even_odd_ss") == ("02", values["02"])
+
+
+@pytest.mark.parametrize("order", [("01", "02"), ("02", "01")])
+@pytest.mark.parametrize("even_odd, worse", [(2.6e-12, "even_odd_ff"), (2.2e-12, "delta")])
+def test_worst_failure_between_even_odd_and_delta(order, even_odd, worse):
+    # delta is 1.2 times its limit; the even-odd error 1.3 or 1.1 times its own
+    values = {"01": row(even_odd_ff=even_odd), "02": row(delta=-0.18)}
+    table = {name: values[name] for name in order}
+    figure, case, _ = check.worst_failure(table)
+    assert (figure, case) == (worse, "01" if worse == "even_odd_ff" else "02")
+
+
+def test_verdict_names_every_even_odd_miss():
+    table = {f"{index:02d}": row() for index in range(1, 11)}
+    table["02"] = row(even_odd_ss=2.43e-12)
+    table["03"] = row(even_odd_tt=-2.15e-12)
+    status, lines = check.verdict(table, [])
+    text = "\n".join(lines)
+    print(text)
+    assert status == 1
+    assert "even_odd_ss at sizing 02, error +2.43 ps (limit 2 ps)" in text
+    assert "even_odd_tt at sizing 03, error -2.15 ps (limit 2 ps)" in text
+    assert "worst failing figure: even_odd_ss at sizing 02" in lines[-1]
+
+
+def test_the_tool_predicts_even_odd_at_every_corner(monkeypatch):
+    calls = []
+
+    def predict(sizes, corner, temp, vdd, supply=True):
+        calls.append((corner, temp, vdd, supply))
+        rising = {"tt": 70e-12, "ss": 85e-12, "ff": 58e-12}[corner]
+        return {"delta_rising": rising, "delta_falling": rising + 1e-12 * (1 + len(calls))}
+    monkeypatch.setattr(check.vernier, "predict", predict)
+    figures, error = check.model(check.case_files()[0])
+    assert error is None
+    assert calls == [("tt", 27.0, 1.2, True), ("ss", 27.0, 1.2, False), ("ff", 27.0, 1.2, False)]
+    assert figures["even_odd_tt"] == pytest.approx(2e-12, abs=1e-18)
+    assert figures["even_odd_ss"] == pytest.approx(3e-12, abs=1e-18)
+    assert figures["even_odd_ff"] == pytest.approx(4e-12, abs=1e-18)
+    assert figures["delta_rising_ss"] == 85e-12
+
+
+@pytest.mark.parametrize("corner, libraries", [("tt", ("mos_tt", "res_typ")), ("ss", ("mos_ss", "res_wcs")),
+                                               ("ff", ("mos_ff", "res_bcs"))])
+def test_deck_runs_to_the_end_of_the_second_lap(corner, libraries):
+    body = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
+    text = check.deck(body, 1.2, "t", corner)
+    for library in libraries:
+        assert re.search(rf"^\.lib \S+ {library}$", text, re.MULTILINE)
+    assert "stop when v(flag) > 0.5 when v(tap_s7) < 0.3" in text
+    for ring in ("s", "f"):
+        for index in range(8):
+            assert f"meas tran tap_{ring}{index}_f when v(tap_{ring}{index})=0.6 fall=1" in text
+            assert f"meas tran tap_{ring}{index}_r when v(tap_{ring}{index})=0.6 rise=1" in text
+
+
+@pytest.mark.parametrize("reltol", ["0", "-1e-5", "nan", "1"])
+def test_an_unusable_reltol_is_refused(reltol):
+    with pytest.raises(SystemExit) as exit_status:
+        check.main(["--reltol", reltol])
+    assert exit_status.value.code == 2
+
+
+def test_reltol_reaches_the_deck_and_its_cache_key():
+    body = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
+    coarse, fine = check.deck(body, 1.2, "t"), check.deck(body, 1.2, "t", reltol=1e-6)
+    assert f".option reltol={check.RELTOL:g}" in coarse and ".option reltol=1e-06" in fine
+    assert check.deck_key(coarse) != check.deck_key(fine)
+
+
+def test_corners_have_their_own_cache_entries():
+    body = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
+    keys = {check.deck_key(check.deck(body, 1.2, "t", corner)) for corner in ("tt", "ss", "ff")}
+    assert len(keys) == 3
 
 
 # Cache
