@@ -38,7 +38,7 @@ Other targets:
 |---|---|
 | `make venv` | creates or renews `.venv` after a change of `pyproject.toml` or `constraints.txt` |
 | `make size` | runs `avelo-vernier size` on the release's sizing targets and rewrites `sizing/vernier_core.toml` and its table of predictions |
-| `make check-model` | compares the tool's tau_s, tau_f, delta and S with ngspice at the ten sizings in `tests/cases/` |
+| `make check-model` | compares the tool's tau_s, tau_f, delta, S and even-odd figure with ngspice at the ten sizings in `tests/cases/` (see [The tool against ngspice](#the-tool-against-ngspice)) |
 | `make check-mismatch` | compares the tool's mismatch figures with 40 fixed-seed Monte Carlo samples of the two rings' schematic |
 | `make tables` | regenerates the committed device tables of sg13_lv_nmos and sg13_lv_pmos (not timed in this release) |
 
@@ -106,6 +106,51 @@ The model behind the tool:
 | `avelo_vernier.mismatch` | the spread of every edge from every device of the cell, the code widths and the LSB it gives, and the share of chips beyond the DNL or INL limit |
 | `avelo_vernier.kick` | the step that one transition puts on the bias lines vbn and vbp, and the capacitance that would hold it |
 | `avelo_vernier.race` | behavioural race of the START and STOP edges through both rings, with per-stage delays of each tap and polarity, mismatch, jitter and arbiter offsets; code edges, DNL, end-point INL and the linearity check; the Icarus harness of the counter |
+
+## The tool against ngspice
+
+`make check-model` writes the netlist of each of the ten pinned sizings in
+`tests/cases/` with xschem and runs it in ngspice at tt, 27 C at 1.14, 1.2
+and 1.26 V, and at ss and ff, 27 C at 1.2 V. Both rings start from a 0 V
+supply, are enabled once the bias has settled and are launched together.
+Every tap rises in lap 0 and falls in lap 1, and the run stops once START
+tap 7 has fallen. The stage delay of a polarity is the mean over the seven
+stages from tap 0 to tap 7 of its lap. The closing stage is left out,
+because it holds the ring's inverter and the tool's stage delays do not.
+
+| figure | corners | limit |
+|---|---|---|
+| tau_s, tau_f, delta | tt | 15 % |
+| S | tt | 0.1 |
+| even-odd figure, \|delta_rising - delta_falling\| | tt, ss, ff | 2 ps |
+
+The even-odd limit is absolute because the figure can be near zero. It
+allows the tool 1 ps, which is 15 % of the 7 ps polarity bound (as delta is
+allowed 15 % of itself), and ngspice's own figure 0.9 ps more. At the
+check's reltol of 1e-5, ngspice's figure lay up to 0.88 ps from runs with a
+reltol of 1e-7 at the same commit (`python3 -m avelo_vernier.check_model --skip-extracted
+--reltol 1e-7`) over the ten sizings at the three corners. A tool figure
+three times too high therefore fails from 1 ps up.
+
+`make check-model JOBS=4` at commit 3051959 gave the even-odd figures below,
+in ps. The check fails in this release, so `make test` stops there. The tool
+misses the limit at sizing 02 at ss (+2.43 ps) and at sizing 03 at tt
+(-2.15 ps), and both misses remain against the runs with a reltol of 1e-7,
+which give 0.34 ps and 3.23 ps. tau_s, tau_f, delta and S are within their
+limits at every sizing, with the worst delta error -4.7 % at sizing 07.
+
+| sizing | tt, tool | tt, ngspice | ss, tool | ss, ngspice | ff, tool | ff, ngspice |
+|---|---|---|---|---|---|---|
+| 01 | 3.26 | 2.96 | 0.06 | 0.52 | 1.99 | 1.42 |
+| 02 | 2.30 | 3.09 | 2.43 | 0.00 | 2.59 | 3.60 |
+| 03 | 1.07 | 3.22 | 0.41 | 2.11 | 0.21 | 1.63 |
+| 04 | 2.47 | 2.60 | 0.05 | 0.73 | 1.55 | 1.53 |
+| 05 | 4.05 | 3.34 | 0.05 | 0.12 | 2.42 | 1.73 |
+| 06 | 5.53 | 3.86 | 0.70 | 0.97 | 3.59 | 2.23 |
+| 07 | 1.96 | 2.74 | 0.17 | 1.05 | 1.16 | 1.86 |
+| 08 | 4.77 | 4.16 | 1.05 | 1.54 | 2.81 | 2.38 |
+| 09 | 1.94 | 2.07 | 1.13 | 0.68 | 1.36 | 1.02 |
+| 10 | 3.75 | 3.35 | 0.27 | 0.21 | 2.78 | 2.24 |
 
 ## Mismatch
 
@@ -270,7 +315,7 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 | run | time | where it was measured |
 |---|---|---|
 | `make size JOBS=4` | 48 s wall, 1.8 core-minutes | the run that wrote the committed prediction table (commit a471b41), on an 8-core machine shared with other simulations |
-| `make check-model`, all 30 ngspice runs | 11.4 core-minutes, 346 s wall with 2 jobs | `python3 -m avelo_vernier.check_model --jobs 2` with an empty cache, code of commit 8d87d91 |
+| `make check-model`, all 50 ngspice runs | 10.6 core-minutes, 162 s wall with 4 jobs | `make check-model JOBS=4` with an empty cache at commit 3051959, on an 8-core machine shared with other simulations |
 | `make all unit check-model check-mismatch` | 34.1 core-minutes, 9.0 minutes wall with 8 jobs | the set-up of the timing report (commit e32b2d2), with an empty cache |
 | conversion bench, one corner on the extracted core | 7.5 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit e32b2d2) |
 | mismatch bench, one sample on the extracted core | 4.4 core-minutes on average | the 40 samples of the same run |
