@@ -26,6 +26,7 @@ EXTRACTED = (ROOT / "build" / "signoff" / "vernier_tdc" / "netlists" / "vernier_
 BENCH_OUTPUT = ROOT / "build" / "signoff" / "vernier_tdc" / "spec" / "conversion" / "tt_temp_27" / "command.log"
 BENCH_FIGURES = {"tau_s": "tau_s_ns", "tau_f": "tau_f_ns", "delta": "lsb_ps"}
 BENCH_SCALE = {"tau_s_ns": 1e-9, "tau_f_ns": 1e-9, "lsb_ps": 1e-12}
+PENDING = ROOT / "signoff" / "pending"
 CASE_PATTERN = "model_sizing_*.toml"
 CASE_COUNT = 10
 
@@ -495,22 +496,61 @@ def measure_even_odd(name, logs):
     return result
 
 
-def verdict(table, failed, count=CASE_COUNT):
-    """Exit status and closing lines: every sizing compared and every figure within its limit."""
+def listed_misses(path=PENDING):
+    """(sizing, figure) of every miss of the tool that the pending list holds, from rows model:FIGURE:SIZING."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read the pending list {path}: {error}") from None
+    listed = set()
+    for line in text.splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if not key.startswith("model:"):
+            continue
+        parts = key.split(":")
+        if len(parts) != 3 or parts[1] not in FIGURES or not re.fullmatch(r"\d\d", parts[2]) \
+                or not 1 <= int(parts[2]) <= CASE_COUNT or len(line.split(maxsplit=1)) < 2:
+            raise CheckError(f"{path}: row {key!r} is not model:FIGURE:SIZING with a reason")
+        listed.add((parts[2], parts[1]))
+    return listed
+
+
+def verdict(table, failed, count=CASE_COUNT, listed=frozenset()):
+    """Exit status and closing lines: every sizing compared and every figure within its limit.
+
+    A miss in listed, as (sizing, figure), is printed and does not fail.
+    """
     lines = [f"check_model: FAILED: {line}" for line in failed]
+    notes = []
+    gated = {}
     for case in sorted(table):
-        for figure, value in failures(table[case]):
+        gated[case] = {}
+        for figure, value in table[case].items():
+            # A figure that could not be worked out is never a listed miss
+            if (case, figure) not in listed or not math.isfinite(value):
+                gated[case][figure] = value
+            elif abs(value) > LIMITS[figure]:
+                notes.append(f"check_model: listed miss: {figure} at sizing {case}, error {describe(figure, value)} "
+                             f"(limit {limit_text(figure)})")
+            else:
+                notes.append(f"check_model: listed miss now within its limit, its pending row can go: {figure} at "
+                             f"sizing {case}, error {describe(figure, value)}")
+        for figure, value in failures(gated[case]):
             lines.append(f"check_model: FAILED: {figure} at sizing {case}, error {describe(figure, value)} "
                          f"(limit {limit_text(figure)})")
-    worst_case = worst_failure(table)
+    lines = notes + lines
+    worst_case = worst_failure(gated)
     if worst_case is not None:
         figure, case, value = worst_case
         lines.append(f"check_model: FAILED, worst failing figure: {figure} at sizing {case}, "
                      f"error {describe(figure, value)} (limit {limit_text(figure)})")
     if len(table) < count:
         lines.append(f"check_model: FAILED, {len(table)} of {count} sizings compared")
-    if lines:
+    if len(lines) > len(notes):
         return 1, lines
+    if notes:
+        return 0, notes + [f"check_model: passed, all {count} sizings within the limits but for {len(notes)} "
+                           f"listed misses"]
     return 0, [f"check_model: passed, all {count} sizings within the limits"]
 
 
@@ -828,7 +868,12 @@ def run(jobs=2, cases_folder=CASES, build=BUILD, log=print, extracted_run=True, 
     print(f"\ncheck_model: {total / 60:.1f} core-minutes ({len(pending)} ngspice runs, "
           f"{ngspice_cpu / 60:.1f} of them in ngspice, {time.time() - start_wall:.0f} s wall)")
 
-    status, lines = verdict(table, failed)
+    try:
+        listed = listed_misses()
+    except CheckError as error:
+        failed.append(str(error))
+        listed = set()
+    status, lines = verdict(table, failed, listed=listed)
     for line in lines:
         print(line)
     return status

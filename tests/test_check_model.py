@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -195,6 +196,62 @@ def test_verdict_passes_only_with_every_sizing_inside():
     status, lines = check.verdict(table, ["sizing 03 at 1.2 V: no ngspice log"])
     assert status == 1
     assert "9 of 10 sizings compared" in lines[-1]
+
+
+# Listed misses of the pending list
+
+def test_a_listed_miss_is_printed_and_does_not_fail():
+    table = {f"{index:02d}": row(delta=0.01) for index in range(1, 11)}
+    table["02"] = row(even_odd_ss=2.43e-12)
+    status, lines = check.verdict(table, [], listed={("02", "even_odd_ss")})
+    print("\n".join(lines))
+    assert status == 0
+    assert "listed miss: even_odd_ss at sizing 02, error +2.43 ps" in lines[0]
+    assert "but for 1 listed misses" in lines[-1]
+
+
+def test_a_miss_listed_for_another_sizing_or_figure_still_fails():
+    table = {"02": row(even_odd_ss=2.43e-12), "03": row(even_odd_tt=-2.01e-12)}
+    for listed in ({("03", "even_odd_ss")}, {("02", "even_odd_tt")}, set()):
+        status, lines = check.verdict(table, [], count=2, listed=listed | {("03", "even_odd_tt")})
+        assert status == 1
+        assert "worst failing figure: even_odd_ss at sizing 02" in lines[-1]
+
+
+def test_a_listed_figure_that_cannot_be_worked_out_fails():
+    status, lines = check.verdict({"02": row(even_odd_ss=math.nan)}, [], count=1, listed={("02", "even_odd_ss")})
+    assert status == 1
+
+
+def test_a_listed_miss_back_within_its_limit_is_named():
+    status, lines = check.verdict({"02": row(even_odd_ss=1.99e-12)}, [], count=1, listed={("02", "even_odd_ss")})
+    assert status == 0
+    assert "its pending row can go: even_odd_ss at sizing 02" in lines[0]
+
+
+def test_pending_rows_give_the_listed_misses(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("vernier_tdc:spec:lsb   no trim\nmodel:even_odd_ss:02   tool 2.43 ps over ngspice\n"
+                       "model:even_odd_tt:03   tool 2.15 ps under ngspice\n")
+    assert check.listed_misses(pending) == {("02", "even_odd_ss"), ("03", "even_odd_tt")}
+
+
+@pytest.mark.parametrize("key", ["model:even_odd_ss", "model:even_odd_xx:02", "model:even_odd_ss:2",
+                                 "model:even_odd_ss:11", "model:even_odd_ss:02:tt"])
+def test_a_garbled_pending_row_fails(tmp_path, key):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{key}   a reason\n")
+    with pytest.raises(check.CheckError, match="model:FIGURE:SIZING"):
+        check.listed_misses(pending)
+
+
+def test_a_pending_row_without_a_reason_or_a_missing_list_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("model:even_odd_ss:02\n")
+    with pytest.raises(check.CheckError):
+        check.listed_misses(pending)
+    with pytest.raises(check.CheckError, match="cannot read"):
+        check.listed_misses(tmp_path / "missing")
 
 
 def test_swapped_delta_is_caught_as_delta():

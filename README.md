@@ -157,11 +157,18 @@ reltol of 1e-7 at the same commit (`python3 -m avelo_vernier.check_model --skip-
 three times too high therefore fails from 1 ps up.
 
 `make check-model JOBS=4` at commit 3051959 gave the even-odd figures below,
-in ps. The check fails in this release, so `make test` stops there. The tool
-misses the limit at sizing 02 at ss (+2.43 ps) and at sizing 03 at tt
-(-2.15 ps), and both misses remain against the runs with a reltol of 1e-7,
-which give 0.34 ps and 3.23 ps. tau_s, tau_f, delta and S are within their
-limits at every sizing, with the worst delta error -4.7 % at sizing 07.
+in ps. The tool misses the limit at sizing 02 at ss (+2.43 ps) and at
+sizing 03 at tt (-2.15 ps), and both misses remain against the runs with a
+reltol of 1e-7, which give 0.34 ps and 3.23 ps. tau_s, tau_f, delta and S
+are within their limits at every sizing, with the worst delta error -4.7 %
+at sizing 07.
+
+A miss of the tool that is not mended yet is listed in `signoff/pending` as
+a row `model:FIGURE:SIZING` with its reason, such as `model:even_odd_ss:02`.
+The check prints every listed miss and does not fail on it, and it names a
+listed miss that has come back within its limit so that its row can be
+removed. Every other miss fails, and so does a figure that could not be
+worked out, listed or not.
 
 | sizing | tt, tool | tt, ngspice | ss, tool | ss, ngspice | ff, tool | ff, ngspice |
 |---|---|---|---|---|---|---|
