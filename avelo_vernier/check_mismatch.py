@@ -32,9 +32,13 @@ POLARITY_LAP = {True: EVEN_LAP, False: ODD_LAP}
 POLARITY_NAME = {True: "even lap, NMOS-timed", False: "odd lap, PMOS-timed"}
 
 BOUND = 0.25
+# The even-to-odd ratio is gated as well, because a swap of the two polarities
+# leaves each sigma within the bound when they differ by less than it.
+RATIO = "width_ratio"
 FIGURES = (("sigma(delta_i) even lap", "sigma_width", True),
            ("sigma(delta_i) odd lap", "sigma_width", False),
-           ("sigma(LSB)", "sigma_lsb", None))
+           ("sigma(LSB)", "sigma_lsb", None),
+           ("sigma(delta_i) even / odd", RATIO, None))
 
 # The MOS mismatch files are in the kit digest of check_model already
 MISMATCH_FILES = ("models/resistors_mod_mismatch.lib",)
@@ -220,6 +224,9 @@ def tool_figures(tool):
 
 
 def pick(figures, name, polarity):
+    if name == RATIO:
+        even, odd = figures["sigma_width"][True], figures["sigma_width"][False]
+        return even / odd if odd > 0 else math.inf
     return figures[name] if polarity is None else figures[name][polarity]
 
 
@@ -237,6 +244,11 @@ def compare(tool, measured):
 
 def ps(value):
     return f"{value * 1e12:.2f}"
+
+
+def shown_figure(name, value):
+    """A gated figure in ps, or the bare even-to-odd ratio."""
+    return f"{value:.3f}" if name == RATIO else f"{ps(value)} ps"
 
 
 def print_samples(samples):
@@ -276,15 +288,17 @@ def print_summary(measured):
 
 
 def print_comparison(tool, measured, rows):
-    print(f"\n  {'figure':<30}{'tool ps':>10}{'samples ps':>12}{'ratio':>8}{'bound':>8}  result")
+    print(f"\n  {'figure':<30}{'tool':>12}{'samples':>12}{'ratio':>8}{'bound':>8}  result")
+    names = {label: name for label, name, _ in FIGURES}
     for label, predicted, found, ratio, passed in rows:
-        print(f"  {label:<30}{ps(predicted):>10}{ps(found):>12}{ratio:>8.3f}{f'{BOUND * 100:g} %':>8}  "
-              f"{'pass' if passed else 'FAIL'}")
+        name = names[label]
+        print(f"  {label:<30}{shown_figure(name, predicted):>12}{shown_figure(name, found):>12}{ratio:>8.3f}"
+              f"{f'{BOUND * 100:g} %':>8}  {'pass' if passed else 'FAIL'}")
     print("\n  stage sigma cell to cell (bias shift of the whole ring taken out), not gated")
     for ring in RINGS:
         for falling, name in POLARITY_NAME.items():
             predicted, found = tool["sigma_edge"][(ring, falling)], measured["sigma_edge"][(ring, falling)]
-            print(f"  {f'ring {ring}, ' + name:<30}{ps(predicted):>10}{ps(found):>12}")
+            print(f"  {f'ring {ring}, ' + name:<30}{ps(predicted) + ' ps':>12}{ps(found) + ' ps':>12}")
     print(f"\n  mean LSB: tool {ps(tool['lsb'])} ps, samples {ps(measured['lsb'])} ps")
     print(f"  failing chips: tool {tool['fail_share'] * measured['count']:.1f} of {measured['count']}, "
           f"samples {measured['failing']} (worst max|DNL| {measured['dnl'][1]:.2f}, "
@@ -431,8 +445,10 @@ def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False
     print_comparison(tool, measured, rows)
     print_cpu()
     misses = [row for row in rows if not row[4]]
+    names = {label: name for label, name, _ in FIGURES}
     for label, predicted, found_value, ratio, _ in misses:
-        print(f"check_mismatch: FAILED: {label}: tool {ps(predicted)} ps, samples {ps(found_value)} ps, "
+        print(f"check_mismatch: FAILED: {label}: tool {shown_figure(names[label], predicted)}, "
+              f"samples {shown_figure(names[label], found_value)}, "
               f"ratio {ratio:.3f} outside {1 - BOUND:g} to {1 + BOUND:g}")
     if misses:
         return 1

@@ -16,17 +16,19 @@ NETLIST = ".subckt vernier_core a b\nxbias vbn vbp a b vdl_bias\n.ends\n"
 
 def offset(seed, ring, cell, falling):
     """A fixed few ps per cell and sample, so that no two samples are alike."""
-    return ((seed * 7 + cell * 3 + (ring == "s") * 5 + falling) % 5 - 2) * 4e-12
+    return ((seed * 7 + cell * 3 + (ring == "s") * 2 + falling) % 5 - 2) * 4e-12
 
 
-def edge_times(seed=1):
+def edge_times(seed=1, scale=None):
+    """Tap times of one sample; scale multiplies the per-cell offsets of each polarity."""
+    scale = scale or {True: 1.0, False: 1.0}
     times = {}
     for ring in check.RINGS:
         now = LAUNCH + 0.2e-9
         for number, (lap, tap) in enumerate(check.EDGES):
             if number:
                 falling = lap % 2 == 0
-                now += STAGES[(ring, falling)] + offset(seed, ring, tap, falling)
+                now += STAGES[(ring, falling)] + scale[falling] * offset(seed, ring, tap, falling)
             times[f"t_{ring}{tap}_l{lap}"] = now
     return times
 
@@ -60,7 +62,10 @@ def tool(**values):
 
 # Comparison
 
-@pytest.mark.parametrize("label, name, polarity", check.FIGURES)
+WIDTH_RATIO = "sigma(delta_i) even / odd"
+
+
+@pytest.mark.parametrize("label, name, polarity", [row for row in check.FIGURES if row[1] != check.RATIO])
 @pytest.mark.parametrize("ratio, passed", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False),
                                            (2.0, False)])
 def test_each_gated_figure_against_its_bound(label, name, polarity, ratio, passed):
@@ -74,7 +79,48 @@ def test_each_gated_figure_against_its_bound(label, name, polarity, ratio, passe
     rows = {row[0]: row for row in check.compare(predicted, samples)}
     assert rows[label][3] == pytest.approx(ratio)
     assert rows[label][4] is passed
-    assert all(row[4] for other, row in rows.items() if other != label)
+
+    # Moving one polarity's sigma moves the even-to-odd ratio with it
+    moved = {True: ratio, False: 1 / ratio, None: 1.0}[polarity]
+    assert rows[WIDTH_RATIO][3] == pytest.approx(moved)
+    assert rows[WIDTH_RATIO][4] is (abs(moved - 1) <= check.BOUND)
+    assert all(row[4] for other, row in rows.items() if other not in (label, WIDTH_RATIO))
+
+
+@pytest.mark.parametrize("even, odd", [(100e-12, 80e-12), (80e-12, 100e-12)])
+@pytest.mark.parametrize("ratio, passed", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
+def test_width_ratio_against_its_bound_with_each_sigma_inside(even, odd, ratio, passed):
+    # The tool's even sigma is sqrt(ratio) and its odd sigma 1 / sqrt(ratio) of the samples',
+    # so each is within 12 % on its own and only their ratio is off by ratio
+    samples = measured(sigma_width={True: even, False: odd})
+    predicted = tool(sigma_width={True: even * math.sqrt(ratio), False: odd / math.sqrt(ratio)})
+    rows = {row[0]: row for row in check.compare(predicted, samples)}
+    print(f"even {even * 1e12:.0f} ps, odd {odd * 1e12:.0f} ps, ratio {ratio}: "
+          + ", ".join(f"{label} {row[3]:.4f}" for label, row in rows.items()))
+    assert rows[WIDTH_RATIO][1] == pytest.approx(even / odd * ratio)
+    assert rows[WIDTH_RATIO][2] == pytest.approx(even / odd)
+    assert rows[WIDTH_RATIO][3] == pytest.approx(ratio)
+    assert rows[WIDTH_RATIO][4] is passed
+    assert all(row[4] for label, row in rows.items() if label != WIDTH_RATIO)
+
+
+@pytest.mark.parametrize("even, odd", [(100e-12, 85e-12), (85e-12, 100e-12)])
+def test_swapped_polarities_fail_on_the_ratio_alone(even, odd):
+    # Swapped, each sigma is off by 100 / 85 = 1.18 or 0.85, inside the bound,
+    # and the ratio by (85 / 100) ** 2 = 0.72 or its inverse 1.38, outside it
+    samples = measured(sigma_width={True: even, False: odd})
+    predicted = tool(sigma_width={True: odd, False: even})
+    failed = [row[0] for row in check.compare(predicted, samples) if not row[4]]
+    assert failed == [WIDTH_RATIO]
+
+
+@pytest.mark.parametrize("side", ["tool", "samples"])
+def test_a_zero_odd_sigma_fails_the_ratio(side):
+    samples, predicted = measured(), tool()
+    target = predicted if side == "tool" else samples
+    target["sigma_width"] = {True: 100e-12, False: 0.0}
+    rows = {row[0]: row for row in check.compare(predicted, samples)}
+    assert rows[WIDTH_RATIO][4] is False
 
 
 def test_a_zero_sample_sigma_fails():
@@ -96,7 +142,7 @@ def test_pooled_sigma_by_hand():
     # over 2 cells times (3 - 1) degrees of freedom, is 9 ps^2, so sigma is 3 ps.
     # Pooling without the cell means would give 6.2 ps, and 3 * 2 degrees of freedom 2.4 ps.
     rows = [[0e-12, 10e-12], [3e-12, 13e-12], [6e-12, 16e-12]]
-    assert check.pooled_sigma(rows) == pytest.approx(3e-12)
+    assert check.pooled_sigma(rows) == pytest.approx(3e-12, rel=1e-9, abs=0)
 
 
 def test_pooled_sigma_needs_two_samples():
@@ -110,6 +156,50 @@ def test_worst_dnl_and_inl_in_both_orders(order):
     samples = {seed: values[seed] for seed in order}
     assert check.worst(samples, "dnl") == (1, 0.62)
     assert check.worst(samples, "inl") == (2, 1.7)
+
+
+def hand_sample(sign, lsb, even, odd):
+    """Widths and stages sign times a spread of each polarity's own size off fixed values."""
+    spread = {check.EVEN_LAP: even, check.ODD_LAP: odd}
+    widths = {lap: [70e-12 + sign * size] * check.CELLS for lap, size in spread.items()}
+    stages = {(ring, lap): [3300e-12 + sign * size * (-1) ** cell for cell in range(check.CELLS)]
+              for ring in check.RINGS for lap, size in spread.items()}
+    return {"widths": widths, "stages": stages, "lsb": lsb, "dnl": 0.1, "inl": 0.2}
+
+
+@pytest.mark.parametrize("even, odd", [(3e-12, 1e-12), (1e-12, 3e-12)])
+def test_summary_sigmas_by_hand_per_polarity(even, odd):
+    # Three samples at +s, -s and 0 about each cell's mean: 2 s^2 per cell over
+    # 8 cells, against 8 * (3 - 1) degrees of freedom, gives a width sigma of s.
+    # Stages alternate in sign along the ring, so no sample shifts as a whole, and
+    # 16 s^2 over (8 - 1) * (3 - 1) degrees of freedom gives s * sqrt(16 / 14).
+    # The LSBs of 69, 70 and 71 ps have a sample sigma of exactly 1 ps.
+    samples = {seed: hand_sample(sign, lsb, even, odd)
+               for seed, sign, lsb in ((1, 1, 69e-12), (2, -1, 70e-12), (3, 0, 71e-12))}
+    found = check.summary(samples)
+    print(f"even {found['sigma_width'][True] * 1e12:.3f} ps, odd {found['sigma_width'][False] * 1e12:.3f} ps, "
+          f"LSB {found['sigma_lsb'] * 1e12:.4f} ps")
+    assert found["sigma_width"][True] == pytest.approx(even, rel=1e-9, abs=0)
+    assert found["sigma_width"][False] == pytest.approx(odd, rel=1e-9, abs=0)
+    for ring in check.RINGS:
+        assert found["sigma_edge"][(ring, True)] == pytest.approx(even * math.sqrt(16 / 14), rel=1e-9, abs=0)
+        assert found["sigma_edge"][(ring, False)] == pytest.approx(odd * math.sqrt(16 / 14), rel=1e-9, abs=0)
+    assert found["sigma_lsb"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert found["lsb"] == pytest.approx(70e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("even, odd", [(3.0, 1.0), (1.0, 3.0)])
+def test_summary_reads_each_polarity_from_its_own_laps(even, odd):
+    # The offsets of the laps with the starved node falling (tap rising, even laps)
+    # are scaled by even and those of the other laps by odd; every sigma scales with them
+    samples = {seed: figures_of(log_text(edge_times(seed, {True: even, False: odd}))) for seed in range(1, 6)}
+    plain = check.summary({seed: figures_of(log_text(edge_times(seed))) for seed in range(1, 6)})
+    found = check.summary(samples)
+    for falling, size in ((True, even), (False, odd)):
+        assert found["sigma_width"][falling] == pytest.approx(size * plain["sigma_width"][falling], rel=1e-6, abs=0)
+        for ring in check.RINGS:
+            assert found["sigma_edge"][(ring, falling)] == pytest.approx(
+                size * plain["sigma_edge"][(ring, falling)], rel=1e-6, abs=0)
 
 
 def test_summary_counts_samples_past_either_limit():
@@ -130,7 +220,7 @@ def test_a_good_log_gives_stage_delays_and_widths():
     expected = STAGES[("s", False)] - STAGES[("f", False)] + offset(1, "s", 0, False) - offset(1, "f", 0, False)
     assert width == pytest.approx(expected, abs=1e-15)
     widths = figures["widths"][check.EVEN_LAP] + figures["widths"][check.ODD_LAP]
-    assert figures["lsb"] == pytest.approx(sum(widths) / 16)
+    assert figures["lsb"] == pytest.approx(sum(widths) / 16, rel=1e-9, abs=0)
     assert figures["dnl"] == pytest.approx(max(abs(value / figures["lsb"] - 1) for value in widths))
 
 
@@ -216,7 +306,9 @@ def test_whole_run_passes_with_the_samples_own_figures(fake_runs, monkeypatch, t
     stub_tool(monkeypatch, tool(sigma_width=found["sigma_width"], sigma_lsb=found["sigma_lsb"]))
     assert check.run(jobs=2, samples=4, build=tmp_path) == 0
     assert sorted(fake_runs) == [1, 2, 3, 4]
-    assert "passed" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "passed" in output
+    assert re.search(r"sigma\(delta_i\) even / odd +\d\.\d{3} +\d\.\d{3} +1\.000 +25 % +pass", output)
 
 
 def test_whole_run_fails_with_a_tool_figure_twice_the_samples(fake_runs, monkeypatch, tmp_path, capsys):
@@ -225,6 +317,16 @@ def test_whole_run_fails_with_a_tool_figure_twice_the_samples(fake_runs, monkeyp
                                 sigma_lsb=found["sigma_lsb"]))
     assert check.run(jobs=2, samples=4, build=tmp_path) == 1
     assert "FAILED: sigma(delta_i) even lap" in capsys.readouterr().out
+
+
+def test_whole_run_fails_on_the_ratio_alone(fake_runs, monkeypatch, tmp_path, capsys):
+    # Each sigma 12 % off in opposite senses puts the ratio 25.4 % off
+    found = sample_summary()
+    even, odd = found["sigma_width"][True], found["sigma_width"][False]
+    stub_tool(monkeypatch, tool(sigma_width={True: even * 1.12, False: odd / 1.12}, sigma_lsb=found["sigma_lsb"]))
+    assert check.run(jobs=2, samples=4, build=tmp_path) == 1
+    failed = re.findall(r"FAILED: (.*?):", capsys.readouterr().out)
+    assert failed == ["sigma(delta_i) even / odd"]
 
 
 def test_a_run_error_fails(fake_runs, monkeypatch, tmp_path, capsys):

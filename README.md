@@ -126,9 +126,12 @@ of 20000 drawn chips whose largest |DNL| passes 0.5 LSB or whose INL passes
 
 `make check-mismatch` runs 40 fixed-seed samples (seeds 1 to 40, the kit's
 mismatch sections and `.option seed`) of the two rings' schematic at tt,
-27 C and fails when the tool's sigma of a code width of either polarity, or
-its sigma of the LSB, lies more than 25 % from the samples'. A tool figure
-twice too large fails (`tests/faults/mismatch_sigma.patch`). For the
+27 C and fails when the tool's sigma of a code width of either polarity,
+its sigma of the LSB, or the ratio of its even-lap to its odd-lap width
+sigma lies more than 25 % from the samples'. The ratio is gated because the
+two polarities differ by less than the bound, so a tool that swapped them
+would pass on each sigma alone. A tool figure twice too large fails
+(`tests/faults/mismatch_sigma.patch`). For the
 committed sizing, `make check-mismatch` at commit f16633f gave:
 
 | figure | tool | samples |
