@@ -230,9 +230,9 @@ is marked "not reproducible from the repository".
        (``sizing/vernier_core.mismatch.md``, written by ``make size``), and
        ``make check-mismatch`` holds its width and LSB figures, and the
        ratio of the even-lap to the odd-lap width sigma, within 25 % of 40
-       fixed-seed samples: 120.2 against 126.7 ps on even laps, 102.7
-       against 106.2 ps on odd laps, a ratio of 1.171 against 1.193
-       (commit 96b5de6).
+       fixed-seed samples: 119.4 against 126.7 ps on even laps, 102.5
+       against 106.2 ps on odd laps, a ratio of 1.165 against 1.193
+       (commit 6dc8b89).
        ``tests/test_mismatch.py`` puts the share just inside (7.2 ps per
        edge, 0.91 %) and just past (7.35 ps, 1.18 %) the 1 % budget. The
        mismatch bench (``benches/mismatch.py``) prints the DNL and INL of

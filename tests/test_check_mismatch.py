@@ -292,7 +292,7 @@ def fake_runs(monkeypatch, tmp_path):
 
 def stub_tool(monkeypatch, figures):
     module = types.ModuleType("avelo_vernier.mismatch")
-    module.predict = lambda sizes, corner="tt", temp=27.0, vdd=1.2, tables=None: figures
+    module.predict = lambda sizes, corner="tt", temp=27.0, vdd=1.2, tables=None, jobs=1: figures
     monkeypatch.setitem(sys.modules, "avelo_vernier.mismatch", module)
     monkeypatch.setattr(check, "load", lambda path: {})
 

@@ -220,18 +220,19 @@ sigma lies more than 25 % from the samples'. The ratio is gated because the
 two polarities differ by less than the bound, so a tool that swapped them
 would pass on each sigma alone. A tool figure twice too large fails
 (`tests/faults/mismatch_sigma.patch`). For the committed sizing,
-`make check-mismatch` at commit 96b5de6 gave:
+`make check-mismatch` at commit 6dc8b89 gave:
 
 | figure | tool | samples |
 |---|---|---|
-| sigma of a code width, even laps (NMOS-timed) | 120.2 ps | 126.7 ps |
-| sigma of a code width, odd laps (PMOS-timed) | 102.7 ps | 106.2 ps |
-| even over odd sigma of a code width | 1.171 | 1.193 |
-| sigma of the LSB | 27.8 ps | 25.4 ps |
+| sigma of a code width, even laps (NMOS-timed) | 119.4 ps | 126.7 ps |
+| sigma of a code width, odd laps (PMOS-timed) | 102.5 ps | 106.2 ps |
+| even over odd sigma of a code width | 1.165 | 1.193 |
+| sigma of the LSB | 27.7 ps | 25.4 ps |
 | chips beyond 0.5 LSB DNL or 1 LSB INL | 100 % | 40 of 40 |
 
-With the two polarities of the samples swapped in a copy of that commit,
-each width sigma still passed (ratios 1.13 and 0.81) and the even-to-odd
+With the two polarities of the samples swapped in a copy of commit 96b5de6
+(whose tool figures were 120.2, 102.7 and 27.8 ps), each width sigma still
+passed (ratios 1.13 and 0.81) and the even-to-odd
 row failed at 1.40.
 
 The present cell is about ten times short of its budget (about 9.4 ps per
