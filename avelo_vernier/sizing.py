@@ -37,9 +37,10 @@ LSB_TOLERANCE = 0.02  # one 5 nm step of the fast ring's width moves delta by ab
 STOPS = {"tolerance": f"converged within {TOLERANCE:.1%}", "grid": "stopped by the 5 nm grid",
          "steps": "ran out of steps"}
 
-# Keys of each table of a specification file
 # Drawn chips hold every code, so a counter beyond this would not fit in memory
 MAX_LAP_BITS = 12
+
+# Keys of each table of a specification file
 KEYS = {"target": ("tau_s_ns", "lsb_ps", "corner", "temp"), "converter": ("lap_bits",),
         "row": ("name", "figure", "min", "max", "corners", "temps")}
 

@@ -355,38 +355,21 @@ def test_lap_bits_reach_the_prediction_and_the_mismatch_budget(tmp_path, monkeyp
 
 # Refusal of a missed row
 
-@pytest.mark.parametrize("values, text", [
-    ((70, 50, 55), "lsb: lsb_ps 50 at ss, 27 C, needs min 63"),
-    ((70, 55, 50), "lsb: lsb_ps 50 at ff, 27 C, needs min 63"),
+@pytest.mark.parametrize("bounds, values, text", [
+    ({"min": 63.0}, (70, 50, 55), "lsb: lsb_ps 50 at ss, 27 C, needs min 63"),
+    ({"min": 63.0}, (70, 55, 50), "lsb: lsb_ps 50 at ff, 27 C, needs min 63"),
+    ({"min": 63.0, "max": 77.0}, (70, 90, 85), "lsb: lsb_ps 90 at ss, 27 C, needs max 77"),
+    ({"min": 63.0, "max": 77.0}, (70, 85, 90), "lsb: lsb_ps 90 at ff, 27 C, needs max 77"),
+    ({"min": 63.0, "max": 77.0}, (70, 50, 90),
+     "lsb: lsb_ps 50 at ss, 27 C, needs min 63, and lsb_ps 90 at ff, 27 C, needs max 77"),
+    ({"min": 63.0, "max": 77.0}, (70, 90, 50),
+     "lsb: lsb_ps 50 at ff, 27 C, needs min 63, and lsb_ps 90 at ss, 27 C, needs max 77"),
 ])
-def test_missed_min_row_names_the_lowest_point(values, text):
-    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0})
+def test_missed_row_names_its_worst_points(bounds, values, text):
+    spec = spec_with({"name": "lsb", "figure": "lsb_ps", **bounds})
     verdict = sizing.judge(spec, fake_predictions(values))[0]
     print(sizing.describe_miss(verdict))
     assert verdict["met"] is False
-    assert sizing.describe_miss(verdict) == text
-
-
-@pytest.mark.parametrize("values, text", [
-    ((70, 90, 85), "lsb: lsb_ps 90 at ss, 27 C, needs max 77"),
-    ((70, 85, 90), "lsb: lsb_ps 90 at ff, 27 C, needs max 77"),
-])
-def test_missed_max_row_names_the_highest_point(values, text):
-    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0, "max": 77.0})
-    verdict = sizing.judge(spec, fake_predictions(values))[0]
-    print(sizing.describe_miss(verdict))
-    assert verdict["met"] is False
-    assert sizing.describe_miss(verdict) == text
-
-
-@pytest.mark.parametrize("values, text", [
-    ((70, 50, 90), "lsb: lsb_ps 50 at ss, 27 C, needs min 63, and lsb_ps 90 at ff, 27 C, needs max 77"),
-    ((70, 90, 50), "lsb: lsb_ps 50 at ff, 27 C, needs min 63, and lsb_ps 90 at ss, 27 C, needs max 77"),
-])
-def test_row_missing_both_bounds_names_both_points(values, text):
-    spec = spec_with({"name": "lsb", "figure": "lsb_ps", "min": 63.0, "max": 77.0})
-    verdict = sizing.judge(spec, fake_predictions(values))[0]
-    print(sizing.describe_miss(verdict))
     assert sizing.describe_miss(verdict) == text
 
 
