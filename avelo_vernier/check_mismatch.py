@@ -39,6 +39,7 @@ FIGURES = (("sigma(delta_i) even lap", "sigma_width", True),
            ("sigma(delta_i) odd lap", "sigma_width", False),
            ("sigma(LSB)", "sigma_lsb", None),
            ("sigma(delta_i) even / odd", RATIO, None))
+NAMES = {label: name for label, name, _ in FIGURES}
 
 # The MOS mismatch files are in the kit digest of check_model already
 MISMATCH_FILES = ("models/resistors_mod_mismatch.lib",)
@@ -289,9 +290,8 @@ def print_summary(measured):
 
 def print_comparison(tool, measured, rows):
     print(f"\n  {'figure':<30}{'tool':>12}{'samples':>12}{'ratio':>8}{'bound':>8}  result")
-    names = {label: name for label, name, _ in FIGURES}
     for label, predicted, found, ratio, passed in rows:
-        name = names[label]
+        name = NAMES[label]
         print(f"  {label:<30}{shown_figure(name, predicted):>12}{shown_figure(name, found):>12}{ratio:>8.3f}"
               f"{f'{BOUND * 100:g} %':>8}  {'pass' if passed else 'FAIL'}")
     print("\n  stage sigma cell to cell (bias shift of the whole ring taken out), not gated")
@@ -445,10 +445,9 @@ def run(jobs=3, samples=SAMPLES, sizing=DEFAULT, build=BUILD, samples_only=False
     print_comparison(tool, measured, rows)
     print_cpu()
     misses = [row for row in rows if not row[4]]
-    names = {label: name for label, name, _ in FIGURES}
     for label, predicted, found_value, ratio, _ in misses:
-        print(f"check_mismatch: FAILED: {label}: tool {shown_figure(names[label], predicted)}, "
-              f"samples {shown_figure(names[label], found_value)}, "
+        print(f"check_mismatch: FAILED: {label}: tool {shown_figure(NAMES[label], predicted)}, "
+              f"samples {shown_figure(NAMES[label], found_value)}, "
               f"ratio {ratio:.3f} outside {1 - BOUND:g} to {1 + BOUND:g}")
     if misses:
         return 1
