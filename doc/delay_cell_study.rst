@@ -92,9 +92,12 @@ above becomes a bound on the converter's current.
 Cells tried
 -----------
 
-Three cells have been tried against these bounds, one of them in two builds,
-all at tt, 27 C on the schematic, with the kit's mismatch models drawn by ``.option seed`` (seeds 1
-to 40). None meets the budget.
+Four cells have been tried against these bounds, one of them in two builds,
+all at tt, 27 C on the schematic, with the kit's mismatch models drawn by
+``.option seed`` (seeds 1 to 40). The first three carry their own starving
+devices in every cell and none of them meets the budget. The fourth shares one
+starving current per ring (Design review of the architecture plan, finding
+R24) and is the first whose 40 samples all stay within the limits.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +133,12 @@ to 40). None meets the budget.
      - 3 of 40
      - 1.004 mA
      - about 50000 um2 of line decoupling, 17.4 ps spread of delta over taps
+   * - One shared current per ring, every edge timed by it
+     - 11.22 ps (8.13 ps from cell to cell)
+     - 10.51 ps (8.16 ps from cell to cell)
+     - 0 of 40
+     - 0.771 mA
+     - not yet in the tool; bias kick of 1.7 mV per handover
 
 Present topology with larger devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -331,20 +340,190 @@ generator settles at vbn = 0.377 V instead of 0.438 V, and the samples gave a
 mean LSB of 125.45 ps (sigma(delta_i) 17.54 and 12.85 ps, 40 of 40 beyond
 the limits).
 
+One shared current per ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This cell follows finding R24 of the Design review of the architecture plan,
+in its third form: each ring has one cascoded NMOS starving current, and every
+edge, rising or falling, is timed by it
+(``study/delay_cell/shared_current.spice``). A cell discharges its starved
+node sn from vdda on every input edge, and a latch passes the input to the tap
+when the sensing inverter trips, so both lap polarities use the same ramp and
+the same sensing threshold. The polarity of a lap changes only the path
+through the cell's logic, which is the same in both rings. The two rings
+differ only in the width of their starving device.
+
+The cell works as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Signal
+     - Function
+   * - act
+     - High while the input and a late copy of the tap differ, that is while
+       the cell's edge is in flight. It is an exclusive OR of the input with
+       the tap delayed by two inverters, buffered by two inverters. The late
+       copy makes act fall only after the next cell's act has risen.
+   * - sn
+     - The starved node. A PMOS holds it at vdda while the exclusive OR is
+       low. While act is high and the sensing inverter has not tripped, two
+       16 / 0.13 um switches connect it to the ring's current node tn.
+   * - dn, dnb, dn2
+     - The sensing inverter's output and two buffered copies. When sn falls
+       through the sensing threshold (0.65 V), dnb cuts sn from tn and dn2
+       opens the latch, so the tap follows the input.
+   * - db
+     - The ring's bridge node, a PMOS diode with a bleed and 2 pF of MOS
+       decoupling. From the trip until act falls, dn2 connects the cell's
+       switch node to db, which carries the ring's current across the
+       handover. The cascode therefore never loses its headroom, and every
+       cell starts its ramp from the same level of tn, because db is shared by
+       the ring.
+   * - tn
+     - The cascode's drain. A switch to vdda takes the current while enable
+       or the launch input is low.
+
+.. list-table:: Sizing of the shared-current cell (um)
+   :header-rows: 1
+
+   * - Group
+     - Devices, W / L
+   * - Starving current, per ring
+     - MNS 140 / 10, 8 fingers (fast ring 144.0); cascode MNK 16 / 0.5;
+       cascode line from a 3 / 10 diode with 240 um2 of decoupling
+   * - Steering, per cell
+     - MNI1 and MNI2 16 / 0.13; bridge MNBR 16 / 0.13; precharge MPP 2 / 0.13
+   * - Sensing inverter, per cell
+     - MNR 3 / 12.6; MPR 40 / 0.56 (60 um2)
+   * - Logic, per cell
+     - exclusive OR 1 / 0.13 and 2 / 0.13; act buffer 4 / 0.13 and 8 / 0.13;
+       latch 2 / 0.13 and 4 / 0.13 with a 0.3 / 0.13 keeper; tap inverter
+       2 / 0.13 and 4 / 0.13
+   * - Bridge node, per ring
+     - diode 4 / 0.3; bleed 20 / 10 on vbn; 240 um2 of decoupling
+   * - Bias
+     - the beta multiplier and start-up of the other cells
+
+The gate area is 74.7 um2 a cell and 6148 um2 for the core with its 16 cells,
+about a third of the area row in gate area alone. A lap takes the current through 8 cells one
+after another, so the converter carries two starving currents instead of 32.
+
+.. list-table:: Shared-current cell, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - tau_s, tau_f at tt, 27 C
+     - 3.223 ns, 3.153 ns (even laps); 3.186 ns, 3.117 ns (odd laps)
+   * - LSB, delta_even, delta_odd at tt, 27 C
+     - 69.74 ps, 69.76 ps, 69.71 ps
+   * - LSB over the nine corners and temperatures, before trim
+     - 48.74 ps (ss, 85 C) to 82.41 ps (ff, -20 C)
+   * - Largest abs(delta_even - delta_odd) over the nine points
+     - 4.35 ps (ss, 85 C)
+   * - Supply current while converting
+     - 0.771 mA at tt, 27 C; 0.592 to 1.061 mA over the nine points
+   * - Spread of the code widths over taps and STOP delays of 0 to 2.4 ns
+     - 9.00 ps (even laps), 8.64 ps (odd laps)
+   * - Largest step of a line across a handover (0.2 ns before to 0.5 ns
+       after a slow-ring tap edge)
+     - vbn 1.663 mV, vcn 2.756 mV, vbp 0.028 mV, db 30.5 and 33.2 mV
+
+Within a lap the widths drift by up to 10 ps at 85 C (ss, 85 C: 58.5 to
+46.2 ps over the odd lap), because vbn moves by up to 12.6 mV while the rings
+run. The starving device's drain sits at about 0.21 V, close to its
+saturation edge, and each handover moves it by about 17 mV, so its
+gate-drain capacitance kicks vbn by about 1.7 mV, some thirty times the
+0.05 mV budget. The db steps do not
+move a code width, because every cell sees the same one.
+
+Over 40 samples at tt, 27 C the widths spread by 11.22 ps (even laps) and
+10.51 ps (odd laps). Of that, 7.66 ps is the spread of the LSB, which moves
+every width of a chip together and which the trim corrects. From cell to
+cell the widths spread by 8.13 and 8.16 ps, within the 9.4 ps budget. The
+worst sample had 0.38 LSB of DNL (seed 25) and 0.51 LSB of INL (seed 33), and
+no sample passed either limit. delta_even - delta_odd spread by 2.37 ps, and
+its largest value was 4.77 ps, within the 7 ps bound. check_mismatch prints
+the even laps as NMOS-timed and the odd laps as PMOS-timed, which are the
+names of the earlier cells; in this cell both are timed by the NMOS current.
+
+Kept on one group of devices at a time (8 samples each), the mismatch gave
+these widths.
+
+.. list-table:: Breakdown by device group, 8 samples each
+   :header-rows: 1
+
+   * - Group
+     - Even laps
+     - Odd laps
+     - LSB
+   * - Sensing inverter
+     - 6.31 ps
+     - 6.09 ps
+     - 2.48 ps
+   * - Latch and its clock buffers
+     - 4.73 ps
+     - 5.00 ps
+     - 1.28 ps
+   * - Cascode
+     - 4.10 ps
+     - 3.43 ps
+     - 3.76 ps
+   * - Exclusive OR and act buffer
+     - 2.74 ps
+     - 3.57 ps
+     - 0.78 ps
+   * - Steering switches, bridge and precharge
+     - 2.22 ps
+     - 2.18 ps
+     - 0.52 ps
+   * - Tap inverter
+     - 1.82 ps
+     - 1.56 ps
+     - 0.60 ps
+   * - Starving device
+     - 1.33 ps
+     - 1.14 ps
+     - 1.23 ps
+
+The cascode and the starving device move the whole ring, so nearly all of
+their share is LSB. The sensing inverter takes the largest share of the
+widths, as the bound predicts: 4.5 ps an edge at a 0.55 V ramp, against
+about 3 ps from its threshold alone, so its drive strength adds to it. An
+earlier build of this cell with 8 um steering switches and no separate
+bridge gave 6.47 ps in the steering group, because each cell then started
+its ramp from a level of tn that its own switches set. The widths there
+were 11.44 and 12.85 ps over 14 samples.
+
+The figures of this section come from::
+
+    python3 study/delay_cell/shared_current.py --points tt:-20,tt:27,tt:85,ss:-20,ss:27,ss:85,ff:-20,ff:27,ff:85 --jobs 4
+    python3 study/delay_cell/shared_current.py --stop-delays 0,0.6,1.2,1.8,2.4
+    python3 study/delay_cell/shared_current.py --steps
+    python3 study/delay_cell/shared_current.py --breakdown 8 --jobs 4
+    python3 -m avelo_vernier.check_mismatch --netlist study/delay_cell/shared_current.spice --held-supply --samples 40 --jobs 4
+
+The script writes the netlist from ``study/delay_cell/shared_current.template``
+and its size table. The 40 samples took 4750 s of CPU. The figures of the
+earlier build of this cell came from the same script at other sizes, which
+are not kept.
+
 Outcome
 -------
 
-Within the current row (1.5 mA at every corner, about 1.0 mA at tt, 27 C) no
-cell tried reaches 9.4 ps per code width. The steered cell is the one whose
-remaining faults are understood and bounded: its starving devices take 6.35
-and 2.50 ps of the 9.4 ps, its bias kick is about thirty times smaller than
-the present cell's, and what is left is the sensing inverter, which the bound
-ties to the current row. Its second build showed that the handover can hold
-the bias lines within budget. The next build keeps that handover with
-switches long enough to match, gives the bias a fast start, and is then
-modelled by the tool. The local-lines cell reached smaller widths but needs
-2.5 times the area row in decoupling and still moves its edges by 17 ps with
-the STOP delay. With the
-analysis above, these three attempts show the budget out of reach for a
-single current-starved stage within the current row, and it stays open in
-the pending list with the best figures here.
+The three cells that carry their own starving devices reach no better than
+12.19 and 11.13 ps per width within the current row, and the analysis above
+shows why: a switched starving device kicks the shared lines at every edge,
+and 32 steered currents tie the sensing bound to the current row.
+
+The cell with one shared current per ring meets the budget in its 40
+samples: 8.13 and 8.16 ps per width from cell to cell, no sample beyond the
+limits, 0.771 mA and about 6100 um2 of gate. It is the cell that stays. What
+it still lacks is listed in the pending list: the tool neither models nor
+sizes it, the core's schematic and layout are not rebuilt with it, the bias
+line steps at each handover (1.7 mV on vbn) are over the 0.05 mV budget, and
+its within-lap drift at 85 C needs a steadier vbn. The sensing inverter and
+the latch are the largest shares of the widths, so they are where the margin
+is to be found.

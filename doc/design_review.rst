@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R16, R19, R21 and R23 of the Design
-review of the architecture plan (R11 to R16 come from its second review of
-the plan, R19 and R21 from the review of the revised plan and R23 from the
-Monte Carlo run of the first build). R17, R18, R20 and R22 are not in the
+This table follows the findings R1 to R16, R19, R21, R23 and R24 of the
+Design review of the architecture plan (R11 to R16 come from its second review
+of the plan, R19 and R21 from the review of the revised plan, R23 from the
+Monte Carlo run of the first build and R24 from the project's delay cell
+study). R17, R18, R20 and R22 are not in the
 table yet. For each finding it gives the failing case, the severity, the fix
 and the test or run that covers it in this repository. Where the test does not
 exist yet, the entry says "not yet built" and names the build step of the
@@ -391,3 +392,26 @@ is marked "not reproducible from the repository".
        needs about 50000 um2 of line decoupling (not reproducible from the
        repository). The budget stays open as
        ``unbuilt:cell:mismatch_budget``.
+   * - R24
+     - Every cell tried carried its own starving devices. Switched devices
+       kick the shared lines by about V_ov / 48 at every transition (6 to
+       8 mV), ring-local lines need about 50000 um2 of decoupling, and 32
+       steered currents at 0.94 mA leave the sensing inverter alone at about
+       10 ps a width.
+     - Blocks DNL and INL over mismatch, and the current row.
+     - One cascoded starving current per ring, steered into the one cell
+       whose edge is in flight. The study takes the form in which every
+       edge is timed by the ring's NMOS current, with a precharge after the
+       edge, so the polarity bound rests on the logic alone.
+     - ``study/delay_cell/shared_current.py`` writes and runs the cell
+       (``doc/delay_cell_study.rst``, section One shared current per ring).
+       40 samples with ``check_mismatch --netlist --held-supply`` gave
+       8.13 and 8.16 ps per width from cell to cell, 7.66 ps of LSB spread
+       and no sample beyond 0.5 LSB of DNL or 1 LSB of INL, at 0.771 mA. The
+       breakdown by device group (8 samples each) puts the sensing inverter
+       first (6.31 ps) and the latch second (4.73 ps). Each handover steps
+       vbn by 1.663 mV against 0.05 mV, and the widths spread by 9.00 ps
+       over taps and STOP delays of 0 to 2.4 ns. ``tests/test_check_mismatch.py``
+       checks that the committed netlist is its generator's output and fits
+       the deck. Not yet built: the tool's model and sizing of this cell and
+       the core's schematic and layout with it (build steps 2 and 6).

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 import sys
@@ -411,9 +412,38 @@ def test_held_supply_reaches_every_sample(fake_runs, monkeypatch, tmp_path):
     assert seen == [True, True, True]
 
 
-@pytest.mark.parametrize("name", ["steered", "steered_handover", "local_lines"])
+@pytest.mark.parametrize("name", ["steered", "steered_handover", "local_lines", "shared_current"])
 def test_study_netlists_fit_the_deck(name):
     path = check.check_model.ROOT / "study" / "delay_cell" / f"{name}.spice"
     text = check.read_netlist(path)
     assert "set num_threads=1" in check.deck(text, 1, held_supply=True)
     assert not re.search(r"(?im)^x\S*\s.*\bvdl_\w+\s+m=", text)
+
+
+def shared_current_study():
+    path = check.check_model.ROOT / "study" / "delay_cell" / "shared_current.py"
+    spec = importlib.util.spec_from_file_location("shared_current", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_shared_current_netlist_is_its_generators_output():
+    study = shared_current_study()
+    assert study.NETLIST.read_text() == study.netlist()
+
+
+def test_shared_current_netlist_refuses_a_missing_size():
+    study = shared_current_study()
+    sizes = dict(study.SIZES)
+    del sizes["WBR"]
+    with pytest.raises(ValueError, match="WBR"):
+        study.netlist(sizes)
+
+
+def test_shared_current_breakdown_keeps_mismatch_on_its_group_only():
+    study = shared_current_study()
+    text = study.keep_mismatch(study.netlist(), "sensing")
+    devices = [line.split() for line in text.splitlines() if line.split() and line.split()[0].upper().startswith("XM")]
+    assert {words[0] for words in devices if words[-1] != "mm_ok=0"} == {"XMNR", "XMPR"}
+    assert sum(words[0] == "XMNR" for words in devices) == 1

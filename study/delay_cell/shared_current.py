@@ -1,0 +1,302 @@
+"""Shared-current delay cell study."""
+
+import argparse
+import re
+import statistics
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from avelo_vernier import check_mismatch, check_model
+
+HERE = Path(__file__).resolve().parent
+TEMPLATE = HERE / "shared_current.template"
+NETLIST = HERE / "shared_current.spice"
+BUILD = check_model.ROOT / "build" / "study_shared_current"
+
+SIZES = {
+    "WMN_S": "140u", "WMN_F": "144.0u", "NGN": 8,
+    "WKN": "16u", "LKN": "0.5u", "WCBN": "3u", "WDEC": "20u",
+    "WSN": "16u", "LSN": "0.13u", "WDN": "4u", "LDN": "0.3u", "WBR": "16u", "WPP": "2u", "WDBN": "2u", "WDBP": "4u",
+    "WDM": "16u",
+    "WRN": "3u", "LRN": "12.6u", "WRP": "40u", "LRP": "0.56u",
+    "LX": "0.13u", "WXN": "1u", "WXP": "2u", "WVN": "1u", "WVP": "2u",
+    "WLN": "2u", "WLP": "4u", "WBN": "2u", "WBP": "4u", "WAN": "4u", "WAP": "8u",
+}
+
+# Device groups of the breakdown, by instance name in the cell or the ring
+GROUPS = {
+    "main": ("XMNS",),
+    "cascode": ("XMNK",),
+    "xor": ("XMNX1", "XMPX1", "XMNX2", "XMPX2", "XMNV", "XMPV", "XMNA1", "XMPA1", "XMNA2", "XMPA2",
+            "XMNC1", "XMPC1", "XMNC2", "XMPC2"),
+    "steering": ("XMNI1", "XMNI2", "XMPP", "XMNBR"),
+    "sensing": ("XMNR", "XMPR"),
+    "latch": ("XMND", "XMPD", "XMNE", "XMPE2", "XMNL1", "XMNL2", "XMPL1", "XMPL2", "XMNK1", "XMNK2", "XMPK1",
+              "XMPK2"),
+    "tap inverter": ("XMNB", "XMPB"),
+}
+
+LINES = ("vbn", "vbp", "vcn")
+RING_NODES = ("tn", "ns")
+WINDOW = 70e-9
+
+
+# Netlist
+
+def netlist(sizes=SIZES):
+    """The study netlist: the template with its sizes filled in."""
+    text = TEMPLATE.read_text()
+    for key in sorted(sizes, key=len, reverse=True):
+        text = re.sub(rf"\b{key}\b", str(sizes[key]), text)
+    left = sorted(set(re.findall(r"=([A-Z][A-Z_]+)\b", text)))
+    if left:
+        raise ValueError(f"no size for {', '.join(left)}")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n* written by study/delay_cell/shared_current.py from shared_current.template\n{rest}"
+
+
+def gate_area(text):
+    """MOS gate area in um2 of each subcircuit, and of the core with its 16 cells."""
+    units = {"u": 1.0, "n": 1e-3}
+    areas, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            areas[current] = 0.0
+        elif words[0].upper().startswith("XM"):
+            size = dict(word.split("=", 1) for word in words if "=" in word)
+            width, length = (float(size[key][:-1]) * units[size[key][-1]] for key in ("w", "l"))
+            areas[current] += width * length
+    total = areas["vdl_bias"] + areas["vdl_ring_s"] + areas["vdl_ring_f"] + 16 * areas["vdl_cell"]
+    return areas, total
+
+
+def keep_mismatch(text, group):
+    """The netlist with the kit's mismatch switched off on every MOS outside the group."""
+    names = GROUPS[group]
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XM") and words[0] not in names:
+            line += " mm_ok=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# Decks
+
+def nominal_deck(text, corner="tt", temp=27.0, vdd=check_mismatch.VDD, stop_delay=0.0):
+    """check_mismatch's deck without mismatch, at a corner, with STOP launched stop_delay after START."""
+    deck = check_mismatch.deck(text, 1, vdd=vdd, held_supply=True)
+    launch, edge = check_model.LAUNCH, check_model.EDGE
+
+    # Move the STOP edge
+    if stop_delay:
+        old = f"vstop stop 0 pwl(0 0 {launch:g} 0 {launch + edge:g} {vdd:g})"
+        if old not in deck:
+            raise RuntimeError("no STOP source in the deck")
+        start = launch + stop_delay
+        deck = deck.replace(old, f"vstop stop 0 pwl(0 0 {start:g} 0 {start + edge:g} {vdd:g})")
+
+    # Take the corner without mismatch
+    for old, new in (("mos_tt_mismatch", f"mos_{corner}"), ("res_typ_mismatch", "res_typ")):
+        if old not in deck:
+            raise RuntimeError(f"no {old} in the deck")
+        deck = deck.replace(old, new)
+    deck = re.sub(r"^\.temp .*$", f".temp {temp:g}", deck, flags=re.MULTILINE)
+
+    # Add the supply current and the ranges of the bias lines and ring nodes
+    window = f"from={launch + 1e-9:g} to={launch + WINDOW:g}"
+    extra = [f"meas tran supply_a avg i(vdd) {window}"]
+    nets = {line: f"xcore.{line}" for line in LINES}
+    nets.update({f"{node}{ring}": f"xcore.xring_{ring}.{node}" for ring in ("s", "f") for node in RING_NODES})
+    for name, net in nets.items():
+        extra += [f"meas tran {name}_max max v({net}) {window}", f"meas tran {name}_min min v({net}) {window}"]
+    saves = " ".join(f"v({net})" for net in nets.values())
+    deck = deck.replace("\nstop when", f"\nsave {saves} i(vdd)\nstop when", 1)
+    return deck.replace("\n.endc", "\n" + "\n".join(extra) + "\n.endc", 1)
+
+
+def probe_names():
+    names = ["supply_a"] + [f"{line}_{end}" for line in LINES for end in ("max", "min")]
+    return names + [f"{node}{ring}_{end}" for ring in ("s", "f") for node in RING_NODES for end in ("max", "min")]
+
+
+def values(log, names):
+    """The named measurements of a log; a missing one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise RuntimeError(f"no {name} in the log")
+        found[name] = float(match.group(1))
+    return found
+
+
+# Runs
+
+def run_point(arguments):
+    text, corner, temp, folder, stop_delay = arguments
+    log, error, seconds = check_model.simulate((nominal_deck(text, corner, temp, stop_delay=stop_delay), folder))
+    if error is not None:
+        return corner, temp, None, error
+    figures = check_mismatch.sample_figures(check_mismatch.parse_log(log, str(folder)), str(folder))
+    figures["probes"] = values(log, probe_names())
+    figures["seconds"] = seconds
+    return corner, temp, figures, None
+
+
+def monte_carlo(text, samples, jobs, build):
+    """check_mismatch's summary of samples of the netlist from the held supply."""
+    seeds = list(range(1, samples + 1))
+    logs, failed, cpu = check_mismatch.simulate_samples(text, seeds, jobs, build, lambda message: None, True)
+    if failed:
+        raise RuntimeError("; ".join(failed))
+    figures = {seed: check_mismatch.sample_figures(check_mismatch.parse_log(logs[seed], str(seed)), str(seed))
+               for seed in seeds}
+    return check_mismatch.summary(figures), figures
+
+
+def inspect(nodes, corner="tt", temp=27.0, sizes=SIZES, folder=None):
+    """Waveforms of the given nets, as arrays keyed by net."""
+    import numpy
+    folder = folder or BUILD / "inspect"
+    deck = nominal_deck(netlist(sizes), corner, temp)
+    names = " ".join(f"v({node})" for node in nodes)
+    deck = deck.replace("\nstop when", f"\nsave {names}\nstop when", 1)
+    deck = deck.replace("\n.endc", f"\nwrdata {folder}/waves.txt {names}\n.endc", 1)
+    log, error, seconds = check_model.simulate((deck, folder))
+    if error is not None:
+        raise RuntimeError(error)
+    data = numpy.loadtxt(folder / "waves.txt")
+    return data[:, 0], {node: data[:, 2 * index + 1] for index, node in enumerate(nodes)}
+
+
+# Reports
+
+def report(corner, temp, figures):
+    widths, stages = figures["widths"], figures["stages"]
+    even, odd = widths[check_mismatch.EVEN_LAP], widths[check_mismatch.ODD_LAP]
+    tau = {key: statistics.fmean(value) for key, value in stages.items()}
+    probes = figures["probes"]
+    print(f"\n{corner}, {temp:g} C ({figures['seconds']:.0f} s CPU)")
+    print(f"  tau_s even/odd {tau[('s', 2)] * 1e9:.3f}/{tau[('s', 1)] * 1e9:.3f} ns, "
+          f"tau_f {tau[('f', 2)] * 1e9:.3f}/{tau[('f', 1)] * 1e9:.3f} ns")
+    print(f"  LSB {figures['lsb'] * 1e12:.2f} ps, delta_even {statistics.fmean(even) * 1e12:.2f} ps, "
+          f"delta_odd {statistics.fmean(odd) * 1e12:.2f} ps")
+    print("  widths even " + " ".join(f"{value * 1e12:.1f}" for value in even))
+    print("  widths odd  " + " ".join(f"{value * 1e12:.1f}" for value in odd))
+    for key in sorted(stages):
+        print(f"  stages {key[0]} lap {key[1]} " + " ".join(f"{value * 1e12:.0f}" for value in stages[key]))
+    print(f"  max|DNL| {figures['dnl']:.3f}, max|INL| {figures['inl']:.3f} LSB")
+    print(f"  supply current {-probes['supply_a'] * 1e3:.3f} mA")
+    for line in LINES:
+        print(f"  {line} {probes[f'{line}_min']:.4f} to {probes[f'{line}_max']:.4f} V, "
+              f"moves {(probes[f'{line}_max'] - probes[f'{line}_min']) * 1e3:.3f} mV")
+    for ring in ("s", "f"):
+        for node in RING_NODES:
+            print(f"  ring {ring} {node} {probes[f'{node}{ring}_min']:.3f} to {probes[f'{node}{ring}_max']:.3f} V")
+
+
+def breakdown(samples, jobs):
+    text = netlist()
+    print(f"\nmismatch kept on one group at a time, {samples} samples each (ps)")
+    print(f"  {'group':<14}{'even width':>11}{'odd width':>11}{'LSB':>8}{'even-odd':>10}")
+    for group in GROUPS:
+        result, figures = monte_carlo(keep_mismatch(text, group), samples, jobs, BUILD / f"group_{group}")
+        split = [statistics.fmean(item["widths"][check_mismatch.EVEN_LAP])
+                 - statistics.fmean(item["widths"][check_mismatch.ODD_LAP]) for item in figures.values()]
+        print(f"  {group:<14}{result['sigma_width'][True] * 1e12:>11.2f}{result['sigma_width'][False] * 1e12:>11.2f}"
+              f"{result['sigma_lsb'] * 1e12:>8.2f}{statistics.stdev(split) * 1e12:>10.2f}")
+
+
+def stop_delays(text, delays, jobs):
+    """Code widths of every tap with STOP launched later than START, and their spread."""
+    work = [(text, "tt", 27.0, BUILD / f"stop_{delay * 1e12:.0f}ps", delay) for delay in delays]
+    collected = {check_mismatch.EVEN_LAP: [], check_mismatch.ODD_LAP: []}
+    print("\ncode widths with STOP launched later than START, tt, 27 C (ps)")
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for (corner, temp, figures, error), delay in zip(pool.map(run_point, work), delays):
+            if error is not None:
+                raise RuntimeError(f"STOP delay {delay * 1e9:g} ns: {error}")
+            for lap, widths in figures["widths"].items():
+                collected[lap] += widths
+                print(f"  STOP {delay * 1e9:4.1f} ns, lap {lap}: " + " ".join(f"{value * 1e12:.1f}" for value in widths))
+    for lap, name in ((check_mismatch.EVEN_LAP, "even"), (check_mismatch.ODD_LAP, "odd")):
+        spread = max(collected[lap]) - min(collected[lap])
+        print(f"  spread over taps and STOP delays, {name} laps: {spread * 1e12:.2f} ps")
+
+
+def steps(window=(0.2e-9, 0.5e-9)):
+    """Largest change of each bias line from just before to just after a tap edge of the slow ring."""
+    import numpy
+    lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.db", "xcore.xring_f.db"]
+    taps = [f"tap_s{index}" for index in range(8)]
+    times, waves = inspect(lines + taps)
+
+    # Find the slow ring's tap edges after the first lap has started
+    edges = []
+    for tap in taps:
+        high = waves[tap] > check_mismatch.VDD / 2
+        crossings = numpy.nonzero(high[1:] != high[:-1])[0]
+        edges += [times[index] for index in crossings if times[index] > check_model.LAUNCH + 5e-9]
+    if not edges:
+        raise RuntimeError("no tap edges in the waveforms")
+
+    before, after = window
+    print(f"\nlargest change of a line from {before * 1e9:g} ns before to {after * 1e9:g} ns after a slow-ring "
+          f"tap edge ({len(edges)} edges), tt, 27 C")
+    for line in lines:
+        change = max(abs(numpy.interp(edge + after, times, waves[line]) - numpy.interp(edge - before, times, waves[line]))
+                     for edge in edges)
+        print(f"  {line.replace('xcore.', ''):<12} {change * 1e3:.3f} mV")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", default="tt:27", help="corner:temp pairs, comma separated (default tt:27)")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--stop-delays", metavar="NS", help="STOP delays in ns, comma separated, at tt, 27 C")
+    parser.add_argument("--steps", action="store_true", help="steps of the bias lines at the slow ring's handovers")
+    parser.add_argument("--breakdown", type=int, metavar="SAMPLES",
+                        help="Monte Carlo with one device group mismatched at a time")
+    arguments = parser.parse_args(argv)
+
+    # Write the netlist
+    text = netlist()
+    NETLIST.write_text(text)
+    print(f"shared_current: wrote {NETLIST}")
+    areas, total = gate_area(text)
+    print("gate area " + ", ".join(f"{name} {area:.1f} um2" for name, area in areas.items() if area)
+          + f", core with 16 cells {total:.0f} um2")
+
+    if arguments.breakdown:
+        breakdown(arguments.breakdown, arguments.jobs)
+        return 0
+    if arguments.stop_delays:
+        stop_delays(text, [float(value) * 1e-9 for value in arguments.stop_delays.split(",")], arguments.jobs)
+        return 0
+    if arguments.steps:
+        steps()
+        return 0
+
+    # Run each corner and temperature
+    points = [(item.split(":")[0], float(item.split(":")[1])) for item in arguments.points.split(",")]
+    work = [(text, corner, temp, BUILD / f"{corner}_{temp:g}", 0.0) for corner, temp in points]
+    failed = 0
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        for corner, temp, figures, error in pool.map(run_point, work):
+            if error is not None:
+                print(f"\n{corner}, {temp:g} C failed: {error}")
+                failed += 1
+                continue
+            report(corner, temp, figures)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -244,7 +244,13 @@ figures without the tool's; `--held-supply` starts each sample from the
 operating point at the full supply, for a bias that takes microseconds to
 start. `doc/delay_cell_study.rst` uses it on the study netlists in
 `study/delay_cell/`, and gives the bounds that set the cell's size and the
-three cells tried against the budget.
+four cells tried against the budget. The fourth shares one starving current
+per ring; `python3 study/delay_cell/shared_current.py` writes its netlist
+from `shared_current.template` and runs it at corners (`--points`), with
+STOP delayed (`--stop-delays`), across handovers (`--steps`) and with one
+device group mismatched at a time (`--breakdown`). Its 40 samples stay
+within the DNL and INL limits, but it is not yet in the tool, the schematic
+or the layout.
 
 ## The race model and the counter
 
