@@ -436,7 +436,10 @@ Within a lap the widths drift by up to 10 ps at 85 C (ss, 85 C: 58.5 to
 run. The starving device's drain sits at about 0.21 V, close to its
 saturation edge, and each handover moves it by about 17 mV, so its
 gate-drain capacitance kicks vbn by about 1.7 mV, some thirty times the
-0.05 mV budget. The db steps do not
+0.05 mV budget. A longer cascode (64 / 2 um, ``--size WKN=64u --size
+LKN=2u``) did not cut that step (1.788 mV) and moved vcn by 26 mV, so the
+lever is the starving device's own margin above its saturation edge, not the
+cascode's gain. The db steps do not
 move a code width, because every cell sees the same one.
 
 Over 40 samples at tt, 27 C the widths spread by 11.22 ps (even laps) and

@@ -447,3 +447,40 @@ def test_shared_current_breakdown_keeps_mismatch_on_its_group_only():
     devices = [line.split() for line in text.splitlines() if line.split() and line.split()[0].upper().startswith("XM")]
     assert {words[0] for words in devices if words[-1] != "mm_ok=0"} == {"XMNR", "XMPR"}
     assert sum(words[0] == "XMNR" for words in devices) == 1
+
+
+def test_shared_current_step_is_the_largest_change_across_an_edge_in_either_order():
+    study = shared_current_study()
+    times = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
+    for wave, expected in (([0.5, 0.5, 0.502, 0.502, 0.507, 0.507], 5e-3), ([0.5, 0.5, 0.505, 0.505, 0.507, 0.507], 5e-3)):
+        edges = study.edge_times(times, [0, 0, 1, 1, 0, 0], 0.5, 0.0)
+        assert edges == [1e-9, 3e-9]
+        assert study.largest_step(times, wave, edges, (1e-9, 1e-9)) == pytest.approx(expected, rel=1e-9, abs=0)
+    with pytest.raises(RuntimeError, match="no tap edges"):
+        study.largest_step(times, [0.5] * 6, [], (0.5e-9, 0.5e-9))
+
+
+def test_shared_current_spread_takes_greatest_less_least_and_refuses_no_widths():
+    study = shared_current_study()
+    assert study.spread([70e-12, 61e-12, 79e-12]) == pytest.approx(18e-12, rel=1e-9, abs=0)
+    assert study.spread([79e-12, 61e-12, 70e-12]) == pytest.approx(18e-12, rel=1e-9, abs=0)
+    with pytest.raises(RuntimeError, match="no code widths"):
+        study.spread([])
+
+
+def test_shared_current_values_refuses_a_missing_measurement():
+    study = shared_current_study()
+    log = "supply_a            =  -7.7e-04 from=  4.1e-08 to=  1.1e-07\nvbn_max = 4.6e-01\n"
+    assert study.values(log, ["supply_a", "vbn_max"]) == {"supply_a": -7.7e-04, "vbn_max": 4.6e-01}
+    with pytest.raises(RuntimeError, match="no vbn_min"):
+        study.values(log, ["vbn_min"])
+    with pytest.raises(RuntimeError, match="no vbn_max"):
+        study.values("vbn_max = failed\n", ["vbn_max"])
+
+
+def test_shared_current_deck_moves_stop_and_takes_the_corner_without_mismatch():
+    study = shared_current_study()
+    deck = study.nominal_deck(study.netlist(), "ss", -20.0, stop_delay=1.2e-9)
+    assert "vstop stop 0 pwl(0 0 4.12e-08 0 4.125e-08 1.2)" in deck
+    assert "mos_ss\n" in deck and "_mismatch" not in deck.split(".control")[0].replace("mismatch check", "")
+    assert re.search(r"(?m)^\.temp -20$", deck)

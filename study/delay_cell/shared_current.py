@@ -202,8 +202,7 @@ def report(corner, temp, figures):
             print(f"  ring {ring} {node} {probes[f'{node}{ring}_min']:.3f} to {probes[f'{node}{ring}_max']:.3f} V")
 
 
-def breakdown(samples, jobs):
-    text = netlist()
+def breakdown(text, samples, jobs):
     print(f"\nmismatch kept on one group at a time, {samples} samples each (ps)")
     print(f"  {'group':<14}{'even width':>11}{'odd width':>11}{'LSB':>8}{'even-odd':>10}")
     for group in GROUPS:
@@ -227,33 +226,49 @@ def stop_delays(text, delays, jobs):
                 collected[lap] += widths
                 print(f"  STOP {delay * 1e9:4.1f} ns, lap {lap}: " + " ".join(f"{value * 1e12:.1f}" for value in widths))
     for lap, name in ((check_mismatch.EVEN_LAP, "even"), (check_mismatch.ODD_LAP, "odd")):
-        spread = max(collected[lap]) - min(collected[lap])
-        print(f"  spread over taps and STOP delays, {name} laps: {spread * 1e12:.2f} ps")
+        print(f"  spread over taps and STOP delays, {name} laps: {spread(collected[lap]) * 1e12:.2f} ps")
 
 
-def steps(window=(0.2e-9, 0.5e-9)):
-    """Largest change of each bias line from just before to just after a tap edge of the slow ring."""
+def spread(widths):
+    """Greatest less least of the code widths."""
+    if not widths:
+        raise RuntimeError("no code widths")
+    return max(widths) - min(widths)
+
+
+def edge_times(times, wave, threshold, after):
+    """Times at which wave crosses threshold, later than after."""
     import numpy
-    lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.db", "xcore.xring_f.db"]
-    taps = [f"tap_s{index}" for index in range(8)]
-    times, waves = inspect(lines + taps)
+    high = numpy.asarray(wave) > threshold
+    crossings = numpy.nonzero(high[1:] != high[:-1])[0]
+    return [times[index] for index in crossings if times[index] > after]
 
-    # Find the slow ring's tap edges after the first lap has started
-    edges = []
-    for tap in taps:
-        high = waves[tap] > check_mismatch.VDD / 2
-        crossings = numpy.nonzero(high[1:] != high[:-1])[0]
-        edges += [times[index] for index in crossings if times[index] > check_model.LAUNCH + 5e-9]
+
+def largest_step(times, wave, edges, window):
+    """Largest change of wave from window[0] before to window[1] after any of the edges."""
+    import numpy
     if not edges:
         raise RuntimeError("no tap edges in the waveforms")
+    before, after = window
+    return max(abs(numpy.interp(edge + after, times, wave) - numpy.interp(edge - before, times, wave))
+               for edge in edges)
+
+
+def steps(sizes=SIZES, window=(0.2e-9, 0.5e-9)):
+    """Largest change of each bias line from just before to just after a tap edge of the slow ring."""
+    lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.db", "xcore.xring_f.db"]
+    taps = [f"tap_s{index}" for index in range(8)]
+    times, waves = inspect(lines + taps, sizes=sizes)
+
+    # Take the slow ring's tap edges after the first lap has started
+    edges = [edge for tap in taps
+             for edge in edge_times(times, waves[tap], check_mismatch.VDD / 2, check_model.LAUNCH + 5e-9)]
 
     before, after = window
     print(f"\nlargest change of a line from {before * 1e9:g} ns before to {after * 1e9:g} ns after a slow-ring "
           f"tap edge ({len(edges)} edges), tt, 27 C")
     for line in lines:
-        change = max(abs(numpy.interp(edge + after, times, waves[line]) - numpy.interp(edge - before, times, waves[line]))
-                     for edge in edges)
-        print(f"  {line.replace('xcore.', ''):<12} {change * 1e3:.3f} mV")
+        print(f"  {line.replace('xcore.', ''):<12} {largest_step(times, waves[line], edges, window) * 1e3:.3f} mV")
 
 
 def main(argv=None):
@@ -264,24 +279,35 @@ def main(argv=None):
     parser.add_argument("--steps", action="store_true", help="steps of the bias lines at the slow ring's handovers")
     parser.add_argument("--breakdown", type=int, metavar="SAMPLES",
                         help="Monte Carlo with one device group mismatched at a time")
+    parser.add_argument("--size", action="append", default=[], metavar="KEY=VALUE",
+                        help="run with one size changed; the committed netlist is then left alone")
     arguments = parser.parse_args(argv)
 
-    # Write the netlist
-    text = netlist()
-    NETLIST.write_text(text)
-    print(f"shared_current: wrote {NETLIST}")
+    # Write the netlist, unless a size is changed
+    sizes = dict(SIZES)
+    for item in arguments.size:
+        key, _, value = item.partition("=")
+        if key not in SIZES or not value:
+            parser.error(f"--size takes KEY=VALUE with KEY one of the size table's, not {item!r}")
+        sizes[key] = value
+    text = netlist(sizes)
+    if sizes == SIZES:
+        NETLIST.write_text(text)
+        print(f"shared_current: wrote {NETLIST}")
+    else:
+        print("shared_current: sizes changed: " + ", ".join(arguments.size))
     areas, total = gate_area(text)
     print("gate area " + ", ".join(f"{name} {area:.1f} um2" for name, area in areas.items() if area)
           + f", core with 16 cells {total:.0f} um2")
 
     if arguments.breakdown:
-        breakdown(arguments.breakdown, arguments.jobs)
+        breakdown(text, arguments.breakdown, arguments.jobs)
         return 0
     if arguments.stop_delays:
         stop_delays(text, [float(value) * 1e-9 for value in arguments.stop_delays.split(",")], arguments.jobs)
         return 0
     if arguments.steps:
-        steps()
+        steps(sizes)
         return 0
 
     # Run each corner and temperature

@@ -248,7 +248,8 @@ four cells tried against the budget. The fourth shares one starving current
 per ring; `python3 study/delay_cell/shared_current.py` writes its netlist
 from `shared_current.template` and runs it at corners (`--points`), with
 STOP delayed (`--stop-delays`), across handovers (`--steps`) and with one
-device group mismatched at a time (`--breakdown`). Its 40 samples stay
+device group mismatched at a time (`--breakdown`); `--size KEY=VALUE` runs
+with one size of its table changed and leaves the committed netlist alone. Its 40 samples stay
 within the DNL and INL limits, but it is not yet in the tool, the schematic
 or the layout.
 
