@@ -406,9 +406,10 @@ The cell works as follows.
    * - Bias
      - the beta multiplier and start-up of the other cells
 
-The gate area is 74.7 um2 a cell and 6148 um2 for the core with its 16 cells,
-about a third of the area row in gate area alone. A lap takes the current through 8 cells one
-after another, so the converter carries two starving currents instead of 32.
+The gate area is 74.7 um2 a cell and 6148 um2 for the core with its 16
+cells, about a third of the area row in gate area alone. A lap takes the
+current through 8 cells one after another, so the converter carries two
+starving currents instead of 32.
 
 .. list-table:: Shared-current cell, no mismatch
    :header-rows: 1
@@ -425,22 +426,25 @@ after another, so the converter carries two starving currents instead of 32.
      - 4.35 ps (ss, 85 C)
    * - Supply current while converting
      - 0.771 mA at tt, 27 C; 0.592 to 1.061 mA over the nine points
+   * - Spread of the code widths over the taps of one lap, nine points
+     - 2.2 ps (tt, -20 C, even lap) to 12.3 ps (ss, 85 C, odd lap)
    * - Spread of the code widths over taps and STOP delays of 0 to 2.4 ns
+       at tt, 27 C
      - 9.00 ps (even laps), 8.64 ps (odd laps)
    * - Largest step of a line across a handover (0.2 ns before to 0.5 ns
        after a slow-ring tap edge)
      - vbn 1.663 mV, vcn 2.756 mV, vbp 0.028 mV, db 30.5 and 33.2 mV
 
-Within a lap the widths drift by up to 10 ps at 85 C (ss, 85 C: 58.5 to
-46.2 ps over the odd lap), because vbn moves by up to 12.6 mV while the rings
-run. The starving device's drain sits at about 0.21 V, close to its
+Within a lap the widths drift by up to 12 ps at 85 C (ss, 85 C: 58.5 to
+46.2 ps over the odd lap), while vbn moves by up to 12.6 mV as the rings
+run, so the 10 ps bound on the spread over taps is missed there. The starving device's drain sits at about 0.21 V, close to its
 saturation edge, and each handover moves it by about 17 mV, so its
 gate-drain capacitance kicks vbn by about 1.7 mV, some thirty times the
 0.05 mV budget. A longer cascode (64 / 2 um, ``--size WKN=64u --size
 LKN=2u``) did not cut that step (1.788 mV) and moved vcn by 26 mV, so the
-lever is the starving device's own margin above its saturation edge, not the
-cascode's gain. The db steps do not
-move a code width, because every cell sees the same one.
+next lever to try is the starving device's own margin above its saturation
+edge. The steps of db are alike at every handover, so they move every cell
+alike.
 
 Over 40 samples at tt, 27 C the widths spread by 11.22 ps (even laps) and
 10.51 ps (odd laps). Of that, 7.66 ps is the spread of the LSB, which moves
@@ -493,12 +497,13 @@ these widths.
 
 The cascode and the starving device move the whole ring, so nearly all of
 their share is LSB. The sensing inverter takes the largest share of the
-widths, as the bound predicts: 4.5 ps an edge at a 0.55 V ramp, against
-about 3 ps from its threshold alone, so its drive strength adds to it. An
-earlier build of this cell with 8 um steering switches and no separate
-bridge gave 6.47 ps in the steering group, because each cell then started
-its ramp from a level of tn that its own switches set. The widths there
-were 11.44 and 12.85 ps over 14 samples.
+widths: 4.5 ps an edge at a 0.55 V ramp, where the bound above gives about
+3 ps from its threshold alone. The rest of its share is not broken down yet.
+An earlier build of this cell with 8 um steering switches and a 4 um bridge
+gave 6.47 ps in the steering group, and widening both to 16 um took it to
+2.22 ps. In that build each cell started its ramp from a level of tn that
+its own bridge's resistance set. Its widths were 11.44 and 12.85 ps over 14
+samples.
 
 The figures of this section come from::
 

@@ -245,13 +245,13 @@ operating point at the full supply, for a bias that takes microseconds to
 start. `doc/delay_cell_study.rst` uses it on the study netlists in
 `study/delay_cell/`, and gives the bounds that set the cell's size and the
 four cells tried against the budget. The fourth shares one starving current
-per ring; `python3 study/delay_cell/shared_current.py` writes its netlist
-from `shared_current.template` and runs it at corners (`--points`), with
-STOP delayed (`--stop-delays`), across handovers (`--steps`) and with one
-device group mismatched at a time (`--breakdown`); `--size KEY=VALUE` runs
-with one size of its table changed and leaves the committed netlist alone. Its 40 samples stay
-within the DNL and INL limits, but it is not yet in the tool, the schematic
-or the layout.
+per ring, and its 40 samples stay within the DNL and INL limits, but it is
+not yet in the tool, the schematic or the layout.
+`python3 study/delay_cell/shared_current.py` writes its netlist from
+`shared_current.template` and runs it at corners (`--points`), with STOP
+delayed (`--stop-delays`), across handovers (`--steps`) and with one device
+group mismatched at a time (`--breakdown`). `--size KEY=VALUE` changes one
+size of its table for a run and leaves the committed netlist alone.
 
 ## The race model and the counter
 
