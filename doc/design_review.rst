@@ -65,8 +65,8 @@ is marked "not reproducible from the repository".
        ``tap_spread_ps``: 3.54 to 7.50 ps over the nine points on the
        schematic (``signoff sim signoff/vernier_tdc.toml conversion
        --schematic -j 6 --out build/schematic_sim`` at commit 8841df1) and
-       19.5 to 34.7 ps on the extracted core (the signoff run of the timing
-       report, commit e32b2d2). ``tests/test_structure.py`` also finds an
+       19.7 to 34.8 ps on the extracted core (the signoff run of the timing
+       report, commit 96988fd). ``tests/test_structure.py`` also finds an
        m=2 on one tap buffer device and an m=4 on a cell instance. The case
        with 2 fF added on one STOP tap against the tool's prediction is not
        yet built (``unbuilt:case:tap_load_2ff`` in the pending list).
@@ -84,7 +84,7 @@ is marked "not reproducible from the repository".
        value to 7 ps. On the schematic it was 0.62 to 4.53 ps (``signoff sim
        signoff/vernier_tdc.toml conversion --schematic -j 6 --out
        build/schematic_sim`` at commit 8841df1). On the extracted core, in
-       the signoff run of the timing report (commit e32b2d2), it was 148.9
+       the signoff run of the timing report (commit 96988fd), it was 148.9
        to 210.9 ps, far over the bound: the extracted rings differ by much
        more than their drawn ratio. The goal is open in the pending list.
        Short runs on edited copies of the extracted netlist (two laps at
@@ -170,12 +170,14 @@ is marked "not reproducible from the repository".
      - The timing report (Timing of the sign-off run, in ``timing.rst``)
        times the set-up (``make all unit check-model``), the whole
        ``signoff run`` and each kind of bench run in core-minutes, and
-       projects CI time on 2 cores. Its run at commit e32b2d2 with 9 jobs
-       took 34.1 core-minutes of set-up and 248.0 of sign-off: 67.4 in the
+       projects CI time on 2 cores. Its run at commit 96988fd with 9 jobs
+       took 30.7 core-minutes of set-up and 121.3 of sign-off: 33.2 in the
        nine conversion runs on the extracted core (reltol 5e-7 and no
-       maximum step, 7.5 core-minutes each on average) and 175.2 in the 40
-       mismatch samples, so a 2-core machine would need about 141 minutes,
-       over the 60-minute budget. The pip install was not timed. The budget is open in the pending list
+       maximum step, 3.7 core-minutes each on average) and 82.2 in the 40
+       mismatch samples, so a 2-core machine would need about 76 minutes,
+       over the 60-minute budget. The run at commit e32b2d2 had taken 248.0
+       core-minutes of sign-off and gave the same worst figures; the cause
+       of the difference was not looked into. The pip install was not timed. The budget is open in the pending list
        (``budget:ci_two_cores``). The levers not yet taken: fewer laps per
        conversion run, and fewer narrow fingers in the bias and the starving
        PMOS, which make up most of the 1060 extracted transistors.

@@ -378,9 +378,9 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 | `make size JOBS=3` | 55 s wall, 2.1 core-minutes | the run that wrote the committed prediction table and mismatch budget (commit c658775), on an 8-core machine shared with other simulations |
 | `make check-mismatch JOBS=4`, 40 samples | 10.1 core-minutes, 160 s wall | commit 6dc8b89 with an empty cache, on an 8-core machine shared with other simulations |
 | `make check-model`, all 50 ngspice runs | 10.6 core-minutes, 162 s wall with 4 jobs | `make check-model JOBS=4` with an empty cache at commit 3051959, on an 8-core machine shared with other simulations |
-| `make all unit check-model check-mismatch` | 34.1 core-minutes, 9.0 minutes wall with 8 jobs | the set-up of the timing report (commit e32b2d2), with an empty cache |
-| conversion bench, one corner on the extracted core | 7.5 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit e32b2d2) |
-| mismatch bench, one sample on the extracted core | 4.4 core-minutes on average | the 40 samples of the same run |
+| `make all unit check-model check-mismatch` | 30.7 core-minutes, 10.4 minutes wall with 8 jobs | the set-up of the timing report (commit 96988fd), with an empty cache |
+| conversion bench, one corner on the extracted core | 3.7 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit 96988fd) |
+| mismatch bench, one sample on the extracted core | 2.1 core-minutes on average | the 40 samples of the same run |
 
 The timing report `doc/timing.rst` gives the whole sign-off run and the
 projection for a 2-core machine.
