@@ -80,7 +80,7 @@ xc7 tap6 tap7 tn db enable vdda vssa vdl_cell
 .ends
 
 .subckt vdl_cell in tap tn db enable vdda vssa
-* ax and act are high while in and tap differ, that is while the cell's edge is in flight
+* ax and act are high while in and a late copy of tap differ, that is while the cell's edge is in flight
 XMNX1 ax in tapc vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPX1 ax inb tapc vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNX2 ax inb tapd vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -99,7 +99,7 @@ XMPV inb in vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 * the ring's current discharges sn from act rising until the sensing inverter trips
 XMNI2 sn dnb a vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMNI1 a act tn vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-* once the sensing inverter has tripped, the current flows from the ring's dump node until act falls
+* once the sensing inverter has tripped, the current flows from the ring's bridge node db until act falls
 XMNBR a dn2 db vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMPP sn ax vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 * sensing inverter
