@@ -26,7 +26,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 NETLIST := build/xschem/vernier_core.spice
 GDS := build/gds/vernier_core.gds
 
-.PHONY: all venv size sizing-check schematics netlist layout test unit signoff check-model check-model-extracted check-mismatch tables clean
+.PHONY: all venv size size-shared sizing-check schematics schematics-shared netlist layout test unit signoff check-model check-model-extracted check-mismatch tables clean
 
 all: sizing-check netlist layout
 
@@ -50,10 +50,18 @@ sizing-check: $(INSTALLED)
 size: $(INSTALLED)
 	$(PYTHON) -m avelo_vernier.cli size --spec $(TARGETS) --base $(SIZING) --out $(SIZING) --jobs $(JOBS)
 
+# Sizing search of the shared-current core, with its predictions and mismatch budget
+size-shared: $(INSTALLED)
+	$(PYTHON) -m avelo_vernier.shared size --jobs $(JOBS)
+
 # Schematics and symbols, written from the sizing file
 schematics: $(SCHEMATICS)
 $(SCHEMATICS) &: $(SIZING) avelo_vernier/schematic.py avelo_vernier/circuit.py avelo_vernier/sizing_file.py | $(INSTALLED)
 	$(PYTHON) -m avelo_vernier.schematic --sizing $(SIZING) --out xschem
+
+# Schematics of the shared-current core, written from its sizing file; not yet drawn as layout
+schematics-shared: $(INSTALLED)
+	$(PYTHON) -m avelo_vernier.schematic --core shared --out xschem/shared_core
 
 # SPICE netlist, written by xschem with the kit's set-up
 netlist: $(NETLIST)

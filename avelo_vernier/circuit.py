@@ -158,3 +158,123 @@ def core(sizes):
     """Every subcircuit of the core, leaves first."""
     return [delay_cell(sizes, "s"), delay_cell(sizes, "f"), ring(sizes, "s"),
             ring(sizes, "f"), bias(sizes), top(sizes)]
+
+
+# Shared-current core
+
+SHARED_CELL = "vdl_cell"
+SHARED_CELL_PORTS = ["in", "tap", "tn", "db", "enable", "vdda", "vssa"]
+SHARED_BIAS_PORTS = ["vbn", "vbp", "vcn", "vdda", "vssa"]
+
+
+def shared_ring_ports(cells):
+    return ["launch", "enable"] + [f"tap{i}" for i in range(cells)] + ["vbn", "vcn", "vdda", "vssa"]
+
+
+def shared_cell(sizes):
+    """One cell of either ring; the rings differ only in their starving device."""
+    cell = sizes["cell"]
+
+    def n(name, d, g, s, key):
+        return _n(name, d, g, s, cell[key], f"cell.{key}")
+
+    def p(name, d, g, s, key):
+        return _p(name, d, g, s, cell[key], f"cell.{key}")
+    sub = Subckt(SHARED_CELL, list(SHARED_CELL_PORTS))
+    sub.devices = [
+        # exclusive OR of the input and a late copy of the tap, and its buffers
+        n("MNX1", "ax", "in", "tapc", "xor_n"), p("MPX1", "ax", "inb", "tapc", "xor_p"),
+        n("MNX2", "ax", "inb", "tapd", "xor_n"), p("MPX2", "ax", "in", "tapd", "xor_p"),
+        n("MNC1", "tapc", "tap", "vssa", "inv_n"), p("MPC1", "tapc", "tap", "vdda", "inv_p"),
+        n("MNC2", "tapd", "tapc", "vssa", "inv_n"), p("MPC2", "tapd", "tapc", "vdda", "inv_p"),
+        n("MNA1", "axb", "ax", "vssa", "inv_n"), p("MPA1", "axb", "ax", "vdda", "inv_p"),
+        n("MNA2", "act", "axb", "vssa", "act_n"), p("MPA2", "act", "axb", "vdda", "act_p"),
+        n("MNV", "inb", "in", "vssa", "inv_n"), p("MPV", "inb", "in", "vdda", "inv_p"),
+        # steering, bridge and precharge
+        n("MNI2", "sn", "dnb", "a", "switch_n"), n("MNI1", "a", "act", "tn", "switch_n"),
+        n("MNBR", "a", "dn2", "db", "bridge_n"), p("MPP", "sn", "ax", "vdda", "precharge_p"),
+        # sensing PMOS, its reset and the load capacitor of sn
+        p("MPR", "dn", "sn", "vdda", "sense_p"), n("MNZ", "dn", "axb", "vssa", "reset_n"),
+        n("MCS", "vssa", "sn", "vssa", "cap_n"),
+        n("MND", "dnb", "dn", "vssa", "clock_n"), p("MPD", "dnb", "dn", "vdda", "clock_p"),
+        n("MNE", "dn2", "dnb", "vssa", "clock_n"), p("MPE2", "dn2", "dnb", "vdda", "clock_p"),
+        # latch with its keeper, the enable hold and the tap inverter
+        n("MNL1", "tapb", "in", "l1", "latch_n"), n("MNL2", "l1", "dn2", "vssa", "latch_n"),
+        p("MPL1", "tapb", "in", "l2", "latch_p"), p("MPL2", "l2", "dnb", "vdda", "latch_p"),
+        n("MNK1", "tapb", "tap", "k1", "keeper_n"), n("MNK2", "k1", "dnb", "vssa", "keeper_n"),
+        p("MPK1", "tapb", "tap", "k2", "keeper_p"), p("MPK2", "k2", "dn2", "vdda", "keeper_p"),
+        p("MPE", "tapb", "enable", "vdda", "enable_p"),
+        n("MNB", "tap", "tapb", "vssa", "tap_n"), p("MPB", "tap", "tapb", "vdda", "tap_p"),
+    ]
+    return sub
+
+
+def shared_ring(sizes, which):
+    cells = sizes["ring"]["cells"]
+    logic = sizes["ring_logic"]
+    section = "slow" if which == "s" else "fast"
+
+    def n(name, d, g, s, key):
+        return _n(name, d, g, s, logic[key], f"ring_logic.{key}")
+
+    def p(name, d, g, s, key):
+        return _p(name, d, g, s, logic[key], f"ring_logic.{key}")
+    sub = Subckt(RINGS[which], shared_ring_ports(cells))
+    last = f"tap{cells - 1}"
+    sub.devices = [
+        # launch gate and closing NOR
+        n("MNA1", "na", "launch", "nx", "nand_n"), n("MNA2", "nx", "enable", "vssa", "nand_n"),
+        p("MPA1", "na", "launch", "vdda", "nand_p"), p("MPA2", "na", "enable", "vdda", "nand_p"),
+        n("MNO1", "n0i", "na", "vssa", "nor_n"), n("MNO2", "n0i", last, "vssa", "nor_n"),
+        p("MPO1", "n0i", last, "po", "nor_p"), p("MPO2", "po", "na", "vdda", "nor_p"),
+        # the ring's starving current, its cascode and the dump to vdda while the ring is held
+        _n("MNS", "ns", "vbn", "vssa", sizes[section]["starve_n"], f"{section}.starve_n"),
+        n("MNK", "tn", "vcn", "ns", "cascode_n"), n("MND", "vdda", "na", "tn", "dump_n"),
+        # bridge node with its bleed and decoupling
+        p("MNDD", "db", "db", "vdda", "bridge_p"), n("MBL", "db", "vbn", "vssa", "bleed_n"),
+        n("MCD", "vssa", "db", "vssa", "bridge_cap_n"),
+    ]
+    for index in range(cells):
+        source = "n0i" if index == 0 else f"tap{index - 1}"
+        nets = [source, f"tap{index}", "tn", "db", "enable", "vdda", "vssa"]
+        sub.instances.append(Inst(f"xc{index}", SHARED_CELL, nets))
+    return sub
+
+
+def shared_bias(sizes):
+    size = sizes["bias"]
+
+    def n(name, d, g, s, key):
+        return _n(name, d, g, s, size[key], f"bias.{key}")
+
+    def p(name, d, g, s, key):
+        return _p(name, d, g, s, size[key], f"bias.{key}")
+    sub = Subckt(BIAS, list(SHARED_BIAS_PORTS))
+    sub.devices = [
+        n("MN1", "vbn", "vbn", "vssa", "diode_n"), n("MN2", "vbp", "vbn", "nr", "mult_n"),
+        p("MP3", "vbp", "vbp", "vdda", "mirror_p"), p("MP4", "vbn", "vbp", "vdda", "out_p"),
+        Res("R1", "nr", "vssa", "vssa", size["res"], "bias.res"),
+        p("MPU", "su", "vssa", "vdda", "startup_pull"), n("MNU", "su", "vbn", "vssa", "startup_sense"),
+        n("MNK", "vbp", "su", "vssa", "startup_kick"),
+        p("MP5", "vcn", "vbp", "vdda", "cascode_p"), n("MNC", "vcn", "vcn", "vssa", "cascode_diode_n"),
+        n("MCN", "vssa", "vcn", "vssa", "cascode_cap_n"),
+    ]
+    return sub
+
+
+def shared_top(sizes):
+    cells = sizes["ring"]["cells"]
+    sub = Subckt(TOP, top_ports(cells))
+    lines = ["vbn", "vcn", "vdda", "vssa"]
+    sub.instances = [
+        Inst("xbias", BIAS, list(SHARED_BIAS_PORTS)),
+        Inst("xring_s", RINGS["s"], ["start", "enable"] + [f"tap_s{i}" for i in range(cells)] + lines),
+        Inst("xring_f", RINGS["f"], ["stop", "enable"] + [f"tap_f{i}" for i in range(cells)] + lines),
+    ]
+    return sub
+
+
+def shared_core(sizes):
+    """Every subcircuit of the shared-current core, leaves first."""
+    return [shared_cell(sizes), shared_ring(sizes, "s"), shared_ring(sizes, "f"), shared_bias(sizes),
+            shared_top(sizes)]

@@ -83,7 +83,7 @@ def _res(data, path, section, name):
     return {"w": w, "l": l}
 
 
-def load(path=DEFAULT):
+def load(path=DEFAULT, mos_keys=MOS_KEYS, res_keys=RES_KEYS):
     """Read and check a sizing file; every fault names the file and the key."""
     path = Path(path)
     try:
@@ -105,11 +105,11 @@ def load(path=DEFAULT):
     if isinstance(cells, bool) or not isinstance(cells, int) or cells < 2:
         raise SizingError(f"{path}: key ring.cells: {cells!r} is not a whole number of at least 2")
     sizes["ring"] = {"cells": cells}
-    for section, names in MOS_KEYS.items():
+    for section, names in mos_keys.items():
         sizes.setdefault(section, {})
         for name in names:
             sizes[section][name] = _mos(data, path, section, name)
-    for section, names in RES_KEYS.items():
+    for section, names in res_keys.items():
         for name in names:
             sizes[section][name] = _res(data, path, section, name)
     return sizes

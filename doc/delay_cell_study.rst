@@ -92,7 +92,7 @@ above becomes a bound on the converter's current.
 Cells tried
 -----------
 
-Four cells have been tried against these bounds, one of them in two builds,
+Four cells have been tried against these bounds, two of them in two builds,
 all at tt, 27 C on the schematic, with the kit's mismatch models drawn by
 ``.option seed`` (seeds 1 to 40). The first three carry their own starving
 devices in every cell and none of them meets the budget. The fourth shares one
@@ -133,12 +133,19 @@ R24) and is the first whose 40 samples all stay within the limits.
      - 3 of 40
      - 1.004 mA
      - about 50000 um2 of line decoupling, 17.4 ps spread of delta over taps
-   * - One shared current per ring, every edge timed by it
+   * - One shared current per ring, every edge timed by it, sensing inverter
      - 11.22 ps (8.13 ps from cell to cell)
      - 10.51 ps (8.16 ps from cell to cell)
      - 0 of 40
      - 0.771 mA
-     - not yet in the tool; bias kick of 1.7 mV per handover
+     - a trip set by the sensing NMOS's channel charge; bias kick of 1.7 mV
+       per handover
+   * - The same with a sensing PMOS and a load capacitor
+     - 10.84 ps (9.22 ps from cell to cell)
+     - 10.61 ps (8.72 ps from cell to cell)
+     - 0 of 40
+     - 0.645 mA
+     - not yet drawn; bias kick of 0.28 mV per handover
 
 Present topology with larger devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -348,7 +355,7 @@ in its third form: each ring has one cascoded NMOS starving current, and every
 edge, rising or falling, is timed by it
 (``study/delay_cell/shared_current.spice``). A cell discharges its starved
 node sn from vdda on every input edge, and a latch passes the input to the tap
-when the sensing inverter trips, so both lap polarities use the same ramp and
+when the sensing stage trips, so both lap polarities use the same ramp and
 the same sensing threshold. The polarity of a lap changes only the path
 through the cell's logic, which is the same in both rings. The two rings
 differ only in the width of their starving device.
@@ -367,13 +374,16 @@ The cell works as follows.
        the tap delayed by two inverters, buffered by two inverters. The late
        copy makes act fall only after the next cell's act has risen.
    * - sn
-     - The starved node. A PMOS holds it at vdda while the exclusive OR is
-       low. While act is high and the sensing inverter has not tripped, two
-       16 / 0.13 um switches connect it to the ring's current node tn.
+     - The starved node, loaded by an NMOS capacitor. A PMOS holds it at vdda
+       while the exclusive OR is low. While act is high and the sensing stage
+       has not tripped, two 16 / 0.13 um switches connect it to the ring's
+       current node tn.
    * - dn, dnb, dn2
-     - The sensing inverter's output and two buffered copies. When sn falls
-       through the sensing threshold (0.65 V), dnb cuts sn from tn and dn2
-       opens the latch, so the tap follows the input.
+     - The sensing PMOS's output and two buffered copies. A reset NMOS holds
+       dn low while the cell is idle and lets go when the edge starts. The
+       sensing PMOS (gate on sn) charges dn once sn has fallen to about
+       0.7 V. dnb then cuts sn from tn and dn2 opens the latch, so the tap
+       follows the input.
    * - db
      - The ring's bridge node, a PMOS diode with a bleed and 2 pF of MOS
        decoupling. From the trip until act falls, dn2 connects the cell's
@@ -385,18 +395,22 @@ The cell works as follows.
      - The cascode's drain. A switch to vdda takes the current while enable
        or the launch input is low.
 
+The sizes are in ``sizing/shared_core.toml``; the study script writes the
+netlist from them and from ``study/delay_cell/shared_current.template``.
+
 .. list-table:: Sizing of the shared-current cell (um)
    :header-rows: 1
 
    * - Group
      - Devices, W / L
    * - Starving current, per ring
-     - MNS 140 / 10, 8 fingers (fast ring 144.0); cascode MNK 16 / 0.5;
+     - MNS 140 / 10, 16 fingers (fast ring 143.66); cascode MNK 16 / 0.5;
        cascode line from a 3 / 10 diode with 240 um2 of decoupling
    * - Steering, per cell
      - MNI1 and MNI2 16 / 0.13; bridge MNBR 16 / 0.13; precharge MPP 2 / 0.13
-   * - Sensing inverter, per cell
-     - MNR 3 / 12.6; MPR 40 / 0.56 (60 um2)
+   * - Sensing, per cell
+     - MPR 40 / 0.4, 4 fingers; reset MNZ 1 / 0.13; load capacitor MCS
+       10 / 7.83
    * - Logic, per cell
      - exclusive OR 1 / 0.13 and 2 / 0.13; act buffer 4 / 0.13 and 8 / 0.13;
        latch 2 / 0.13 and 4 / 0.13 with a 0.3 / 0.13 keeper; tap inverter
@@ -406,117 +420,134 @@ The cell works as follows.
    * - Bias
      - the beta multiplier and start-up of the other cells
 
-The gate area is 74.7 um2 a cell and 6148 um2 for the core with its 16
+The gate area is 109.0 um2 a cell and 6693 um2 for the core with its 16
 cells, about a third of the area row in gate area alone. A lap takes the
 current through 8 cells one after another, so the converter carries two
 starving currents instead of 32.
 
-.. list-table:: Shared-current cell, no mismatch
+First build: a sensing inverter
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first build sensed sn with an inverter of 3 / 12.6 um NMOS and 40 /
+0.56 um PMOS (60 um2, threshold 0.65 V) and had no load capacitor. Its 40
+samples gave 8.13 and 8.16 ps per width from cell to cell and none beyond the
+limits, at 0.771 mA (commit da1a281). Its waveforms showed that its timing
+was not set by the threshold. The long NMOS is strongly inverted while sn
+sits at vdda, and as sn falls its channel charge flows into dn, which fell to
+-0.56 V and forward-biased the NMOS drain junction. dn crossed vdda / 2 about
+1.9 ns after sn had passed the threshold, while sn crawled from 0.65 to
+0.40 V. Such a trip cannot be predicted from a threshold and a slope, and it
+put a diode into every edge, so the second build replaced the inverter.
+
+Second build: a sensing PMOS
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sensing PMOS has no device whose channel empties into dn, and the reset
+NMOS, driven by axb, holds dn low between edges. Its gate-drain capacitance
+still couples the ramp into dn, which dips to about -0.17 V before the PMOS
+turns on. The load capacitor gives sn most of its capacitance, and its
+length sets tau_s. Note that the kit's PMOS of 40 um in one finger passes
+about a tenth of the current of the same device in four fingers at a
+source-gate voltage of 0.5 V, so the finger count of the sensing PMOS must
+stay that of the sizing file.
+
+.. list-table:: Shared-current cell, second build, no mismatch
    :header-rows: 1
 
    * - Figure
      - Value
    * - tau_s, tau_f at tt, 27 C
-     - 3.223 ns, 3.153 ns (even laps); 3.186 ns, 3.117 ns (odd laps)
+     - 3.374 ns, 3.304 ns (even laps); 3.342 ns, 3.270 ns (odd laps)
    * - LSB, delta_even, delta_odd at tt, 27 C
-     - 69.74 ps, 69.76 ps, 69.71 ps
+     - 70.54 ps, 69.92 ps, 71.15 ps
    * - LSB over the nine corners and temperatures, before trim
-     - 48.74 ps (ss, 85 C) to 82.41 ps (ff, -20 C)
+     - 43.96 ps (ff, 85 C) to 109.29 ps (ss, -20 C)
    * - Largest abs(delta_even - delta_odd) over the nine points
-     - 4.35 ps (ss, 85 C)
+     - 4.38 ps (ss, 85 C)
    * - Supply current while converting
-     - 0.771 mA at tt, 27 C; 0.592 to 1.061 mA over the nine points
+     - 0.645 mA at tt, 27 C; 0.419 to 1.022 mA over the nine points
    * - Spread of the code widths over the taps of one lap, nine points
-     - 2.2 ps (tt, -20 C, even lap) to 12.3 ps (ss, 85 C, odd lap)
+     - 1.1 ps (ff, -20 C, even lap) to 9.9 ps (ss, 85 C, even lap); at most
+       3.0 ps at -20 C and 27 C
    * - Spread of the code widths over taps and STOP delays of 0 to 2.4 ns
        at tt, 27 C
-     - 9.00 ps (even laps), 8.64 ps (odd laps)
+     - 7.11 ps (even laps), 7.20 ps (odd laps)
    * - Largest step of a line across a handover (0.2 ns before to 0.5 ns
        after a slow-ring tap edge)
-     - vbn 1.663 mV, vcn 2.756 mV, vbp 0.028 mV, db 30.5 and 33.2 mV
+     - vbn 0.282 mV, vcn 0.965 mV, vbp 0.005 mV, db 22.7 and 25.0 mV
 
-Within a lap the widths drift by up to 12 ps at 85 C (ss, 85 C: 58.5 to
-46.2 ps over the odd lap), while vbn moves by up to 12.6 mV as the rings
-run, so the 10 ps bound on the spread over taps is missed there. The starving device's drain sits at about 0.21 V, close to its
-saturation edge, and each handover moves it by about 17 mV, so its
-gate-drain capacitance kicks vbn by about 1.7 mV, some thirty times the
-0.05 mV budget. A longer cascode (64 / 2 um, ``--size WKN=64u --size
-LKN=2u``) did not cut that step (1.788 mV) and moved vcn by 26 mV, so the
-next lever to try is the starving device's own margin above its saturation
-edge. The steps of db are alike at every handover, so they move every cell
-alike.
+The resistor of the bias takes the specification's corner with the MOS
+(wcs with ss, bcs with ff). The first build's corner figures above were run
+with the typical resistor at every corner.
 
-Over 40 samples at tt, 27 C the widths spread by 11.22 ps (even laps) and
-10.51 ps (odd laps). Of that, 7.66 ps is the spread of the LSB, which moves
-every width of a chip together and which the trim corrects. From cell to
-cell the widths spread by 8.13 and 8.16 ps, within the 9.4 ps budget. The
-worst sample had 0.38 LSB of DNL (seed 25) and 0.51 LSB of INL (seed 33), and
-no sample passed either limit. delta_even - delta_odd spread by 2.37 ps, and
-its largest value was 4.77 ps, within the 7 ps bound. check_mismatch prints
-the even laps as NMOS-timed and the odd laps as PMOS-timed, which are the
-names of the earlier cells; in this cell both are timed by the NMOS current.
+Over 40 samples at tt, 27 C the edges spread from cell to cell by 6.63 and
+6.22 ps (slow ring, even and odd laps) and 6.41 and 6.11 ps (fast ring), so
+the widths spread by 9.22 and 8.72 ps from cell to cell. The LSB spread by
+6.49 ps over a mean of 71.00 ps, which the trim corrects. The worst sample
+had 0.46 LSB of DNL and 0.55 LSB of INL (seed 27 had the worst DNL), and no
+sample passed either limit. The second build therefore holds the budget as
+the first did, at 0.645 mA instead of 0.771 mA.
 
-Kept on one group of devices at a time (8 samples each), the mismatch gave
-these widths.
+Within a lap the widths still drift at 85 C (tt, 85 C even lap: 57.4 to
+48.2 ps; ss, 85 C: 69.3 to 59.4 ps), and at 85 C delta_even and delta_odd
+part by about 4 ps. At -20 C and 27 C the widths of a lap lie within 3 ps.
+The handover steps of vbn and vcn are six and three times smaller than the
+first build's, but still over the 0.05 mV budget.
 
-.. list-table:: Breakdown by device group, 8 samples each
+The tool's model
+^^^^^^^^^^^^^^^^
+
+``avelo_vernier/shared.py`` models this cell from the device tables, and its
+search wrote the load capacitor's length and the fast ring's width of the
+sizing file. Against the recorded ngspice runs it gives:
+
+.. list-table:: Tool against ngspice, second build
    :header-rows: 1
 
-   * - Group
-     - Even laps
-     - Odd laps
-     - LSB
-   * - Sensing inverter
-     - 6.31 ps
-     - 6.09 ps
-     - 2.48 ps
-   * - Latch and its clock buffers
-     - 4.73 ps
-     - 5.00 ps
-     - 1.28 ps
-   * - Cascode
-     - 4.10 ps
-     - 3.43 ps
-     - 3.76 ps
-   * - Exclusive OR and act buffer
-     - 2.74 ps
-     - 3.57 ps
-     - 0.78 ps
-   * - Steering switches, bridge and precharge
-     - 2.22 ps
-     - 2.18 ps
-     - 0.52 ps
-   * - Tap inverter
-     - 1.82 ps
-     - 1.56 ps
-     - 0.60 ps
-   * - Starving device
-     - 1.33 ps
-     - 1.14 ps
-     - 1.23 ps
+   * - Figure
+     - Tool
+     - ngspice
+   * - tau_s at the nine points
+     - 2.070 to 5.189 ns
+     - 2.058 to 5.257 ns, within 2 % of the tool at every point
+   * - LSB at tt, 27 C
+     - 70.00 ps
+     - 70.54 ps
+   * - LSB at -20 C and 27 C, six points
+     - 55.99 to 109.73 ps
+     - within 2 % of the tool at every point
+   * - LSB at 85 C, three points
+     - 40.52, 49.97, 59.81 ps
+     - 43.96, 54.41, 65.78 ps (7.8 to 9.1 % over the tool, where the widths
+       drift within the lap)
+   * - Supply current at tt, 27 C
+     - 0.642 mA
+     - 0.645 mA
+   * - Sigma of an edge from cell to cell
+     - 5.51, 5.28, 5.41, 5.18 ps
+     - 6.63, 6.22, 6.41, 6.11 ps
+   * - Sigma of the LSB
+     - 5.34 ps
+     - 6.49 ps
 
-The cascode and the starving device move the whole ring, so nearly all of
-their share is LSB. The sensing inverter takes the largest share of the
-widths: 4.5 ps an edge at a 0.55 V ramp, where the bound above gives about
-3 ps from its threshold alone. The rest of its share is not broken down yet.
-An earlier build of this cell with 8 um steering switches and a 4 um bridge
-gave 6.47 ps in the steering group, and widening both to 16 um took it to
-2.22 ps. In that build each cell started its ramp from a level of tn that
-its own bridge's resistance set. Its widths were 11.44 and 12.85 ps over 14
-samples.
+The tool's sigmas lie 15 to 18 % under the samples'. Its budget puts the
+clock inverter after dn (3.5 ps an edge), the sensing PMOS (3.2 ps), the
+first inverter of the input (2.2 ps) and the switches (1.2 ps) first, and the
+cascode (3.0 ps) and the starving device (1.5 ps) first among the devices
+that move the LSB.
 
-The figures of this section come from::
+The figures of the second build come from::
 
-    python3 study/delay_cell/shared_current.py --points tt:-20,tt:27,tt:85,ss:-20,ss:27,ss:85,ff:-20,ff:27,ff:85 --jobs 4
-    python3 study/delay_cell/shared_current.py --stop-delays 0,0.6,1.2,1.8,2.4
+    python3 -m avelo_vernier.shared report --jobs 2
+    python3 study/delay_cell/shared_current.py --record tests/cases/shared_core_ngspice.toml --jobs 8
+    python3 study/delay_cell/shared_current.py --stop-delays 0,0.6,1.2,1.8,2.4 --jobs 4
     python3 study/delay_cell/shared_current.py --steps
-    python3 study/delay_cell/shared_current.py --breakdown 8 --jobs 4
-    python3 -m avelo_vernier.check_mismatch --netlist study/delay_cell/shared_current.spice --held-supply --samples 40 --jobs 4
 
-The script writes the netlist from ``study/delay_cell/shared_current.template``
-and its size table. The 40 samples took 4750 s of CPU. The figures of the
-earlier build of this cell came from the same script at other sizes, which
-are not kept.
+``--record`` runs the nine points and the 40 samples (seeds 1 to 40, from the
+operating point at the full supply) and writes their figures for
+``tests/test_shared.py``. The first build's figures, its breakdown by device
+group and the commands behind them are in this page as it stood at commit
+da1a281.
 
 Outcome
 -------
@@ -526,12 +557,16 @@ The three cells that carry their own starving devices reach no better than
 shows why: a switched starving device kicks the shared lines at every edge,
 and 32 steered currents tie the sensing bound to the current row.
 
-The cell with one shared current per ring meets the budget in its 40
-samples: 8.13 and 8.16 ps per width from cell to cell, no sample beyond the
-limits, 0.771 mA and about 6100 um2 of gate. It is the cell that stays. What
-it still lacks is listed in the pending list: the tool neither models nor
-sizes it, the core's schematic and layout are not rebuilt with it, the bias
-line steps at each handover (1.7 mV on vbn) are over the 0.05 mV budget, and
-its within-lap drift at 85 C needs a steadier vbn. The sensing inverter and
-the latch are the largest shares of the widths, so they are where the margin
-is to be found.
+The cell with one shared current per ring meets the budget in both its
+builds. The second build, with the sensing PMOS, is the cell that stays: 9.22
+and 8.72 ps per width from cell to cell over 40 samples, none beyond the
+limits, 0.645 mA and about 6700 um2 of gate. The tool models it within 2 % of
+ngspice on tau_s at every corner and temperature, sizes its load capacitor
+and its ring ratio, and gives its mismatch budget device by device. What it
+still lacks is listed in the pending list: its schematic is written from the
+sizing file (``xschem/shared_core/``) but the signed-off core and its layout
+still carry the present cell, the handover steps of vbn and vcn (0.28 and
+0.97 mV) are over the 0.05 mV budget, the widths of a lap drift by up to
+9.9 ps at 85 C, the untrimmed LSB spans 44 to 109 ps (a ratio of 2.5) for a
+trim that is not built yet, and the tool's sigmas lie 15 to 18 % under the
+samples'.

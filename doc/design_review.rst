@@ -407,13 +407,20 @@ is marked "not reproducible from the repository".
        edge, so the polarity bound rests on the logic alone.
      - ``study/delay_cell/shared_current.py`` writes and runs the cell
        (``doc/delay_cell_study.rst``, section One shared current per ring).
-       40 samples with ``check_mismatch --netlist --held-supply`` gave
-       8.13 and 8.16 ps per width from cell to cell, 7.66 ps of LSB spread
-       and no sample beyond 0.5 LSB of DNL or 1 LSB of INL, at 0.771 mA. The
-       breakdown by device group (8 samples each) puts the sensing inverter
-       first (6.31 ps) and the latch second (4.73 ps). Each handover steps
-       vbn by 1.663 mV against 0.05 mV, and the widths spread by 9.00 ps
-       over taps and STOP delays of 0 to 2.4 ns. ``tests/test_check_mismatch.py``
-       checks that the committed netlist is its generator's output and fits
-       the deck. Not yet built: the tool's model and sizing of this cell and
-       the core's schematic and layout with it (build steps 2 and 6).
+       Its first build sensed sn with a long-channel inverter whose channel
+       charge set the trip and took dn to -0.56 V; the second build senses
+       sn with a PMOS and a reset, and loads sn with an NMOS capacitor. The
+       tool models the second build (``avelo_vernier/shared.py``) and sizes
+       its load capacitor and ring ratio (``sizing/shared_core.toml``). 40
+       samples with ``--record`` gave 9.22 and 8.72 ps per width from cell
+       to cell, 6.49 ps of LSB spread and no sample beyond 0.5 LSB of DNL or
+       1 LSB of INL, at 0.645 mA; the tool gives 7.72 and 7.40 ps and
+       5.34 ps. The tool lies within 2 % of ngspice on tau_s at all nine
+       points, and ``tests/test_shared.py`` holds it to the recorded runs at
+       tt, 27 C (tau within 10 %, LSB 15 %, current 10 %, sigmas 25 %) and
+       catches ``tests/faults/shared_sigma.patch`` (every sigma twice too
+       large). Each handover steps vbn by 0.282 mV and vcn by 0.965 mV
+       against 0.05 mV, the widths spread by 7.11 and 7.20 ps over taps and
+       STOP delays of 0 to 2.4 ns at tt, 27 C, and by up to 9.9 ps within a
+       lap at 85 C. Not yet built: the core's schematic and layout with this
+       cell (build step 6).

@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 import math
 import re
@@ -8,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from avelo_vernier import check_mismatch as check
+from avelo_vernier import shared
 
 LAUNCH = 40e-9
 # Stage delays of the rings with the starved node falling (even laps) and rising (odd laps)
@@ -430,23 +432,34 @@ def shared_current_study():
 
 def test_shared_current_netlist_is_its_generators_output():
     study = shared_current_study()
-    assert study.NETLIST.read_text() == study.netlist()
+    assert study.NETLIST.read_text() == study.netlist(shared.load())
 
 
 def test_shared_current_netlist_refuses_a_missing_size():
     study = shared_current_study()
-    sizes = dict(study.SIZES)
-    del sizes["WBR"]
-    with pytest.raises(ValueError, match="WBR"):
+    sizes = copy.deepcopy(shared.load())
+    del sizes["cell"]["bridge_n"]
+    with pytest.raises(ValueError, match="cell.bridge_n"):
         study.netlist(sizes)
+
+
+def test_shared_current_size_option_takes_a_mos_entry_and_refuses_others():
+    study = shared_current_study()
+    sizes = copy.deepcopy(shared.load())
+    study.changed(sizes, "cell.sense_p=20/0.5/2")
+    assert sizes["cell"]["sense_p"] == {"w": 20.0, "l": 0.5, "nf": 2}
+    assert "w=20u l=0.5u ng=2 m=1" in study.netlist(sizes)
+    for item in ("bias.res=1/2/1", "cell.sense_p=20/0.5", "cell.nothing=1/1/1"):
+        with pytest.raises(ValueError):
+            study.changed(sizes, item)
 
 
 def test_shared_current_breakdown_keeps_mismatch_on_its_group_only():
     study = shared_current_study()
-    text = study.keep_mismatch(study.netlist(), "sensing")
+    text = study.keep_mismatch(study.netlist(shared.load()), "sensing")
     devices = [line.split() for line in text.splitlines() if line.split() and line.split()[0].upper().startswith("XM")]
-    assert {words[0] for words in devices if words[-1] != "mm_ok=0"} == {"XMNR", "XMPR"}
-    assert sum(words[0] == "XMNR" for words in devices) == 1
+    assert {words[0] for words in devices if words[-1] != "mm_ok=0"} == {"XMPR", "XMNZ"}
+    assert sum(words[0] == "XMPR" for words in devices) == 1
 
 
 def test_shared_current_step_is_the_largest_change_across_an_edge_in_either_order():
@@ -480,7 +493,8 @@ def test_shared_current_values_refuses_a_missing_measurement():
 
 def test_shared_current_deck_moves_stop_and_takes_the_corner_without_mismatch():
     study = shared_current_study()
-    deck = study.nominal_deck(study.netlist(), "ss", -20.0, stop_delay=1.2e-9)
+    deck = study.nominal_deck(study.netlist(shared.load()), "ss", -20.0, stop_delay=1.2e-9)
     assert "vstop stop 0 pwl(0 0 4.12e-08 0 4.125e-08 1.2)" in deck
     assert "mos_ss\n" in deck and "_mismatch" not in deck.split(".control")[0].replace("mismatch check", "")
+    assert "res_wcs\n" in deck and "res_typ" not in deck
     assert re.search(r"(?m)^\.temp -20$", deck)

@@ -1,28 +1,20 @@
 """Shared-current delay cell study."""
 
 import argparse
+import copy
 import re
 import statistics
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from avelo_vernier import check_mismatch, check_model
+from avelo_vernier import bias, check_mismatch, check_model, shared
 
 HERE = Path(__file__).resolve().parent
 TEMPLATE = HERE / "shared_current.template"
 NETLIST = HERE / "shared_current.spice"
+SIZING = shared.DEFAULT
 BUILD = check_model.ROOT / "build" / "study_shared_current"
-
-SIZES = {
-    "WMN_S": "140u", "WMN_F": "144.0u", "NGN": 8,
-    "WKN": "16u", "LKN": "0.5u", "WCBN": "3u", "WDEC": "20u",
-    "WSN": "16u", "LSN": "0.13u", "WDN": "4u", "LDN": "0.3u", "WBR": "16u", "WPP": "2u", "WDBN": "2u", "WDBP": "4u",
-    "WDM": "16u",
-    "WRN": "3u", "LRN": "12.6u", "WRP": "40u", "LRP": "0.56u",
-    "LX": "0.13u", "WXN": "1u", "WXP": "2u", "WVN": "1u", "WVP": "2u",
-    "WLN": "2u", "WLP": "4u", "WBN": "2u", "WBP": "4u", "WAN": "4u", "WAP": "8u",
-}
 
 # Device groups of the breakdown, by instance name in the cell or the ring
 GROUPS = {
@@ -31,7 +23,8 @@ GROUPS = {
     "xor": ("XMNX1", "XMPX1", "XMNX2", "XMPX2", "XMNV", "XMPV", "XMNA1", "XMPA1", "XMNA2", "XMPA2",
             "XMNC1", "XMPC1", "XMNC2", "XMPC2"),
     "steering": ("XMNI1", "XMNI2", "XMPP", "XMNBR"),
-    "sensing": ("XMNR", "XMPR"),
+    "sensing": ("XMPR", "XMNZ"),
+    "capacitor": ("XMCS",),
     "latch": ("XMND", "XMPD", "XMNE", "XMPE2", "XMNL1", "XMNL2", "XMPL1", "XMPL2", "XMNK1", "XMNK2", "XMPK1",
               "XMPK2"),
     "tap inverter": ("XMNB", "XMPB"),
@@ -44,16 +37,37 @@ WINDOW = 70e-9
 
 # Netlist
 
-def netlist(sizes=SIZES):
-    """The study netlist: the template with its sizes filled in."""
-    text = TEMPLATE.read_text()
-    for key in sorted(sizes, key=len, reverse=True):
-        text = re.sub(rf"\b{key}\b", str(sizes[key]), text)
-    left = sorted(set(re.findall(r"=([A-Z][A-Z_]+)\b", text)))
-    if left:
-        raise ValueError(f"no size for {', '.join(left)}")
+def device_text(entry):
+    """Instance parameters of one sizing entry."""
+    if "nf" in entry:
+        return f"w={entry['w']:g}u l={entry['l']:g}u ng={entry['nf']} m=1"
+    return f"w={entry['w']:g}u l={entry['l']:g}u m=1 b=0"
+
+
+def netlist(sizes):
+    """The study netlist: the template with the sizes of the sizing file filled in."""
+    def size(match):
+        section, name = match.group(1), match.group(2)
+        try:
+            return device_text(sizes[section][name])
+        except KeyError:
+            raise ValueError(f"no size for {section}.{name}") from None
+    text = re.sub(r"\{(\w+)\.(\w+)\}", size, TEMPLATE.read_text())
     title, rest = text.split("\n", 1)
-    return f"{title}\n* written by study/delay_cell/shared_current.py from shared_current.template\n{rest}"
+    return f"{title}\n* written by study/delay_cell/shared_current.py from shared_current.template and {SIZING.name}\n{rest}"
+
+
+def changed(sizes, item):
+    """Apply one --size item of the form section.name=w/l/nf to the sizes."""
+    key, _, value = item.partition("=")
+    section, _, name = key.partition(".")
+    if name not in sizes.get(section, {}) or "nf" not in sizes[section][name]:
+        raise ValueError(f"--size takes a MOS entry of the sizing file, not {key!r}")
+    try:
+        w, l, nf = value.split("/")
+        sizes[section][name] = {"w": float(w), "l": float(l), "nf": int(nf)}
+    except ValueError:
+        raise ValueError(f"--size {item!r}: the value must be w/l/nf in um") from None
 
 
 def gate_area(text):
@@ -102,8 +116,8 @@ def nominal_deck(text, corner="tt", temp=27.0, vdd=check_mismatch.VDD, stop_dela
         start = launch + stop_delay
         deck = deck.replace(old, f"vstop stop 0 pwl(0 0 {start:g} 0 {start + edge:g} {vdd:g})")
 
-    # Take the corner without mismatch
-    for old, new in (("mos_tt_mismatch", f"mos_{corner}"), ("res_typ_mismatch", "res_typ")):
+    # Take the corner without mismatch, the resistor at the specification's corner for the process
+    for old, new in (("mos_tt_mismatch", f"mos_{corner}"), ("res_typ_mismatch", f"res_{bias.RESISTOR_CORNER[corner]}")):
         if old not in deck:
             raise RuntimeError(f"no {old} in the deck")
         deck = deck.replace(old, new)
@@ -161,7 +175,7 @@ def monte_carlo(text, samples, jobs, build):
     return check_mismatch.summary(figures), figures
 
 
-def inspect(nodes, corner="tt", temp=27.0, sizes=SIZES, folder=None):
+def inspect(nodes, sizes, corner="tt", temp=27.0, folder=None):
     """Waveforms of the given nets, as arrays keyed by net."""
     import numpy
     folder = folder or BUILD / "inspect"
@@ -254,11 +268,11 @@ def largest_step(times, wave, edges, window):
                for edge in edges)
 
 
-def steps(sizes=SIZES, window=(0.2e-9, 0.5e-9)):
+def steps(sizes, window=(0.2e-9, 0.5e-9)):
     """Largest change of each bias line from just before to just after a tap edge of the slow ring."""
     lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.db", "xcore.xring_f.db"]
     taps = [f"tap_s{index}" for index in range(8)]
-    times, waves = inspect(lines + taps, sizes=sizes)
+    times, waves = inspect(lines + taps, sizes)
 
     # Take the slow ring's tap edges after the first lap has started
     edges = [edge for tap in taps
@@ -267,8 +281,64 @@ def steps(sizes=SIZES, window=(0.2e-9, 0.5e-9)):
     before, after = window
     print(f"\nlargest change of a line from {before * 1e9:g} ns before to {after * 1e9:g} ns after a slow-ring "
           f"tap edge ({len(edges)} edges), tt, 27 C")
+    found = {}
     for line in lines:
-        print(f"  {line.replace('xcore.', ''):<12} {largest_step(times, waves[line], edges, window) * 1e3:.3f} mV")
+        name = line.replace("xcore.", "")
+        found[name] = largest_step(times, waves[line], edges, window)
+        print(f"  {name:<12} {found[name] * 1e3:.3f} mV")
+    return found
+
+
+def record_text(points, carlo, sizing_digest, handover=None):
+    """The ngspice figures of the nine points and of the Monte Carlo run, as a TOML table."""
+    lines = ["# Written by python3 study/delay_cell/shared_current.py --record; do not edit by hand.",
+             "# ngspice figures of the study netlist written from sizing/shared_core.toml.", "",
+             f'sizing_sha256 = "{sizing_digest}"']
+    for (corner, temp), figures in points.items():
+        stages = figures["stages"]
+        tau = {key: statistics.fmean(value) for key, value in stages.items()}
+        widths = figures["widths"]
+        lines += ["", "[[point]]", f'corner = "{corner}"', f"temp = {temp:.1f}"]
+        for ring in ("s", "f"):
+            for name, lap in (("even", check_mismatch.EVEN_LAP), ("odd", check_mismatch.ODD_LAP)):
+                lines.append(f"tau_{ring}_{name}_ns = {tau[(ring, lap)] * 1e9:.4f}")
+        lines += [f"lsb_ps = {figures['lsb'] * 1e12:.3f}",
+                  f"delta_even_ps = {statistics.fmean(widths[check_mismatch.EVEN_LAP]) * 1e12:.3f}",
+                  f"delta_odd_ps = {statistics.fmean(widths[check_mismatch.ODD_LAP]) * 1e12:.3f}",
+                  f"current_ma = {-figures['probes']['supply_a'] * 1e3:.4f}"]
+    if handover:
+        lines += ["", "[handover]", "# largest step of a line from 0.2 ns before to 0.5 ns after a slow-ring tap edge, "
+                  "tt, 27 C"]
+        lines += [f"{name.replace('xring_', '').replace('.', '_')}_mv = {value * 1e3:.4f}"
+                  for name, value in handover.items()]
+    lines += ["", "[monte_carlo]", f"samples = {carlo['count']}"]
+    for ring in ("s", "f"):
+        for name, polarity in (("even", True), ("odd", False)):
+            lines.append(f"sigma_edge_{ring}_{name}_ps = {carlo['sigma_edge'][(ring, polarity)] * 1e12:.3f}")
+    lines += [f"sigma_width_even_ps = {carlo['sigma_width'][True] * 1e12:.3f}",
+              f"sigma_width_odd_ps = {carlo['sigma_width'][False] * 1e12:.3f}",
+              f"sigma_lsb_ps = {carlo['sigma_lsb'] * 1e12:.3f}", f"lsb_ps = {carlo['lsb'] * 1e12:.3f}",
+              f"worst_dnl_lsb = {carlo['dnl'][1]:.3f}", f"worst_inl_lsb = {carlo['inl'][1]:.3f}",
+              f"failing = {carlo['failing']}"]
+    return "\n".join(lines) + "\n"
+
+
+def record(text, sizes, path, jobs, samples=40):
+    """Run the nine points and the Monte Carlo samples, and write their figures to path."""
+    import hashlib
+    points = [(corner, temp) for corner in ("tt", "ss", "ff") for temp in (27.0, -20.0, 85.0)]
+    work = [(text, corner, temp, BUILD / f"{corner}_{temp:g}", 0.0) for corner, temp in points]
+    found = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for corner, temp, figures, error in pool.map(run_point, work):
+            if error is not None:
+                raise RuntimeError(f"{corner}, {temp:g} C: {error}")
+            report(corner, temp, figures)
+            found[(corner, temp)] = figures
+    carlo, _ = monte_carlo(text, samples, jobs, check_mismatch.BUILD.parent / f"check_mismatch_{NETLIST.stem}")
+    handover = steps(sizes)
+    Path(path).write_text(record_text(found, carlo, hashlib.sha256(SIZING.read_bytes()).hexdigest(), handover))
+    print(f"shared_current: wrote {path}")
 
 
 def main(argv=None):
@@ -279,19 +349,24 @@ def main(argv=None):
     parser.add_argument("--steps", action="store_true", help="steps of the bias lines at the slow ring's handovers")
     parser.add_argument("--breakdown", type=int, metavar="SAMPLES",
                         help="Monte Carlo with one device group mismatched at a time")
-    parser.add_argument("--size", action="append", default=[], metavar="KEY=VALUE",
-                        help="run with one size changed; the committed netlist is then left alone")
+    parser.add_argument("--record", metavar="FILE",
+                        help="run the nine points, 40 Monte Carlo samples and the handover steps, and write their "
+                             "figures to FILE")
+    parser.add_argument("--size", action="append", default=[], metavar="KEY=W/L/NF",
+                        help="run with one device changed, as cell.sense_p=40/0.4/4; the committed netlist is then "
+                             "left alone")
     arguments = parser.parse_args(argv)
 
     # Write the netlist, unless a size is changed
-    sizes = dict(SIZES)
+    committed = shared.load(SIZING)
+    sizes = copy.deepcopy(committed)
     for item in arguments.size:
-        key, _, value = item.partition("=")
-        if key not in SIZES or not value:
-            parser.error(f"--size takes KEY=VALUE with KEY one of the size table's, not {item!r}")
-        sizes[key] = value
+        try:
+            changed(sizes, item)
+        except ValueError as error:
+            parser.error(str(error))
     text = netlist(sizes)
-    if sizes == SIZES:
+    if sizes == committed:
         NETLIST.write_text(text)
         print(f"shared_current: wrote {NETLIST}")
     else:
@@ -300,6 +375,9 @@ def main(argv=None):
     print("gate area " + ", ".join(f"{name} {area:.1f} um2" for name, area in areas.items() if area)
           + f", core with 16 cells {total:.0f} um2")
 
+    if arguments.record:
+        record(text, sizes, arguments.record, arguments.jobs)
+        return 0
     if arguments.breakdown:
         breakdown(text, arguments.breakdown, arguments.jobs)
         return 0

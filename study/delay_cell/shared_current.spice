@@ -1,5 +1,5 @@
 * Shared-current delay cell: study netlist of vernier_core
-* written by study/delay_cell/shared_current.py from shared_current.template
+* written by study/delay_cell/shared_current.py from shared_current.template and shared_core.toml
 .subckt vernier_core start stop enable tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5 tap_s6 tap_s7 tap_f0 tap_f1 tap_f2 tap_f3 tap_f4 tap_f5 tap_f6 tap_f7 vdda vssa
 xbias vbn vbp vcn vdda vssa vdl_bias
 xring_s start enable tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5 tap_s6 tap_s7 vbn vcn vdda vssa vdl_ring_s
@@ -34,9 +34,9 @@ XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 * shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbn vssa vssa sg13_lv_nmos w=140u l=10u ng=8 m=1
-XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=1 m=1
-XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMNS ns vbn vssa vssa sg13_lv_nmos w=140u l=10u ng=16 m=1
+XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
+XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 * bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XMBL db vbn vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
@@ -62,9 +62,9 @@ XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 * shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbn vssa vssa sg13_lv_nmos w=144.0u l=10u ng=8 m=1
-XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=1 m=1
-XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMNS ns vbn vssa vssa sg13_lv_nmos w=143.66u l=10u ng=16 m=1
+XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
+XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 * bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XMBL db vbn vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
@@ -96,15 +96,17 @@ XMNA2 act axb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMPA2 act axb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMNV inb in vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPV inb in vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* the ring's current discharges sn from act rising until the sensing inverter trips
-XMNI2 sn dnb a vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMNI1 a act tn vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-* once the sensing inverter has tripped, the current flows from the ring's bridge node db until act falls
-XMNBR a dn2 db vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+* the ring's current discharges sn from act rising until the sensing PMOS trips
+XMNI2 sn dnb a vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+XMNI1 a act tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+* once the sensing PMOS has tripped, the current flows from the ring's bridge node db until act falls
+XMNBR a dn2 db vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 XMPP sn ax vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* sensing inverter
-XMNR dn sn vssa vssa sg13_lv_nmos w=3u l=12.6u ng=1 m=1
-XMPR dn sn vdda vdda sg13_lv_pmos w=40u l=0.56u ng=1 m=1
+* sensing PMOS; dn is held low while the cell is idle and floats while its edge is in flight
+XMPR dn sn vdda vdda sg13_lv_pmos w=40u l=0.4u ng=4 m=1
+XMNZ dn axb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* load capacitor of sn
+XMCS vssa sn vssa vssa sg13_lv_nmos w=10u l=7.83u ng=1 m=1
 XMND dnb dn vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPD dnb dn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNE dn2 dnb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1

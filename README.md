@@ -245,13 +245,78 @@ operating point at the full supply, for a bias that takes microseconds to
 start. `doc/delay_cell_study.rst` uses it on the study netlists in
 `study/delay_cell/`, and gives the bounds that set the cell's size and the
 four cells tried against the budget. The fourth shares one starving current
-per ring, and its 40 samples stay within the DNL and INL limits, but it is
-not yet in the tool, the schematic or the layout.
-`python3 study/delay_cell/shared_current.py` writes its netlist from
-`shared_current.template` and runs it at corners (`--points`), with STOP
-delayed (`--stop-delays`), across handovers (`--steps`) and with one device
-group mismatched at a time (`--breakdown`). `--size KEY=VALUE` changes one
-size of its table for a run and leaves the committed netlist alone.
+per ring, and its 40 samples stay within the DNL and INL limits. The tool
+models and sizes it (next section), but the core's schematic and layout
+still carry the present cell.
+
+## The shared-current core
+
+`avelo_vernier/shared.py` is the tool's model of the shared-current cell, and
+`sizing/shared_core.toml` holds its sizes. The model works out one edge of a
+cell from the device tables, stage by stage:
+
+| part | how it is modelled |
+|---|---|
+| input to act | each logic stage integrated on its output node, driven by the stage before as a ramp; loads are gate capacitances with the gate-drain part counted twice, and drain junctions |
+| ramp | sn, the switch node a, the ring node tn and the sensing output dn integrated together; the ring's current against tn from the starving device and its cascode; the bridge of the cell before feeding tn until the handover; the channel charge of the opening switch; the sensing PMOS's gate-drain capacitance coupling sn into dn |
+| trip to tap | the clock inverters, the latch with its keeper (two-device stacks tabled against gate and output) and the tap inverter |
+| state between edges | a charged through the switch from sn over the idle part of a lap, and the bridge level from the diode, the bleed and the share of the current it carries |
+
+The mismatch budget moves each device of a cell by 5 mV of threshold and by
+2 % of current factor either way and takes central differences of the edge,
+as the present cell's budget does. Each ring's own devices (starving device,
+cascode, bridge diode and bleed, dump) move every edge of that ring and so
+only the LSB.
+
+`make size-shared` (`python3 -m avelo_vernier.shared size`) searches the load
+capacitor's length for tau_s = 3.3 ns and then the fast ring's starving width
+for an LSB of 70 ps at tt, 27 C, rewrites the sizing file, and writes
+`sizing/shared_core.predicted.md` (the nine corners and temperatures) and
+`sizing/shared_core.mismatch.md` (the budget, device by device). `report`
+writes the two tables for the sizing file as it stands. The other sizes were
+chosen by hand in the study.
+
+`make schematics-shared` (`python3 -m avelo_vernier.schematic --core shared`)
+writes the core's xschem schematics and symbols from the sizing file to
+`xschem/shared_core/`. `tests/test_shared.py` netlists them with xschem and
+requires every device, net and size to equal those of the study netlist (615
+devices). The layout of this core is not drawn yet.
+
+The budget file ends with the step of vbn and vcn at one handover. The tool
+takes the change of tn between the end of one cell's ramp and the start of the
+next (about 62 mV) and the change of ns that follows, and gives 0.19 and
+0.21 mV on vbn (slow and fast ring) and 0.23 mV on vcn, against 0.05 mV.
+`--steps` of the study gave 0.282 mV on vbn and 0.965 mV on vcn. In ngspice
+tn also dips to about 0.35 V in the gap between dnb cutting sn off and dn2
+opening the bridge, which the model leaves out, so its vcn step is about four
+times too small.
+
+`python3 study/delay_cell/shared_current.py` writes the study netlist of the
+core from `shared_current.template` and the sizing file, and runs it at
+corners (`--points`), with STOP delayed (`--stop-delays`), across handovers
+(`--steps`) and with one device group mismatched at a time (`--breakdown`).
+`--size cell.sense_p=40/0.4/4` changes one device for a run and leaves the
+committed netlist alone. `--record tests/cases/shared_core_ngspice.toml`
+runs the nine points and the 40 Monte Carlo samples and writes their figures,
+which `tests/test_shared.py` compares with the tool:
+
+| figure at tt, 27 C | tool | ngspice | bound |
+|---|---|---|---|
+| tau_s | 3.299 ns | 3.358 ns | 10 % |
+| tau_f | 3.229 ns | 3.287 ns | 10 % |
+| LSB | 70.00 ps | 70.54 ps | 15 % |
+| delta_even, delta_odd | 70.15, 69.85 ps | 69.92, 71.15 ps | 15 % |
+| supply current | 0.642 mA | 0.645 mA | 10 % |
+| sigma of an edge from cell to cell, slow ring, even and odd laps | 5.51, 5.28 ps | 6.63, 6.22 ps (40 samples) | 25 % |
+| sigma of an edge from cell to cell, fast ring, even and odd laps | 5.41, 5.18 ps | 6.41, 6.11 ps | 25 % |
+| sigma of the LSB | 5.34 ps | 6.49 ps | 25 % |
+
+The test also runs an inverter pair in ngspice against the model's stages
+(`tests/cases/shared_inverter.cir`, within 15 %), works one row of the
+committed budget out again, and applies `tests/faults/shared_sigma.patch`
+(every sigma twice too large) to a copy of the module, whose row must then
+miss the committed one. The tool's edge sigmas lie 15 to 18 % under the
+samples'; the cause is not found yet.
 
 ## The race model and the counter
 
@@ -345,7 +410,9 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 |---|---|
 | `avelo_vernier/` | the sizing tool: sizing file, circuit, schematic writer, netlist reader and checks, ngspice runner |
 | `sizing/vernier_core.toml` | the sizes of the converter core, written by `avelo-vernier size` from `sizing/targets.toml`; the devices that the search does not size were chosen by hand |
-| `xschem/` | schematics and symbols, written by `python3 -m avelo_vernier.schematic` (do not edit them by hand) |
+| `sizing/shared_core.toml` | the sizes of the shared-current core, written by `python3 -m avelo_vernier.shared size`; not yet drawn as schematic or layout |
+| `study/` | netlists and scripts of the delay cell study (`doc/delay_cell_study.rst`) |
+| `xschem/` | schematics and symbols, written by `python3 -m avelo_vernier.schematic` (do not edit them by hand); `xschem/shared_core/` holds those of the shared-current core |
 | `layout/` | klayout.db scripts: the project's own primitives and the core's layout writer |
 | `verilog/` | behavioural Verilog of the lap counter, encoder and overflow latch |
 | `benches/` | benches that `signoff` runs |
@@ -378,6 +445,9 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 | `make size JOBS=3` | 55 s wall, 2.1 core-minutes | the run that wrote the committed prediction table and mismatch budget (commit c658775), on an 8-core machine shared with other simulations |
 | `make check-mismatch JOBS=4`, 40 samples | 10.1 core-minutes, 160 s wall | commit 6dc8b89 with an empty cache, on an 8-core machine shared with other simulations |
 | `make check-model`, all 50 ngspice runs | 10.6 core-minutes, 162 s wall with 4 jobs | `make check-model JOBS=4` with an empty cache at commit 3051959, on an 8-core machine shared with other simulations |
+| the search of `python3 -m avelo_vernier.shared size` (`shared.search`, run alone) | 159 s wall, one core | the search that wrote the committed `sizing/shared_core.toml`, on an 8-core machine shared with other simulations |
+| `python3 -m avelo_vernier.shared report --jobs 2` | 11.1 min wall, 19.1 core-minutes | the run that wrote the committed tables, on an 8-core machine shared with a 7-job Monte Carlo run |
+| `python3 study/delay_cell/shared_current.py --record ... --jobs 8` | 3.8 min wall with the 40 samples cached | the run that wrote `tests/cases/shared_core_ngspice.toml`; an earlier run that simulated the 40 samples took 17.8 min wall with 7 jobs |
 | `make all unit check-model check-mismatch` | 30.7 core-minutes, 10.4 minutes wall with 8 jobs | the set-up of the timing report (commit 96988fd), with an empty cache |
 | conversion bench, one corner on the extracted core | 3.7 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit 96988fd) |
 | mismatch bench, one sample on the extracted core | 2.1 core-minutes on average | the 40 samples of the same run |
