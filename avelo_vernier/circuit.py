@@ -227,11 +227,15 @@ def shared_ring(sizes, which):
         p("MPA1", "na", "launch", "vdda", "nand_p"), p("MPA2", "na", "enable", "vdda", "nand_p"),
         n("MNO1", "n0i", "na", "vssa", "nor_n"), n("MNO2", "n0i", last, "vssa", "nor_n"),
         p("MPO1", "n0i", last, "po", "nor_p"), p("MPO2", "po", "na", "vdda", "nor_p"),
+        # the ring's own filters on vbn and vcn
+        Res("RB", "vbn", "vbnr", "vssa", logic["filter_vbn"], "ring_logic.filter_vbn"),
+        Res("RC", "vcn", "vcnr", "vssa", logic["filter_vcn"], "ring_logic.filter_vcn"),
+        n("MCC", "vssa", "vcnr", "vssa", "filter_cap_n"),
         # the ring's starving current, its cascode and the dump to vdda while the ring is held
-        _n("MNS", "ns", "vbn", "vssa", sizes[section]["starve_n"], f"{section}.starve_n"),
-        n("MNK", "tn", "vcn", "ns", "cascode_n"), n("MND", "vdda", "na", "tn", "dump_n"),
+        _n("MNS", "ns", "vbnr", "vssa", sizes[section]["starve_n"], f"{section}.starve_n"),
+        n("MNK", "tn", "vcnr", "ns", "cascode_n"), n("MND", "vdda", "na", "tn", "dump_n"),
         # bridge node with its bleed and decoupling
-        p("MNDD", "db", "db", "vdda", "bridge_p"), n("MBL", "db", "vbn", "vssa", "bleed_n"),
+        p("MNDD", "db", "db", "vdda", "bridge_p"), n("MBL", "db", "vbnr", "vssa", "bleed_n"),
         n("MCD", "vssa", "db", "vssa", "bridge_cap_n"),
     ]
     for index in range(cells):
@@ -257,7 +261,6 @@ def shared_bias(sizes):
         p("MPU", "su", "vssa", "vdda", "startup_pull"), n("MNU", "su", "vbn", "vssa", "startup_sense"),
         n("MNK", "vbp", "su", "vssa", "startup_kick"),
         p("MP5", "vcn", "vbp", "vdda", "cascode_p"), n("MNC", "vcn", "vcn", "vssa", "cascode_diode_n"),
-        n("MCN", "vssa", "vcn", "vssa", "cascode_cap_n"),
     ]
     return sub
 

@@ -17,13 +17,13 @@ MOS_KEYS = {
              "reset_n", "cap_n", "clock_n", "clock_p", "latch_n", "latch_p", "keeper_n", "keeper_p", "enable_p",
              "tap_n", "tap_p"],
     "ring_logic": ["nand_n", "nand_p", "nor_n", "nor_p", "cascode_n", "dump_n", "bridge_p", "bleed_n",
-                   "bridge_cap_n"],
+                   "bridge_cap_n", "filter_cap_n"],
     "slow": ["starve_n"],
     "fast": ["starve_n"],
-    "bias": ["diode_n", "mult_n", "mirror_p", "out_p", "cascode_p", "cascode_diode_n", "cascode_cap_n",
+    "bias": ["diode_n", "mult_n", "mirror_p", "out_p", "cascode_p", "cascode_diode_n",
              "startup_pull", "startup_sense", "startup_kick"],
 }
-RES_KEYS = {"bias": ["res"]}
+RES_KEYS = {"bias": ["res"], "ring_logic": ["filter_vbn", "filter_vcn"]}
 SECTIONS = {"s": "slow", "f": "fast"}
 
 NMOS = "sg13_lv_nmos"
@@ -503,21 +503,25 @@ def mos_capacitor(parts, key, vgs):
 
 
 def line_capacitance(parts, point, rings, vdd):
-    """Capacitance on vbn and on vcn, in F, with the rings' nodes at their running levels."""
+    """Capacitance of vbn and vcn at the bias, and on each ring's own side of its filters, in F."""
     vbn, vcn = point["vbn"], point["vcn"]
-    vbn_total = (float(parts("bias.diode_n").capacitance("cgg", vbn, vbn))
-                 + float(parts("bias.mult_n").capacitance("cgg", vbn - point["nr"], point["vbp"] - point["nr"]))
-                 + float(parts("bias.startup_sense").capacitance("cgg", vbn, vdd / 2)))
-    vcn_total = (float(parts("bias.cascode_diode_n").capacitance("cgg", vcn, vcn))
-                 + mos_capacitor(parts, "bias.cascode_cap_n", vcn)
-                 + junction(parts("bias.cascode_p"), vdd))
+    common = {
+        "vbn": (float(parts("bias.diode_n").capacitance("cgg", vbn, vbn))
+                + float(parts("bias.mult_n").capacitance("cgg", vbn - point["nr"], point["vbp"] - point["nr"]))
+                + float(parts("bias.startup_sense").capacitance("cgg", vbn, vdd / 2))),
+        "vcn": float(parts("bias.cascode_diode_n").capacitance("cgg", vcn, vcn)) + junction(parts("bias.cascode_p"), vdd),
+    }
     cascode = parts("ring_logic.cascode_n")
+    own = {}
     for ring, line in rings.items():
         ns = float(np.interp(0.5, line.levels, line.ns))
-        vbn_total += float(parts(f"{SECTIONS[ring]}.starve_n").capacitance("cgg", vbn, ns))
-        vbn_total += float(parts("ring_logic.bleed_n").capacitance("cgg", vbn, line.bridge_level(0.0)))
-        vcn_total += float(cascode.capacitance("cgg", vcn - ns, 0.5 - ns))
-    return {"vbn": vbn_total, "vcn": vcn_total}
+        own[ring] = {
+            "vbn": (float(parts(f"{SECTIONS[ring]}.starve_n").capacitance("cgg", vbn, ns))
+                    + float(parts("ring_logic.bleed_n").capacitance("cgg", vbn, line.bridge_level(0.0)))),
+            "vcn": (float(cascode.capacitance("cgg", vcn - ns, 0.5 - ns))
+                    + mos_capacitor(parts, "ring_logic.filter_cap_n", vcn)),
+        }
+    return common, own
 
 
 def kicks(parts, point, vdd, edges, cells=8):
@@ -527,10 +531,14 @@ def kicks(parts, point, vdd, edges, cells=8):
     starting level. The cascode's gate takes that step through its
     gate-drain capacitance and the step of ns through its gate-source one,
     and the starving device passes the step of ns to vbn through its own
-    gate-drain capacitance.
+    gate-drain capacitance. The charge lands on the ring's own side of its
+    filter, and the other ring's side follows the whole line's share of it
+    through its own filter, so within one of its stages it takes only the
+    part 1 - exp(-stage / RC).
     """
     rings = {ring: Ring(parts, ring, point, vdd) for ring in RINGS}
-    lines = line_capacitance(parts, point, rings, vdd)
+    common, own = line_capacitance(parts, point, rings, vdd)
+    whole = {name: common[name] + sum(own[ring][name] for ring in RINGS) for name in common}
     node = Node(parts, vdd, cells)
     cascode = parts("ring_logic.cascode_n")
     found = {}
@@ -541,22 +549,35 @@ def kicks(parts, point, vdd, edges, cells=8):
         ns_start, ns_trip = (float(np.interp(level, line.levels, line.ns)) for level in (start, step.tn_trip))
         ns = (ns_start + ns_trip) / 2
         tn = (start + step.tn_trip) / 2
-        to_vcn = (float(cascode.capacitance("cgd", point["vcn"] - ns, tn - ns)) * (start - step.tn_trip)
-                  + float(cascode.capacitance("cgs", point["vcn"] - ns, tn - ns)) * (ns_start - ns_trip))
-        to_vbn = float(main.capacitance("cgd", point["vbn"], ns)) * (ns_start - ns_trip)
-        found[ring] = {"tn_step": start - step.tn_trip, "ns_step": ns_start - ns_trip,
-                       "vcn": to_vcn / lines["vcn"], "vbn": to_vbn / lines["vbn"]}
-    return found, lines
+        charge = {
+            "vcn": (float(cascode.capacitance("cgd", point["vcn"] - ns, tn - ns)) * (start - step.tn_trip)
+                    + float(cascode.capacitance("cgs", point["vcn"] - ns, tn - ns)) * (ns_start - ns_trip)),
+            "vbn": float(main.capacitance("cgd", point["vbn"], ns)) * (ns_start - ns_trip),
+        }
+        found[ring] = {"tn_step": start - step.tn_trip, "ns_step": ns_start - ns_trip}
+        other = "f" if ring == "s" else "s"
+        stage = edges[(other, EVEN)].delay
+        for name in ("vbn", "vcn"):
+            filter_size = parts.sizes["ring_logic"][f"filter_{name}"]
+            resistance = bias.rppd(filter_size["w"], filter_size["l"], bias.RESISTOR_CORNER[parts.corner], parts.temp)
+            settling = resistance * own[other][name]
+            found[ring][name] = charge[name] / own[ring][name]
+            found[ring][f"{name}_other"] = charge[name] / whole[name] * (1 - math.exp(-stage / settling))
+            found[ring][f"{name}_filter"] = settling
+    return found, {"common": common, "own": own, "whole": whole}
 
 
 def kick_text(found, lines):
-    rows = ["| bias line | capacitance pF | step at a handover, slow ring mV | fast ring mV | limit mV "
-            "| capacitance for the limit pF |", "|---|---|---|---|---|---|"]
+    rows = ["| bias line | own side of each ring pF | whole line pF | filter RC ns | step on its own side, slow and "
+            "fast ring mV | step reaching the other ring within one stage mV | limit mV |",
+            "|---|---|---|---|---|---|---|"]
     for name in ("vbn", "vcn"):
-        largest = max(abs(found[ring][name]) for ring in RINGS)
-        rows.append(f"| {name} | {lines[name] * 1e12:.2f} | {found['s'][name] * 1e3:.4f} | "
-                    f"{found['f'][name] * 1e3:.4f} | {KICK_LIMIT * 1e3:g} | "
-                    f"{lines[name] * largest / KICK_LIMIT * 1e12:.1f} |")
+        own = lines["own"]
+        passed = max(abs(found[ring][f"{name}_other"]) for ring in RINGS)
+        rows.append(f"| {name} | {own['s'][name] * 1e12:.2f}, {own['f'][name] * 1e12:.2f} | "
+                    f"{lines['whole'][name] * 1e12:.2f} | {found['s'][f'{name}_filter'] * 1e9:.1f} | "
+                    f"{found['s'][name] * 1e3:.4f}, {found['f'][name] * 1e3:.4f} | {passed * 1e3:.4f} | "
+                    f"{KICK_LIMIT * 1e3:g} |")
     steps = ", ".join(f"{SECTIONS[ring]} ring tn {found[ring]['tn_step'] * 1e3:.1f} mV and ns "
                       f"{found[ring]['ns_step'] * 1e3:.2f} mV" for ring in RINGS)
     return ("Step of each bias line at one handover, from the change of tn and ns between the end of one "

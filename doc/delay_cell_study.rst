@@ -140,12 +140,12 @@ R24) and is the first whose 40 samples all stay within the limits.
      - 0.771 mA
      - a trip set by the sensing NMOS's channel charge; bias kick of 1.7 mV
        per handover
-   * - The same with a sensing PMOS and a load capacitor
-     - 10.84 ps (9.22 ps from cell to cell)
-     - 10.61 ps (8.72 ps from cell to cell)
+   * - The same with a sensing PMOS, a load capacitor and ring filters
+     - 10.17 ps (8.94 ps from cell to cell)
+     - 10.53 ps (9.05 ps from cell to cell)
      - 0 of 40
      - 0.645 mA
-     - not yet drawn; bias kick of 0.28 mV per handover
+     - not yet drawn; a ring's own lines step by 0.5 mV per handover
 
 Present topology with larger devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -394,6 +394,11 @@ The cell works as follows.
    * - tn
      - The cascode's drain. A switch to vdda takes the current while enable
        or the launch input is low.
+   * - vbnr, vcnr
+     - The ring's own copies of vbn and vcn, behind an rppd filter each
+       (about 2 and 10 kOhm). They carry the same DC level as the shared lines,
+       but a handover of one ring reaches the other ring only through both
+       filters.
 
 The sizes are in ``sizing/shared_core.toml``; the study script writes the
 netlist from them and from ``study/delay_cell/shared_current.template``.
@@ -405,7 +410,10 @@ netlist from them and from ``study/delay_cell/shared_current.template``.
      - Devices, W / L
    * - Starving current, per ring
      - MNS 140 / 10, 16 fingers (fast ring 143.66); cascode MNK 16 / 0.5;
-       cascode line from a 3 / 10 diode with 240 um2 of decoupling
+       cascode line from a 3 / 10 diode
+   * - Filters, per ring
+     - rppd 0.5 / 3.6 on vbn and 0.5 / 19.4 on vcn; 120 um2 of decoupling on
+       vcnr
    * - Steering, per cell
      - MNI1 and MNI2 16 / 0.13; bridge MNBR 16 / 0.13; precharge MPP 2 / 0.13
    * - Sensing, per cell
@@ -451,48 +459,62 @@ about a tenth of the current of the same device in four fingers at a
 source-gate voltage of 0.5 V, so the finger count of the sensing PMOS must
 stay that of the sizing file.
 
-.. list-table:: Shared-current cell, second build, no mismatch
+A ring's handover steps its own copies of vbn and vcn. Without the filters,
+the two rings shared one vbn and one vcn, and each handover of one ring moved
+the line under the other ring's ramp. At 85 C the cascode has less headroom
+and the starving device sits below its saturation edge, where its gate-drain
+capacitance is about 2 pF, so vbn dipped by about 1.2 mV for 1.5 ns at every
+handover. The lag between the rings grows by one code width per stage, so
+the dip met the other ring's ramp at a different point at every tap, and the
+widths of a lap drifted by up to 9.9 ps (ss, 85 C) and followed the STOP
+delay (12 ps at ss, 85 C with STOP 1.2 ns later). With an rppd filter of its
+own on each line of each ring the drift went away, as the table shows. The
+9.9 ps are in ``tests/cases/shared_core_ngspice.toml`` at commit 28a0d9b,
+which holds the build without filters; the other figures of this paragraph
+came from study runs whose scripts were not kept.
+
+.. list-table:: Shared-current cell, second build with the ring filters, no mismatch
    :header-rows: 1
 
    * - Figure
      - Value
    * - tau_s, tau_f at tt, 27 C
-     - 3.374 ns, 3.304 ns (even laps); 3.342 ns, 3.270 ns (odd laps)
+     - 3.376 ns, 3.306 ns (even laps); 3.342 ns, 3.272 ns (odd laps)
    * - LSB, delta_even, delta_odd at tt, 27 C
-     - 70.54 ps, 69.92 ps, 71.15 ps
+     - 69.62 ps, 69.62 ps, 69.62 ps
    * - LSB over the nine corners and temperatures, before trim
-     - 43.96 ps (ff, 85 C) to 109.29 ps (ss, -20 C)
+     - 39.38 ps (ff, 85 C) to 109.12 ps (ss, -20 C)
    * - Largest abs(delta_even - delta_odd) over the nine points
-     - 4.38 ps (ss, 85 C)
+     - 0.30 ps (ss, -20 C)
    * - Supply current while converting
-     - 0.645 mA at tt, 27 C; 0.419 to 1.022 mA over the nine points
+     - 0.645 mA at tt, 27 C; 0.419 to 1.021 mA over the nine points
    * - Spread of the code widths over the taps of one lap, nine points
-     - 1.1 ps (ff, -20 C, even lap) to 9.9 ps (ss, 85 C, even lap); at most
-       3.0 ps at -20 C and 27 C
+     - at most 1.0 ps (ss, -20 C, even lap)
    * - Spread of the code widths over taps and STOP delays of 0 to 2.4 ns
        at tt, 27 C
-     - 7.11 ps (even laps), 7.20 ps (odd laps)
-   * - Largest step of a line across a handover (0.2 ns before to 0.5 ns
-       after a slow-ring tap edge)
-     - vbn 0.282 mV, vcn 0.965 mV, vbp 0.005 mV, db 22.7 and 25.0 mV
+     - 2.00 ps (even laps), 1.96 ps (odd laps)
+   * - Largest step of a line across a slow-ring handover (0.2 ns before to
+       0.5 ns after the tap edge)
+     - the slow ring's own vbnr 0.607 mV and vcnr 0.495 mV; the shared vbn
+       0.204 mV and vcn 0.116 mV; db 22.7 and 25.2 mV
 
 The resistor of the bias takes the specification's corner with the MOS
 (wcs with ss, bcs with ff). The first build's corner figures above were run
 with the typical resistor at every corner.
 
-Over 40 samples at tt, 27 C the edges spread from cell to cell by 6.63 and
-6.22 ps (slow ring, even and odd laps) and 6.41 and 6.11 ps (fast ring), so
-the widths spread by 9.22 and 8.72 ps from cell to cell. The LSB spread by
-6.49 ps over a mean of 71.00 ps, which the trim corrects. The worst sample
-had 0.46 LSB of DNL and 0.55 LSB of INL (seed 27 had the worst DNL), and no
-sample passed either limit. The second build therefore holds the budget as
-the first did, at 0.645 mA instead of 0.771 mA.
+Over 40 samples at tt, 27 C the edges spread from cell to cell by 6.68 and
+6.54 ps (slow ring, even and odd laps) and 5.94 and 6.25 ps (fast ring), so
+the widths spread by 8.94 and 9.05 ps from cell to cell. The LSB spread by
+6.10 ps over a mean of 68.31 ps, which the trim corrects. The worst sample
+had 0.39 LSB of DNL and 0.63 LSB of INL, and no sample passed either limit.
+The second build therefore holds the budget as the first did, at 0.645 mA
+instead of 0.771 mA.
 
-Within a lap the widths still drift at 85 C (tt, 85 C even lap: 57.4 to
-48.2 ps; ss, 85 C: 69.3 to 59.4 ps), and at 85 C delta_even and delta_odd
-part by about 4 ps. At -20 C and 27 C the widths of a lap lie within 3 ps.
-The handover steps of vbn and vcn are six and three times smaller than the
-first build's, but still over the 0.05 mV budget.
+A ring's own lines still step by about 0.5 mV at each of its handovers,
+against the 0.05 mV budget, but the step is the same at every handover of
+that ring, so it moves every cell of the ring alike. The shared lines, which
+reach the other ring, step by 0.20 and 0.12 mV in these runs, which also
+hold the fast ring's own handovers where they fall into the window.
 
 The tool's model
 ^^^^^^^^^^^^^^^^
@@ -501,7 +523,7 @@ The tool's model
 search wrote the load capacitor's length and the fast ring's width of the
 sizing file. Against the recorded ngspice runs it gives:
 
-.. list-table:: Tool against ngspice, second build
+.. list-table:: Tool against ngspice, second build with the ring filters
    :header-rows: 1
 
    * - Figure
@@ -509,28 +531,24 @@ sizing file. Against the recorded ngspice runs it gives:
      - ngspice
    * - tau_s at the nine points
      - 2.070 to 5.189 ns
-     - 2.058 to 5.257 ns, within 2 % of the tool at every point
-   * - LSB at tt, 27 C
-     - 70.00 ps
-     - 70.54 ps
-   * - LSB at -20 C and 27 C, six points
-     - 55.99 to 109.73 ps
-     - within 2 % of the tool at every point
-   * - LSB at 85 C, three points
-     - 40.52, 49.97, 59.81 ps
-     - 43.96, 54.41, 65.78 ps (7.8 to 9.1 % over the tool, where the widths
-       drift within the lap)
-   * - Supply current at tt, 27 C
-     - 0.642 mA
-     - 0.645 mA
+     - 2.059 to 5.258 ns, within 1.9 % of the tool at every point
+   * - LSB at the nine points
+     - 40.52 to 109.73 ps
+     - 39.38 to 109.12 ps, within 2.9 % of the tool at every point
+   * - Supply current at the nine points
+     - 0.424 to 0.972 mA
+     - 0.419 to 1.021 mA
    * - Sigma of an edge from cell to cell
      - 5.51, 5.28, 5.41, 5.18 ps
-     - 6.63, 6.22, 6.41, 6.11 ps
+     - 6.68, 6.54, 5.94, 6.25 ps
    * - Sigma of the LSB
      - 5.34 ps
-     - 6.49 ps
+     - 6.10 ps
+   * - Step of the slow ring's own vbnr and vcnr at a handover
+     - 0.42 and 0.49 mV
+     - 0.61 and 0.50 mV
 
-The tool's sigmas lie 15 to 18 % under the samples'. Its budget puts the
+The tool's sigmas lie 9 to 19 % under the samples'. Its budget puts the
 clock inverter after dn (3.5 ps an edge), the sensing PMOS (3.2 ps), the
 first inverter of the input (2.2 ps) and the switches (1.2 ps) first, and the
 cascode (3.0 ps) and the starving device (1.5 ps) first among the devices
@@ -538,16 +556,15 @@ that move the LSB.
 
 The figures of the second build come from::
 
-    python3 -m avelo_vernier.shared report --jobs 2
-    python3 study/delay_cell/shared_current.py --record tests/cases/shared_core_ngspice.toml --jobs 8
-    python3 study/delay_cell/shared_current.py --stop-delays 0,0.6,1.2,1.8,2.4 --jobs 4
-    python3 study/delay_cell/shared_current.py --steps
+    python3 -m avelo_vernier.shared size --jobs 2
+    python3 study/delay_cell/shared_current.py --record tests/cases/shared_core_ngspice.toml --jobs 7
+    python3 study/delay_cell/shared_current.py --stop-delays 0,0.6,1.2,1.8,2.4 --jobs 5
 
-``--record`` runs the nine points and the 40 samples (seeds 1 to 40, from the
-operating point at the full supply) and writes their figures for
-``tests/test_shared.py``. The first build's figures, its breakdown by device
-group and the commands behind them are in this page as it stood at commit
-da1a281.
+``--record`` runs the nine points, the 40 samples (seeds 1 to 40, from the
+operating point at the full supply) and the handover steps, and writes their
+figures for ``tests/test_shared.py``; it took 114.8 core-minutes. The first
+build's figures, its breakdown by device group and the commands behind them
+are in this page as it stood at commit da1a281.
 
 Outcome
 -------
@@ -558,15 +575,16 @@ shows why: a switched starving device kicks the shared lines at every edge,
 and 32 steered currents tie the sensing bound to the current row.
 
 The cell with one shared current per ring meets the budget in both its
-builds. The second build, with the sensing PMOS, is the cell that stays: 9.22
-and 8.72 ps per width from cell to cell over 40 samples, none beyond the
-limits, 0.645 mA and about 6700 um2 of gate. The tool models it within 2 % of
-ngspice on tau_s at every corner and temperature, sizes its load capacitor
-and its ring ratio, and gives its mismatch budget device by device. What it
+builds. The second build, with the sensing PMOS and the ring filters, is the
+cell that stays: 8.94 and 9.05 ps per width from cell to cell over 40
+samples, none beyond the limits, 0.645 mA and about 6700 um2 of gate, and
+widths flat within 1 ps over every lap at the nine points. The tool models it
+within 2 % of ngspice on tau_s and 3 % on the LSB at every corner and
+temperature, sizes its load capacitor and its ring ratio, and gives its
+mismatch budget device by device. What it
 still lacks is listed in the pending list: its schematic is written from the
 sizing file (``xschem/shared_core/``) but the signed-off core and its layout
-still carry the present cell, the handover steps of vbn and vcn (0.28 and
-0.97 mV) are over the 0.05 mV budget, the widths of a lap drift by up to
-9.9 ps at 85 C, the untrimmed LSB spans 44 to 109 ps (a ratio of 2.5) for a
-trim that is not built yet, and the tool's sigmas lie 15 to 18 % under the
-samples'.
+still carry the present cell, a ring's own lines step by about 0.5 mV at each
+of its handovers against the 0.05 mV budget, the untrimmed LSB spans 39 to
+109 ps (a ratio of 2.8) for a trim that is not built yet, and the tool's
+sigmas lie 9 to 19 % under the samples'.

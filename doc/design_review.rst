@@ -409,18 +409,23 @@ is marked "not reproducible from the repository".
        (``doc/delay_cell_study.rst``, section One shared current per ring).
        Its first build sensed sn with a long-channel inverter whose channel
        charge set the trip and took dn to -0.56 V; the second build senses
-       sn with a PMOS and a reset, and loads sn with an NMOS capacitor. The
-       tool models the second build (``avelo_vernier/shared.py``) and sizes
-       its load capacitor and ring ratio (``sizing/shared_core.toml``). 40
-       samples with ``--record`` gave 9.22 and 8.72 ps per width from cell
-       to cell, 6.49 ps of LSB spread and no sample beyond 0.5 LSB of DNL or
-       1 LSB of INL, at 0.645 mA; the tool gives 7.72 and 7.40 ps and
-       5.34 ps. The tool lies within 2 % of ngspice on tau_s at all nine
-       points, and ``tests/test_shared.py`` holds it to the recorded runs at
-       tt, 27 C (tau within 10 %, LSB 15 %, current 10 %, sigmas 25 %) and
-       catches ``tests/faults/shared_sigma.patch`` (every sigma twice too
-       large). Each handover steps vbn by 0.282 mV and vcn by 0.965 mV
-       against 0.05 mV, the widths spread by 7.11 and 7.20 ps over taps and
-       STOP delays of 0 to 2.4 ns at tt, 27 C, and by up to 9.9 ps within a
-       lap at 85 C. Not yet built: the core's schematic and layout with this
-       cell (build step 6).
+       sn with a PMOS and a reset, loads sn with an NMOS capacitor, and
+       gives each ring an rppd filter on vbn and vcn, without which the
+       rings disturbed each other through the shared lines (9.9 ps of drift
+       within a lap at ss, 85 C). The tool models the second build
+       (``avelo_vernier/shared.py``) and sizes its load capacitor and ring
+       ratio (``sizing/shared_core.toml``). 40 samples with ``--record``
+       gave 8.94 and 9.05 ps per width from cell to cell, 6.10 ps of LSB
+       spread and no sample beyond 0.5 LSB of DNL or 1 LSB of INL, at
+       0.645 mA; the tool gives 7.72 and 7.40 ps and 5.34 ps. The tool lies
+       within 2 % of ngspice on tau_s and 3 % on the LSB at all nine points,
+       and ``tests/test_shared.py`` holds it to the recorded runs at tt,
+       27 C (tau within 10 %, LSB 15 %, current 10 %, sigmas 25 %, a ring's
+       own handover step 40 %) and catches ``tests/faults/shared_sigma.patch``
+       (every sigma twice too large). Each handover steps the ring's own
+       lines by 0.61 mV (vbnr) and 0.50 mV (vcnr) against 0.05 mV, the same
+       at every handover of that ring; the widths of every lap lie within
+       1 ps at the nine points. Its schematic is written from the sizing
+       file (``xschem/shared_core/``). Not yet built: the core's layout
+       with this cell and its sign-off in place of the present one
+       (build step 6).

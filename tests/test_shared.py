@@ -240,11 +240,11 @@ def test_planted_double_sigma_misses_the_committed_row(tmp_path, model):
 
 def test_long_mos_capacitor_scales_with_its_gate_area(sizes):
     parts = shared.Parts(sizes)
-    long = parts("bias.cascode_cap_n")
+    long = parts("ring_logic.filter_cap_n")
     assert long.l > 10.0
     unit = shared.Device(parts.tables, long.model, {"w": 10.0, "l": 10.0, "nf": 1}, "tt", 27.0)
     expected = float(unit.shorted_capacitance(0.7)) * long.w * long.l / 100.0
-    assert shared.mos_capacitor(parts, "bias.cascode_cap_n", 0.7) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert shared.mos_capacitor(parts, "ring_logic.filter_cap_n", 0.7) == pytest.approx(expected, rel=1e-12, abs=0)
     # About 10 fF/um2 of gate in inversion
     assert 5e-15 * long.w * long.l < expected < 20e-15 * long.w * long.l
 
@@ -256,11 +256,27 @@ def test_kick_is_the_charge_of_the_steps_over_the_line(model):
         main = parts(f"{shared.SECTIONS[ring]}.starve_n")
         line = shared.Ring(parts, ring, point, model.vdd)
         ns = float(np.interp(0.5, line.levels, line.ns))
-        by_hand = float(main.capacitance("cgd", point["vbn"], ns)) * found[ring]["ns_step"] / lines["vbn"]
-        assert found[ring]["vbn"] == pytest.approx(by_hand, rel=0.05, abs=0)
-        assert found[ring]["tn_step"] != 0 and abs(found[ring]["vcn"]) > 0
-    # The line carries both rings' starving gates, some 2 * 1400 um2
-    assert 15e-12 < lines["vbn"] < 60e-12
+        charge = float(main.capacitance("cgd", point["vbn"], ns)) * found[ring]["ns_step"]
+        assert found[ring]["vbn"] == pytest.approx(charge / lines["own"][ring]["vbn"], rel=0.05, abs=0)
+        # The other ring sees the charge spread over the whole line
+        assert abs(found[ring]["vbn_other"]) < abs(found[ring]["vbn"])
+        assert found[ring]["tn_step"] != 0 and abs(found[ring]["vcn"]) > abs(found[ring]["vcn_other"]) > 0
+    # Each ring's side carries its starving gate, some 1400 um2
+    for ring in shared.RINGS:
+        assert 7e-12 < lines["own"][ring]["vbn"] < 30e-12
+    assert lines["whole"]["vbn"] > lines["own"]["s"]["vbn"] + lines["own"]["f"]["vbn"]
+
+
+def test_kick_on_a_rings_own_side_against_ngspice(model, record):
+    # The record's steps are taken across the slow ring's tap edges, so only the slow ring's own side is compared;
+    # the fast ring's side also holds the fast ring's own handovers whenever they fall into the window.
+    found, _ = shared.kicks(model.parts, model.point, model.vdd, model.edges)
+    measured_steps = record["handover"]
+    for name in ("vbn", "vcn"):
+        tool = abs(found["s"][name]) * 1e3
+        simulated = measured_steps[f"s_{name}r_mv"]
+        print(f"test_shared: step of {name}r at a slow-ring handover, tool {tool:.3f} mV, ngspice {simulated:.3f} mV")
+        assert tool == pytest.approx(simulated, rel=0.4, abs=0), name
 
 
 # Budget arithmetic and yield

@@ -270,7 +270,8 @@ def largest_step(times, wave, edges, window):
 
 def steps(sizes, window=(0.2e-9, 0.5e-9)):
     """Largest change of each bias line from just before to just after a tap edge of the slow ring."""
-    lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.db", "xcore.xring_f.db"]
+    lines = ["xcore.vbn", "xcore.vbp", "xcore.vcn", "xcore.xring_s.vbnr", "xcore.xring_s.vcnr", "xcore.xring_f.vbnr",
+             "xcore.xring_f.vcnr", "xcore.xring_s.db", "xcore.xring_f.db"]
     taps = [f"tap_s{index}" for index in range(8)]
     times, waves = inspect(lines + taps, sizes)
 

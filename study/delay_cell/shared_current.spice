@@ -20,7 +20,6 @@ XMNK vbp su vssa vssa sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 * cascode line
 XMP5 vcn vbp vdda vdda sg13_lv_pmos w=18u l=8u ng=4 m=1
 XMNC vcn vcn vssa vssa sg13_lv_nmos w=3u l=10u ng=1 m=1
-XMCN vssa vcn vssa vssa sg13_lv_nmos w=20u l=12u ng=2 m=1
 .ends
 
 .subckt vdl_ring_s launch enable tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbn vcn vdda vssa
@@ -33,13 +32,17 @@ XMNO1 n0i na vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+* the ring's own filters on vbn and vcn, so that its handovers do not reach the other ring
+XRB vbn vbnr vssa rppd w=0.5u l=3.6u m=1 b=0
+XRC vcn vcnr vssa rppd w=0.5u l=19.4u m=1 b=0
+XMCC vssa vcnr vssa vssa sg13_lv_nmos w=10u l=12u ng=1 m=1
 * shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbn vssa vssa sg13_lv_nmos w=140u l=10u ng=16 m=1
-XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
+XMNS ns vbnr vssa vssa sg13_lv_nmos w=140u l=10u ng=16 m=1
+XMNK tn vcnr ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 * bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-XMBL db vbn vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
+XMBL db vbnr vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
 XMCD vssa db vssa vssa sg13_lv_nmos w=20u l=12u ng=2 m=1
 xc0 n0i tap0 tn db enable vdda vssa vdl_cell
 xc1 tap0 tap1 tn db enable vdda vssa vdl_cell
@@ -61,13 +64,17 @@ XMNO1 n0i na vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+* the ring's own filters on vbn and vcn, so that its handovers do not reach the other ring
+XRB vbn vbnr vssa rppd w=0.5u l=3.6u m=1 b=0
+XRC vcn vcnr vssa rppd w=0.5u l=19.4u m=1 b=0
+XMCC vssa vcnr vssa vssa sg13_lv_nmos w=10u l=12u ng=1 m=1
 * shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbn vssa vssa sg13_lv_nmos w=143.66u l=10u ng=16 m=1
-XMNK tn vcn ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
+XMNS ns vbnr vssa vssa sg13_lv_nmos w=143.66u l=10u ng=16 m=1
+XMNK tn vcnr ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 * bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-XMBL db vbn vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
+XMBL db vbnr vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
 XMCD vssa db vssa vssa sg13_lv_nmos w=20u l=12u ng=2 m=1
 xc0 n0i tap0 tn db enable vdda vssa vdl_cell
 xc1 tap0 tap1 tn db enable vdda vssa vdl_cell

@@ -1,126 +1,138 @@
 # Written by python3 study/delay_cell/shared_current.py --record; do not edit by hand.
 # ngspice figures of the study netlist written from sizing/shared_core.toml.
 
-sizing_sha256 = "e8e8c3f411d843756f333480e560c447a38f806b71747e1fc372b9df4334869e"
+sizing_sha256 = "ff4094b1ee141cc7bb36e2fccdc58f13a950f01481e5afd6348398c9064ed043"
 
 [[point]]
 corner = "tt"
 temp = 27.0
-tau_s_even_ns = 3.3737
-tau_s_odd_ns = 3.3416
-tau_f_even_ns = 3.3038
-tau_f_odd_ns = 3.2704
-lsb_ps = 70.537
-delta_even_ps = 69.924
-delta_odd_ps = 71.151
-current_ma = 0.6452
+tau_s_even_ns = 3.3757
+tau_s_odd_ns = 3.3419
+tau_f_even_ns = 3.3061
+tau_f_odd_ns = 3.2722
+lsb_ps = 69.622
+delta_even_ps = 69.621
+delta_odd_ps = 69.622
+current_ma = 0.6449
 
 [[point]]
 corner = "tt"
 temp = -20.0
-tau_s_even_ns = 4.2652
-tau_s_odd_ns = 4.2318
-tau_f_even_ns = 4.1751
-tau_f_odd_ns = 4.1409
-lsb_ps = 90.528
-delta_even_ps = 90.113
-delta_odd_ps = 90.943
+tau_s_even_ns = 4.2666
+tau_s_odd_ns = 4.2323
+tau_f_even_ns = 4.1765
+tau_f_odd_ns = 4.1419
+lsb_ps = 90.213
+delta_even_ps = 90.100
+delta_odd_ps = 90.325
 current_ma = 0.5100
 
 [[point]]
 corner = "tt"
 temp = 85.0
-tau_s_even_ns = 2.5638
-tau_s_odd_ns = 2.5357
-tau_f_even_ns = 2.5115
-tau_f_odd_ns = 2.4792
-lsb_ps = 54.413
-delta_even_ps = 52.293
-delta_odd_ps = 56.532
-current_ma = 0.8405
+tau_s_even_ns = 2.5680
+tau_s_odd_ns = 2.5349
+tau_f_even_ns = 2.5183
+tau_f_odd_ns = 2.4852
+lsb_ps = 49.780
+delta_even_ps = 49.799
+delta_odd_ps = 49.761
+current_ma = 0.8399
 
 [[point]]
 corner = "ss"
 temp = 27.0
-tau_s_even_ns = 4.1353
-tau_s_odd_ns = 4.0992
-tau_f_even_ns = 4.0508
-tau_f_odd_ns = 4.0135
-lsb_ps = 85.122
-delta_even_ps = 84.487
-delta_odd_ps = 85.757
-current_ma = 0.5333
+tau_s_even_ns = 4.1373
+tau_s_odd_ns = 4.0996
+tau_f_even_ns = 4.0531
+tau_f_odd_ns = 4.0153
+lsb_ps = 84.226
+delta_even_ps = 84.175
+delta_odd_ps = 84.276
+current_ma = 0.5331
 
 [[point]]
 corner = "ss"
 temp = -20.0
-tau_s_even_ns = 5.2756
-tau_s_odd_ns = 5.2379
-tau_f_even_ns = 5.1667
-tau_f_odd_ns = 5.1283
-lsb_ps = 109.290
-delta_even_ps = 108.913
-delta_odd_ps = 109.667
-current_ma = 0.4188
+tau_s_even_ns = 5.2770
+tau_s_odd_ns = 5.2385
+tau_f_even_ns = 5.1680
+tau_f_odd_ns = 5.1292
+lsb_ps = 109.124
+delta_even_ps = 108.975
+delta_odd_ps = 109.272
+current_ma = 0.4187
 
 [[point]]
 corner = "ss"
 temp = 85.0
-tau_s_even_ns = 3.1354
-tau_s_odd_ns = 3.1027
-tau_f_even_ns = 3.0718
-tau_f_odd_ns = 3.0348
-lsb_ps = 65.784
-delta_even_ps = 63.595
-delta_odd_ps = 67.974
-current_ma = 0.7004
+tau_s_even_ns = 3.1403
+tau_s_odd_ns = 3.1023
+tau_f_even_ns = 3.0793
+tau_f_odd_ns = 3.0412
+lsb_ps = 61.084
+delta_even_ps = 61.056
+delta_odd_ps = 61.113
+current_ma = 0.7002
 
 [[point]]
 corner = "ff"
 temp = 27.0
-tau_s_even_ns = 2.7190
-tau_s_odd_ns = 2.6897
-tau_f_even_ns = 2.6625
-tau_f_odd_ns = 2.6320
-lsb_ps = 57.136
-delta_even_ps = 56.570
-delta_odd_ps = 57.701
-current_ma = 0.7883
+tau_s_even_ns = 2.7212
+tau_s_odd_ns = 2.6901
+tau_f_even_ns = 2.6648
+tau_f_odd_ns = 2.6338
+lsb_ps = 56.316
+delta_even_ps = 56.332
+delta_odd_ps = 56.299
+current_ma = 0.7881
 
 [[point]]
 corner = "ff"
 temp = -20.0
-tau_s_even_ns = 3.4139
-tau_s_odd_ns = 3.3836
-tau_f_even_ns = 3.3407
-tau_f_odd_ns = 3.3096
-lsb_ps = 73.597
-delta_even_ps = 73.189
-delta_odd_ps = 74.006
-current_ma = 0.6246
+tau_s_even_ns = 3.4153
+tau_s_odd_ns = 3.3840
+tau_f_even_ns = 3.3421
+tau_f_odd_ns = 3.3107
+lsb_ps = 73.233
+delta_even_ps = 73.159
+delta_odd_ps = 73.306
+current_ma = 0.6244
 
 [[point]]
 corner = "ff"
 temp = 85.0
-tau_s_even_ns = 2.0709
-tau_s_odd_ns = 2.0456
-tau_f_even_ns = 2.0289
-tau_f_odd_ns = 1.9997
-lsb_ps = 43.958
-delta_even_ps = 42.015
-delta_odd_ps = 45.901
-current_ma = 1.0220
+tau_s_even_ns = 2.0743
+tau_s_odd_ns = 2.0444
+tau_f_even_ns = 2.0348
+tau_f_odd_ns = 2.0051
+lsb_ps = 39.378
+delta_even_ps = 39.451
+delta_odd_ps = 39.305
+current_ma = 1.0212
+
+[handover]
+# largest step of a line from 0.2 ns before to 0.5 ns after a slow-ring tap edge, tt, 27 C
+vbn_mv = 0.2044
+vbp_mv = 0.0031
+vcn_mv = 0.1160
+s_vbnr_mv = 0.6065
+s_vcnr_mv = 0.4947
+f_vbnr_mv = 0.6011
+f_vcnr_mv = 1.5828
+s_db_mv = 22.7399
+f_db_mv = 25.1649
 
 [monte_carlo]
 samples = 40
-sigma_edge_s_even_ps = 6.631
-sigma_edge_s_odd_ps = 6.219
-sigma_edge_f_even_ps = 6.410
-sigma_edge_f_odd_ps = 6.108
-sigma_width_even_ps = 10.840
-sigma_width_odd_ps = 10.608
-sigma_lsb_ps = 6.490
-lsb_ps = 71.004
-worst_dnl_lsb = 0.458
-worst_inl_lsb = 0.549
+sigma_edge_s_even_ps = 6.680
+sigma_edge_s_odd_ps = 6.536
+sigma_edge_f_even_ps = 5.939
+sigma_edge_f_odd_ps = 6.254
+sigma_width_even_ps = 10.170
+sigma_width_odd_ps = 10.527
+sigma_lsb_ps = 6.099
+lsb_ps = 68.311
+worst_dnl_lsb = 0.386
+worst_inl_lsb = 0.626
 failing = 0

@@ -279,17 +279,22 @@ chosen by hand in the study.
 `make schematics-shared` (`python3 -m avelo_vernier.schematic --core shared`)
 writes the core's xschem schematics and symbols from the sizing file to
 `xschem/shared_core/`. `tests/test_shared.py` netlists them with xschem and
-requires every device, net and size to equal those of the study netlist (615
+requires every device, net and size to equal those of the study netlist (620
 devices). The layout of this core is not drawn yet.
 
-The budget file ends with the step of vbn and vcn at one handover. The tool
+Each ring takes vbn and vcn through an rppd filter of its own (vbnr and
+vcnr), so that its handovers reach the other ring only through both filters.
+The budget file ends with the step of each line at one handover. The tool
 takes the change of tn between the end of one cell's ramp and the start of the
-next (about 62 mV) and the change of ns that follows, and gives 0.19 and
-0.21 mV on vbn (slow and fast ring) and 0.23 mV on vcn, against 0.05 mV.
-`--steps` of the study gave 0.282 mV on vbn and 0.965 mV on vcn. In ngspice
-tn also dips to about 0.35 V in the gap between dnb cutting sn off and dn2
-opening the bridge, which the model leaves out, so its vcn step is about four
-times too small.
+next (about 62 mV) and the change of ns that follows. On a ring's own side
+this gives 0.42 to 0.46 mV on vbnr and 0.49 to 0.51 mV on vcnr, the same at
+every handover of that ring. The other ring's side takes the share that
+spreads over the whole line, and within one of its stages only
+1 - exp(-stage / RC) of that: 0.023 mV on vbn and 0.046 mV on vcn, against
+0.05 mV. `--record` measured 0.61 and 0.50 mV on the slow ring's vbnr and
+vcnr across its handovers, and 0.20 and 0.12 mV on the shared vbn and vcn.
+The model leaves out the dip of tn in the gap between dnb cutting sn off and
+dn2 opening the bridge.
 
 `python3 study/delay_cell/shared_current.py` writes the study netlist of the
 core from `shared_current.template` and the sizing file, and runs it at
@@ -302,20 +307,21 @@ which `tests/test_shared.py` compares with the tool:
 
 | figure at tt, 27 C | tool | ngspice | bound |
 |---|---|---|---|
-| tau_s | 3.299 ns | 3.358 ns | 10 % |
-| tau_f | 3.229 ns | 3.287 ns | 10 % |
-| LSB | 70.00 ps | 70.54 ps | 15 % |
-| delta_even, delta_odd | 70.15, 69.85 ps | 69.92, 71.15 ps | 15 % |
+| tau_s | 3.299 ns | 3.359 ns | 10 % |
+| tau_f | 3.229 ns | 3.289 ns | 10 % |
+| LSB | 70.00 ps | 69.62 ps | 15 % |
+| delta_even, delta_odd | 70.15, 69.85 ps | 69.62, 69.62 ps | 15 % |
 | supply current | 0.642 mA | 0.645 mA | 10 % |
-| sigma of an edge from cell to cell, slow ring, even and odd laps | 5.51, 5.28 ps | 6.63, 6.22 ps (40 samples) | 25 % |
-| sigma of an edge from cell to cell, fast ring, even and odd laps | 5.41, 5.18 ps | 6.41, 6.11 ps | 25 % |
-| sigma of the LSB | 5.34 ps | 6.49 ps | 25 % |
+| sigma of an edge from cell to cell, slow ring, even and odd laps | 5.51, 5.28 ps | 6.68, 6.54 ps (40 samples) | 25 % |
+| sigma of an edge from cell to cell, fast ring, even and odd laps | 5.41, 5.18 ps | 5.94, 6.25 ps | 25 % |
+| sigma of the LSB | 5.34 ps | 6.10 ps | 25 % |
+| step of the slow ring's own vbnr and vcnr at its handover | 0.42, 0.49 mV | 0.61, 0.50 mV | 40 % |
 
 The test also runs an inverter pair in ngspice against the model's stages
 (`tests/cases/shared_inverter.cir`, within 15 %), works one row of the
 committed budget out again, and applies `tests/faults/shared_sigma.patch`
 (every sigma twice too large) to a copy of the module, whose row must then
-miss the committed one. The tool's edge sigmas lie 15 to 18 % under the
+miss the committed one. The tool's edge sigmas lie 9 to 19 % under the
 samples'; the cause is not found yet.
 
 ## The race model and the counter
@@ -446,8 +452,8 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 | `make check-mismatch JOBS=4`, 40 samples | 10.1 core-minutes, 160 s wall | commit 6dc8b89 with an empty cache, on an 8-core machine shared with other simulations |
 | `make check-model`, all 50 ngspice runs | 10.6 core-minutes, 162 s wall with 4 jobs | `make check-model JOBS=4` with an empty cache at commit 3051959, on an 8-core machine shared with other simulations |
 | the search of `python3 -m avelo_vernier.shared size` (`shared.search`, run alone) | 159 s wall, one core | the search that wrote the committed `sizing/shared_core.toml`, on an 8-core machine shared with other simulations |
-| `python3 -m avelo_vernier.shared report --jobs 2` | 11.1 min wall, 19.1 core-minutes | the run that wrote the committed tables, on an 8-core machine shared with a 7-job Monte Carlo run |
-| `python3 study/delay_cell/shared_current.py --record ... --jobs 8` | 3.8 min wall with the 40 samples cached | the run that wrote `tests/cases/shared_core_ngspice.toml`; an earlier run that simulated the 40 samples took 17.8 min wall with 7 jobs |
+| `python3 -m avelo_vernier.shared size --jobs 2` | 13.0 min wall, 22.0 core-minutes, with the search settled at its start | the run that wrote the committed sizing file and tables, on an 8-core machine shared with a 7-job Monte Carlo run |
+| `python3 study/delay_cell/shared_current.py --record ... --jobs 7` | 21.9 min wall, 114.8 core-minutes | the run that wrote `tests/cases/shared_core_ngspice.toml`, all nine points and 40 samples simulated |
 | `make all unit check-model check-mismatch` | 30.7 core-minutes, 10.4 minutes wall with 8 jobs | the set-up of the timing report (commit 96988fd), with an empty cache |
 | conversion bench, one corner on the extracted core | 3.7 core-minutes on average | the nine runs of the signoff run in `doc/timing.rst` (commit 96988fd) |
 | mismatch bench, one sample on the extracted core | 2.1 core-minutes on average | the 40 samples of the same run |

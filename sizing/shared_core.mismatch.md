@@ -53,9 +53,9 @@ Every edge of a ring moved by one of the ring's own devices (ps, one sigma).
 
 Step of each bias line at one handover, from the change of tn and ns between the end of one cell's ramp and the start of the next.
 
-| bias line | capacitance pF | step at a handover, slow ring mV | fast ring mV | limit mV | capacitance for the limit pF |
-|---|---|---|---|---|---|
-| vbn | 32.38 | -0.1860 | -0.2079 | 0.05 | 134.6 |
-| vcn | 3.29 | -0.2268 | -0.2336 | 0.05 | 15.4 |
+| bias line | own side of each ring pF | whole line pF | filter RC ns | step on its own side, slow and fast ring mV | step reaching the other ring within one stage mV | limit mV |
+|---|---|---|---|---|---|---|
+| vbn | 14.21, 14.61 | 32.38 | 28.8 | -0.4238, -0.4607 | 0.0233 | 0.05 |
+| vcn | 1.52, 1.52 | 3.29 | 15.2 | -0.4923, -0.5071 | 0.0460 | 0.05 |
 
 Steps at a handover: slow ring tn -62.1 mV and ns -2.84 mV, fast ring tn -63.5 mV and ns -2.92 mV.
