@@ -49,8 +49,9 @@ def load(path=DEFAULT):
 class Parts:
     """The devices of one sizing at one corner and temperature, each built once.
 
-    offsets maps a sizing key to (threshold shift in V, current gain) of a
-    mismatched device; a ring-level key may carry the ring, as slow.starve_n.
+    offsets maps a device to (threshold shift in V, current gain) of its
+    mismatch. A device is named by its sizing key, and by key@role where one
+    entry sizes several devices of the cell (cell.inv_n@axb).
     """
 
     def __init__(self, sizes, corner="tt", temp=27.0, tables=None, offsets=None):
@@ -60,17 +61,18 @@ class Parts:
         self.offsets = dict(offsets or {})
         self._built = {}
 
-    def __call__(self, key):
-        if key not in self._built:
+    def __call__(self, key, role=None):
+        device = f"{key}@{role}" if role else key
+        if device not in self._built:
             section, name = key.split(".")
             try:
                 size = self.sizes[section][name]
             except KeyError:
                 raise ModelError(f"the sizing has no {key}") from None
             model = PMOS if name.endswith("_p") or name == "startup_pull" else NMOS
-            shift, gain = self.offsets.get(key, (0.0, 1.0))
-            self._built[key] = Device(self.tables, model, size, self.corner, self.temp, shift, gain)
-        return self._built[key]
+            shift, gain = self.offsets.get(device, (0.0, 1.0))
+            self._built[device] = Device(self.tables, model, size, self.corner, self.temp, shift, gain)
+        return self._built[device]
 
     def mismatched(self, key, shift, gain):
         """A copy with one more device mismatched, sharing every other device."""
@@ -156,9 +158,9 @@ def settle(drive, load, rising, start, vdd):
     return Ramp(middle, (end - first) / 0.6, rising, vdd)
 
 
-def inverter(parts, n_key, p_key, source, load, vdd):
+def inverter(parts, n_key, p_key, source, load, vdd, role=None):
     """Output of an inverter driven by the ramp source."""
-    nmos, pmos = parts(n_key), parts(p_key)
+    nmos, pmos = parts(n_key, role), parts(p_key, role)
 
     def drive(time, out):
         gate = source(time)
@@ -183,15 +185,20 @@ def series_pmos(upper, upper_gate, lower, lower_gate, bottom, vdd):
     return series_nmos(upper, vdd - upper_gate, lower, vdd - np.asarray(lower_gate), vdd - np.asarray(bottom), 0.0)
 
 
-def stack(kind, upper, upper_gate, lower, vdd, points=49):
-    """A stack whose upper device is held on, tabled against the lower gate and the output."""
+def stack(kind, rail, output, vdd, held="rail", points=49):
+    """A two-device stack from its rail to the output, tabled against the switching gate and the output.
+
+    The device named by held ("rail" or "output") has its gate on; the other one switches.
+    """
     gates = np.linspace(0.0, vdd, points)
     outs = np.linspace(-0.1, vdd + 0.1, points)
     gate, out = np.meshgrid(gates, outs, indexing="ij")
+    on = vdd if kind == "n" else 0.0
+    rail_gate, output_gate = (on, gate) if held == "rail" else (gate, on)
     if kind == "n":
-        values = series_nmos(upper, upper_gate, lower, gate, out)
+        values = series_nmos(output, output_gate, rail, rail_gate, out)
     else:
-        values = series_pmos(upper, upper_gate, lower, gate, out, vdd)
+        values = series_pmos(rail, rail_gate, output, output_gate, out, vdd)
     return Uniform2(gates, outs, values)
 
 
@@ -223,29 +230,30 @@ class Loads:
 
 def front(parts, loads, polarity, vdd, source):
     """From the input edge to act rising: the ramps of inb (even laps), ax, axb and act."""
-    xor_n, xor_p, copy_p = parts("cell.xor_n"), parts("cell.xor_p"), parts("cell.inv_p")
     ramps = {"in": source}
     if polarity == EVEN:
         # in rises; inb falls and opens the PMOS pass from tapc, which sits high
-        inb = inverter(parts, "cell.inv_n", "cell.inv_p", source, loads.inb, vdd)
+        inb = inverter(parts, "cell.inv_n", "cell.inv_p", source, loads.inb, vdd, "inb")
         ramps["inb"] = inb
-        passing = stack("p", copy_p, 0.0, xor_p, vdd)
+        passing = stack("p", parts("cell.inv_p", "tapc"), parts("cell.xor_p", "inb"), vdd)
+        assisting, opposing = parts("cell.xor_n", "in"), parts("cell.xor_n", "inb")
 
         def drive(time, out):
             up = passing(float(inb(time)), out)
-            assist = nmos_current(xor_n, source(time), vdd, out)
-            return up + assist - nmos_current(xor_n, inb(time), out, 0.0)
+            assist = nmos_current(assisting, source(time), vdd, out)
+            return up + assist - nmos_current(opposing, inb(time), out, 0.0)
         start = min(source.begin, inb.begin)
     else:
         # in falls and opens the PMOS pass from tapd, which sits high
-        passing = stack("p", copy_p, 0.0, xor_p, vdd)
+        passing = stack("p", parts("cell.inv_p", "tapd"), parts("cell.xor_p", "in"), vdd)
+        opposing = parts("cell.xor_n", "in")
 
         def drive(time, out):
             up = passing(float(source(time)), out)
-            return up - nmos_current(xor_n, source(time), out, 0.0)
+            return up - nmos_current(opposing, source(time), out, 0.0)
         start = source.begin
     ramps["ax"] = settle(drive, loads.ax, True, start, vdd)
-    ramps["axb"] = inverter(parts, "cell.inv_n", "cell.inv_p", ramps["ax"], loads.axb, vdd)
+    ramps["axb"] = inverter(parts, "cell.inv_n", "cell.inv_p", ramps["ax"], loads.axb, vdd, "axb")
     ramps["act"] = inverter(parts, "cell.act_n", "cell.act_p", ramps["axb"], loads.act, vdd)
     return ramps
 
@@ -253,14 +261,13 @@ def front(parts, loads, polarity, vdd, source):
 def back(parts, loads, polarity, vdd, dn):
     """From dn rising to the tap: the ramps of dnb, dn2, tapb and the tap."""
     ramps = {"dn": dn}
-    ramps["dnb"] = inverter(parts, "cell.clock_n", "cell.clock_p", dn, loads.dnb, vdd)
-    ramps["dn2"] = inverter(parts, "cell.clock_n", "cell.clock_p", ramps["dnb"], loads.dn2, vdd)
-    latch_n, latch_p = parts("cell.latch_n"), parts("cell.latch_p")
-    keeper_n, keeper_p = parts("cell.keeper_n"), parts("cell.keeper_p")
+    ramps["dnb"] = inverter(parts, "cell.clock_n", "cell.clock_p", dn, loads.dnb, vdd, "dnb")
+    ramps["dn2"] = inverter(parts, "cell.clock_n", "cell.clock_p", ramps["dnb"], loads.dn2, vdd, "dn2")
     if polarity == EVEN:
         # in is high; dn2 opens the NMOS pair while the keeper's PMOS pair lets go
         dn2 = ramps["dn2"]
-        pulling, holding = stack("n", latch_n, vdd, latch_n, vdd), stack("p", keeper_p, 0.0, keeper_p, vdd)
+        pulling = stack("n", parts("cell.latch_n", "dn2"), parts("cell.latch_n", "in"), vdd, held="output")
+        holding = stack("p", parts("cell.keeper_p", "dn2"), parts("cell.keeper_p", "tap"), vdd, held="output")
 
         def drive(time, out):
             gate = float(dn2(time))
@@ -269,7 +276,8 @@ def back(parts, loads, polarity, vdd, dn):
     else:
         # in is low; dnb opens the PMOS pair while the keeper's NMOS pair lets go
         dnb = ramps["dnb"]
-        pulling, holding = stack("p", latch_p, 0.0, latch_p, vdd), stack("n", keeper_n, vdd, keeper_n, vdd)
+        pulling = stack("p", parts("cell.latch_p", "dnb"), parts("cell.latch_p", "in"), vdd, held="output")
+        holding = stack("n", parts("cell.keeper_n", "dnb"), parts("cell.keeper_n", "tap"), vdd, held="output")
 
         def drive(time, out):
             gate = float(dnb(time))
@@ -371,7 +379,7 @@ class Node:
 
 def idle_level(parts, node, vdd, start, idle):
     """Level of a after idle seconds, charged through the switch from sn at vdd."""
-    switch = parts("cell.switch_n")
+    switch = parts("cell.switch_n", "sn")
 
     def derivative(_, state):
         return [float(nmos_current(switch, vdd, vdd, state[0])) / node.a]
@@ -385,10 +393,11 @@ def ramp(parts, ring, node, vdd, a_start, tn_start, handover, bridged):
     Returns the trip time and dn's edge. tn is fed from the bridge of the
     cell before until handover seconds after act has risen.
     """
-    switch, sense = parts("cell.switch_n"), parts("cell.sense_p")
+    sense = parts("cell.sense_p")
     levels = np.linspace(-0.3, vdd + 0.25, 111)
     high, low = np.meshgrid(levels, levels, indexing="ij")
-    upper = Uniform2(levels, levels, nmos_current(switch, vdd, high, low))
+    upper = Uniform2(levels, levels, nmos_current(parts("cell.switch_n", "sn"), vdd, high, low))
+    lower = Uniform2(levels, levels, nmos_current(parts("cell.switch_n", "act"), vdd, high, low))
     outs = np.linspace(-0.6, vdd + 0.1, 71)
     sn_grid, dn_grid = np.meshgrid(levels, outs, indexing="ij")
     sensing = Uniform2(levels, outs, pmos_current(sense, sn_grid, np.minimum(dn_grid, vdd), vdd, vdd))
@@ -398,7 +407,7 @@ def ramp(parts, ring, node, vdd, a_start, tn_start, handover, bridged):
     def derivative(time, state):
         sn, a, tn, dn = state
         through = upper(sn, a)
-        opened = upper(a, tn)
+        opened = lower(a, tn)
         fed = bridged(tn) * float(np.clip((handover - time) / 20e-12 + 0.5, 0.0, 1.0))
         into_sn = -through
         into_dn = sensing(sn, dn)
@@ -457,7 +466,7 @@ def edge(parts, ring, point, vdd, polarity, cells=8, tau=None, reader=0.0):
         act = ramps["act"]
 
         # The cell before hands its current over one copy-inverter delay after this act has risen
-        copy = inverter(parts, "cell.inv_n", "cell.inv_p", Ramp(0.0, transition, True, vdd), loads.tapc, vdd)
+        copy = inverter(parts, "cell.inv_n", "cell.inv_p", Ramp(0.0, transition, True, vdd), loads.tapc, vdd, "tapc")
         handover = copy.crossing
         flowing = float(line.current(0.5))
         db = line.bridge_level(0.0)
@@ -589,6 +598,13 @@ def kick_text(found, lines):
 RINGS = ("s", "f")
 POLARITIES = (EVEN, ODD)
 CELL_KEYS = tuple(f"cell.{name}" for name in MOS_KEYS["cell"])
+# Entries that size several devices of a cell, each device named by the signal on its gate
+ROLES = {"xor_n": ("in", "inb"), "xor_p": ("inb", "in"), "inv_n": ("inb", "axb", "tapc", "tapd"),
+         "inv_p": ("inb", "axb", "tapc", "tapd"), "switch_n": ("sn", "act"), "clock_n": ("dnb", "dn2"),
+         "clock_p": ("dnb", "dn2"), "latch_n": ("in", "dn2"), "latch_p": ("in", "dnb"), "keeper_n": ("tap", "dnb"),
+         "keeper_p": ("tap", "dn2")}
+CELL_DEVICES = tuple(f"{key}@{role}" if key.split(".")[1] in ROLES else key
+                     for key in CELL_KEYS for role in ROLES.get(key.split(".")[1], (None,)))
 # Devices of which each ring has its own, so that they move every edge of that ring alike
 RING_KEYS = ("starve_n", "ring_logic.cascode_n", "ring_logic.dump_n", "ring_logic.bridge_p", "ring_logic.bleed_n")
 BIAS_KEYS = ("bias.diode_n", "bias.mult_n", "bias.mirror_p", "bias.out_p", "bias.cascode_p", "bias.cascode_diode_n")
@@ -602,7 +618,7 @@ def ring_key(key, ring):
 
 def device_sigmas(parts, key):
     """One device's sigma of threshold in V and of the current factor, from the tables' pair coefficients."""
-    device = parts(key)
+    device = parts(key.split("@")[0])
     record = parts.tables.mismatch(device.model)
     root = math.sqrt(2 * device.w * device.l)
     return record["a_vt_mv_um"] * 1e-3 / root, record["a_beta_pct_um"] * 1e-2 / root
@@ -666,7 +682,7 @@ def _worker_task(task):
 
 
 def tasks():
-    found = [("cell", key, ring, polarity) for key in CELL_KEYS for ring in RINGS for polarity in POLARITIES]
+    found = [("cell", key, ring, polarity) for key in CELL_DEVICES for ring in RINGS for polarity in POLARITIES]
     found += [("ring", key, ring, polarity) for key in RING_KEYS for ring in RINGS for polarity in POLARITIES]
     found += [("bias", key, None, polarity) for key in BIAS_KEYS for polarity in POLARITIES]
     return found
@@ -869,9 +885,10 @@ def budget_text(terms, combined, share, source):
     lines = ["# Mismatch of the shared-current core", "",
              f"Generated by python3 -m avelo_vernier.shared from {source}; do not edit by hand.", "",
              "Edge spread by device of the cell at tt, 27 C (ps, one sigma). Even laps take the tap from low to "
-             "high.", "",
+             "high. Where one entry of the sizing file sizes several devices, each is named by the signal on its "
+             "gate (@tapc, the tap's first late copy; @tapd, the second).", "",
              "| device | slow, even | slow, odd | fast, even | fast, odd |", "|---|---|---|---|---|"]
-    for key in CELL_KEYS:
+    for key in CELL_DEVICES:
         values = [terms["cell"][(key, ring, polarity)] for ring in RINGS for polarity in POLARITIES]
         lines.append(f"| {key} | " + " | ".join(ps(value) for value in values) + " |")
     edge_sigma = combined["sigma_edge"]

@@ -530,16 +530,16 @@ sizing file. Against the recorded ngspice runs it gives:
      - Tool
      - ngspice
    * - tau_s at the nine points
-     - 2.070 to 5.189 ns
-     - 2.059 to 5.258 ns, within 1.9 % of the tool at every point
+     - 2.073 to 5.193 ns
+     - 2.059 to 5.258 ns, within 1.7 % of the tool at every point
    * - LSB at the nine points
-     - 40.52 to 109.73 ps
-     - 39.38 to 109.12 ps, within 2.9 % of the tool at every point
+     - 40.55 to 109.79 ps
+     - 39.38 to 109.12 ps, within 3.0 % of the tool at every point
    * - Supply current at the nine points
      - 0.424 to 0.972 mA
      - 0.419 to 1.021 mA
    * - Sigma of an edge from cell to cell
-     - 5.51, 5.28, 5.41, 5.18 ps
+     - 5.44, 5.36, 5.33, 5.26 ps
      - 6.68, 6.54, 5.94, 6.25 ps
    * - Sigma of the LSB
      - 5.34 ps
@@ -548,11 +548,12 @@ sizing file. Against the recorded ngspice runs it gives:
      - 0.42 and 0.49 mV
      - 0.61 and 0.50 mV
 
-The tool's sigmas lie 9 to 19 % under the samples'. Its budget puts the
-clock inverter after dn (3.5 ps an edge), the sensing PMOS (3.2 ps), the
-first inverter of the input (2.2 ps) and the switches (1.2 ps) first, and the
-cascode (3.0 ps) and the starving device (1.5 ps) first among the devices
-that move the LSB.
+The tool's sigmas lie 10 to 19 % under the samples'. The budget moves every
+device of the cell on its own and puts the NMOS of the inverter that drives
+dnb first (3.6 ps an edge), then the sensing PMOS (3.2 ps), the NMOS of the
+inverter that drives axb (1.9 ps) and the two switches (0.9 and 0.7 ps), and
+the cascode (3.0 ps) and the starving device (1.5 ps) first among the
+devices that move the LSB.
 
 The figures of the second build come from::
 
@@ -587,4 +588,4 @@ sizing file (``xschem/shared_core/``) but the signed-off core and its layout
 still carry the present cell, a ring's own lines step by about 0.5 mV at each
 of its handovers against the 0.05 mV budget, the untrimmed LSB spans 39 to
 109 ps (a ratio of 2.8) for a trim that is not built yet, and the tool's
-sigmas lie 9 to 19 % under the samples'.
+sigmas lie 10 to 19 % under the samples'.

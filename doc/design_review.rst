@@ -417,7 +417,7 @@ is marked "not reproducible from the repository".
        ratio (``sizing/shared_core.toml``). 40 samples with ``--record``
        gave 8.94 and 9.05 ps per width from cell to cell, 6.10 ps of LSB
        spread and no sample beyond 0.5 LSB of DNL or 1 LSB of INL, at
-       0.645 mA; the tool gives 7.72 and 7.40 ps and 5.34 ps. The tool lies
+       0.645 mA; the tool gives 7.62 and 7.51 ps and 5.34 ps. The tool lies
        within 2 % of ngspice on tau_s and 3 % on the LSB at all nine points,
        and ``tests/test_shared.py`` holds it to the recorded runs at tt,
        27 C (tau within 10 %, LSB 15 %, current 10 %, sigmas 25 %, a ring's

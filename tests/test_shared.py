@@ -92,11 +92,31 @@ def test_switch_current_changes_sign_with_its_terminals(sizes):
 def test_stack_table_follows_the_series_solution_and_passes_less_than_one_device(sizes):
     parts = shared.Parts(sizes)
     latch = parts("cell.latch_n")
-    table = shared.stack("n", latch, VDD, latch, VDD)
-    direct = float(shared.series_nmos(latch, VDD, latch, 0.9, 0.6))
-    assert table(0.9, 0.6) == pytest.approx(direct, rel=0.01, abs=0)
+    # The switching gate at 0.9 V, on the device at the output and then on the one at the rail
+    at_output = shared.stack("n", latch, latch, VDD, held="rail")
+    at_rail = shared.stack("n", latch, latch, VDD, held="output")
+    direct = float(shared.series_nmos(latch, 0.9, latch, VDD, 0.6))
+    assert at_output(0.9, 0.6) == pytest.approx(direct, rel=0.01, abs=0)
+    assert at_rail(0.9, 0.6) == pytest.approx(float(shared.series_nmos(latch, VDD, latch, 0.9, 0.6)), rel=0.01, abs=0)
+    # The device at the output has its source lifted, so the stack passes more with the rail device switching
+    assert at_rail(0.9, 0.6) > at_output(0.9, 0.6)
     alone = float(shared.nmos_current(latch, 0.9, 0.6, 0.0))
     assert 0.3 * alone < direct < alone
+
+
+def test_budget_moves_every_device_of_the_cell_on_its_own(sizes):
+    from collections import Counter
+    from avelo_vernier import circuit
+    drawn = Counter(device.key for device in circuit.shared_cell(sizes).devices)
+    listed = Counter(name.split("@")[0] for name in shared.CELL_DEVICES)
+    assert listed == drawn
+    assert len(set(shared.CELL_DEVICES)) == len(shared.CELL_DEVICES) == 36
+
+
+def test_a_role_moves_only_its_own_device(sizes):
+    parts = shared.Parts(sizes).mismatched("cell.inv_n@axb", 0.01, 1.0)
+    assert parts("cell.inv_n", "axb").shift == 0.01
+    assert parts("cell.inv_n", "inb").shift == 0.0 and parts("cell.inv_n").shift == 0.0
 
 
 def test_ramp_crosses_half_the_supply_at_its_crossing_and_holds_the_rails():
@@ -285,7 +305,7 @@ def terms_by_hand():
     cell = {}
     for ring in shared.RINGS:
         for polarity in shared.POLARITIES:
-            for key in shared.CELL_KEYS:
+            for key in shared.CELL_DEVICES:
                 cell[(key, ring, polarity)] = 0.0
             cell[("cell.sense_p", ring, polarity)] = 3e-12
             cell[("cell.clock_n", ring, polarity)] = 4e-12

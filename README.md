@@ -264,9 +264,10 @@ cell from the device tables, stage by stage:
 
 The mismatch budget moves each device of a cell by 5 mV of threshold and by
 2 % of current factor either way and takes central differences of the edge,
-as the present cell's budget does. Each ring's own devices (starving device,
-cascode, bridge diode and bleed, dump) move every edge of that ring and so
-only the LSB.
+as the present cell's budget does. Where one entry of the sizing file sizes
+several devices of the cell, each device is moved on its own. Each ring's own
+devices (starving device, cascode, bridge diode and bleed, dump) move every
+edge of that ring and so only the LSB.
 
 `make size-shared` (`python3 -m avelo_vernier.shared size`) searches the load
 capacitor's length for tau_s = 3.3 ns and then the fast ring's starving width
@@ -307,13 +308,13 @@ which `tests/test_shared.py` compares with the tool:
 
 | figure at tt, 27 C | tool | ngspice | bound |
 |---|---|---|---|
-| tau_s | 3.299 ns | 3.359 ns | 10 % |
-| tau_f | 3.229 ns | 3.289 ns | 10 % |
-| LSB | 70.00 ps | 69.62 ps | 15 % |
-| delta_even, delta_odd | 70.15, 69.85 ps | 69.62, 69.62 ps | 15 % |
+| tau_s | 3.303 ns | 3.359 ns | 10 % |
+| tau_f | 3.233 ns | 3.289 ns | 10 % |
+| LSB | 70.05 ps | 69.62 ps | 15 % |
+| delta_even, delta_odd | 70.15, 69.95 ps | 69.62, 69.62 ps | 15 % |
 | supply current | 0.642 mA | 0.645 mA | 10 % |
-| sigma of an edge from cell to cell, slow ring, even and odd laps | 5.51, 5.28 ps | 6.68, 6.54 ps (40 samples) | 25 % |
-| sigma of an edge from cell to cell, fast ring, even and odd laps | 5.41, 5.18 ps | 5.94, 6.25 ps | 25 % |
+| sigma of an edge from cell to cell, slow ring, even and odd laps | 5.44, 5.36 ps | 6.68, 6.54 ps (40 samples) | 25 % |
+| sigma of an edge from cell to cell, fast ring, even and odd laps | 5.33, 5.26 ps | 5.94, 6.25 ps | 25 % |
 | sigma of the LSB | 5.34 ps | 6.10 ps | 25 % |
 | step of the slow ring's own vbnr and vcnr at its handover | 0.42, 0.49 mV | 0.61, 0.50 mV | 40 % |
 
@@ -321,7 +322,7 @@ The test also runs an inverter pair in ngspice against the model's stages
 (`tests/cases/shared_inverter.cir`, within 15 %), works one row of the
 committed budget out again, and applies `tests/faults/shared_sigma.patch`
 (every sigma twice too large) to a copy of the module, whose row must then
-miss the committed one. The tool's edge sigmas lie 9 to 19 % under the
+miss the committed one. The tool's edge sigmas lie 10 to 19 % under the
 samples'; the cause is not found yet.
 
 ## The race model and the counter
