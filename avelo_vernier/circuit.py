@@ -171,15 +171,21 @@ def shared_ring_ports(cells):
     return ["launch", "enable"] + [f"tap{i}" for i in range(cells)] + ["vbn", "vcn", "vdda", "vssa"]
 
 
-def shared_cell(sizes):
-    """One cell of either ring; the rings differ only in their starving device."""
-    cell = sizes["cell"]
+def _makers(sizes, section):
+    """NMOS and PMOS builders that take their sizes from one section of the sizing."""
+    entries = sizes[section]
 
     def n(name, d, g, s, key):
-        return _n(name, d, g, s, cell[key], f"cell.{key}")
+        return _n(name, d, g, s, entries[key], f"{section}.{key}")
 
     def p(name, d, g, s, key):
-        return _p(name, d, g, s, cell[key], f"cell.{key}")
+        return _p(name, d, g, s, entries[key], f"{section}.{key}")
+    return n, p
+
+
+def shared_cell(sizes):
+    """One cell of either ring; the rings differ only in their starving device."""
+    n, p = _makers(sizes, "cell")
     sub = Subckt(SHARED_CELL, list(SHARED_CELL_PORTS))
     sub.devices = [
         # exclusive OR of the input and a late copy of the tap, and its buffers
@@ -213,12 +219,7 @@ def shared_ring(sizes, which):
     cells = sizes["ring"]["cells"]
     logic = sizes["ring_logic"]
     section = "slow" if which == "s" else "fast"
-
-    def n(name, d, g, s, key):
-        return _n(name, d, g, s, logic[key], f"ring_logic.{key}")
-
-    def p(name, d, g, s, key):
-        return _p(name, d, g, s, logic[key], f"ring_logic.{key}")
+    n, p = _makers(sizes, "ring_logic")
     sub = Subckt(RINGS[which], shared_ring_ports(cells))
     last = f"tap{cells - 1}"
     sub.devices = [
@@ -247,12 +248,7 @@ def shared_ring(sizes, which):
 
 def shared_bias(sizes):
     size = sizes["bias"]
-
-    def n(name, d, g, s, key):
-        return _n(name, d, g, s, size[key], f"bias.{key}")
-
-    def p(name, d, g, s, key):
-        return _p(name, d, g, s, size[key], f"bias.{key}")
+    n, p = _makers(sizes, "bias")
     sub = Subckt(BIAS, list(SHARED_BIAS_PORTS))
     sub.devices = [
         n("MN1", "vbn", "vbn", "vssa", "diode_n"), n("MN2", "vbp", "vbn", "nr", "mult_n"),

@@ -264,25 +264,21 @@ def back(parts, loads, polarity, vdd, dn):
     ramps["dnb"] = inverter(parts, "cell.clock_n", "cell.clock_p", dn, loads.dnb, vdd, "dnb")
     ramps["dn2"] = inverter(parts, "cell.clock_n", "cell.clock_p", ramps["dnb"], loads.dn2, vdd, "dn2")
     if polarity == EVEN:
-        # in is high; dn2 opens the NMOS pair while the keeper's PMOS pair lets go
-        dn2 = ramps["dn2"]
+        # in is high; dn2 opens the NMOS pair that pulls tapb down while the keeper's PMOS pair lets go
+        clock, rising = ramps["dn2"], False
         pulling = stack("n", parts("cell.latch_n", "dn2"), parts("cell.latch_n", "in"), vdd, held="output")
         holding = stack("p", parts("cell.keeper_p", "dn2"), parts("cell.keeper_p", "tap"), vdd, held="output")
-
-        def drive(time, out):
-            gate = float(dn2(time))
-            return holding(gate, out) - pulling(gate, out)
-        ramps["tapb"] = settle(drive, loads.tapb, False, dn2.begin, vdd)
     else:
-        # in is low; dnb opens the PMOS pair while the keeper's NMOS pair lets go
-        dnb = ramps["dnb"]
+        # in is low; dnb opens the PMOS pair that pulls tapb up while the keeper's NMOS pair lets go
+        clock, rising = ramps["dnb"], True
         pulling = stack("p", parts("cell.latch_p", "dnb"), parts("cell.latch_p", "in"), vdd, held="output")
         holding = stack("n", parts("cell.keeper_n", "dnb"), parts("cell.keeper_n", "tap"), vdd, held="output")
 
-        def drive(time, out):
-            gate = float(dnb(time))
-            return pulling(gate, out) - holding(gate, out)
-        ramps["tapb"] = settle(drive, loads.tapb, True, dnb.begin, vdd)
+    def drive(time, out):
+        gate = float(clock(time))
+        flow = pulling(gate, out) - holding(gate, out)
+        return flow if rising else -flow
+    ramps["tapb"] = settle(drive, loads.tapb, rising, clock.begin, vdd)
     ramps["tap"] = inverter(parts, "cell.tap_n", "cell.tap_p", ramps["tapb"], loads.tap, vdd)
     return ramps
 
