@@ -99,10 +99,6 @@ def pmos_current(device, gate, drain, source, vdd):
     return nmos_current(device, *mirrored)
 
 
-def gate_capacitance(device, vgs, vds=0.6):
-    return float(device.capacitance("cgg", np.clip(vgs, 0.0, 1.2), vds))
-
-
 def mean_gate(device, vdd):
     """Gate capacitance of a logic load averaged over a full swing.
 
