@@ -401,7 +401,8 @@ The cell works as follows.
        filters.
 
 The sizes are in ``sizing/shared_core.toml``; the study script writes the
-netlist from them and from ``study/delay_cell/shared_current.template``.
+netlist from them through the circuit of ``avelo_vernier/circuit.py``, from
+which the xschem schematic is also written.
 
 .. list-table:: Sizing of the shared-current cell (um)
    :header-rows: 1

@@ -439,7 +439,7 @@ def test_shared_current_netlist_refuses_a_missing_size():
     study = shared_current_study()
     sizes = copy.deepcopy(shared.load())
     del sizes["cell"]["bridge_n"]
-    with pytest.raises(ValueError, match="cell.bridge_n"):
+    with pytest.raises(ValueError, match="no size for bridge_n"):
         study.netlist(sizes)
 
 

@@ -8,10 +8,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from avelo_vernier import bias, check_mismatch, check_model, shared
+from avelo_vernier import bias, check_mismatch, check_model, circuit, shared
 
 HERE = Path(__file__).resolve().parent
-TEMPLATE = HERE / "shared_current.template"
 NETLIST = HERE / "shared_current.spice"
 SIZING = shared.DEFAULT
 BUILD = check_model.ROOT / "build" / "study_shared_current"
@@ -45,16 +44,24 @@ def device_text(entry):
 
 
 def netlist(sizes):
-    """The study netlist: the template with the sizes of the sizing file filled in."""
-    def size(match):
-        section, name = match.group(1), match.group(2)
-        try:
-            return device_text(sizes[section][name])
-        except KeyError:
-            raise ValueError(f"no size for {section}.{name}") from None
-    text = re.sub(r"\{(\w+)\.(\w+)\}", size, TEMPLATE.read_text())
-    title, rest = text.split("\n", 1)
-    return f"{title}\n* written by study/delay_cell/shared_current.py from shared_current.template and {SIZING.name}\n{rest}"
+    """The study netlist of the core that avelo_vernier.circuit builds from the sizes, top first."""
+    try:
+        subckts = circuit.shared_core(sizes)
+    except KeyError as missing:
+        raise ValueError(f"no size for {missing.args[0]}") from None
+    lines = ["* Shared-current delay cell: study netlist of vernier_core",
+             f"* written by study/delay_cell/shared_current.py from {SIZING.name}"]
+    for sub in reversed(subckts):
+        lines += ["", f".subckt {sub.name} {' '.join(sub.ports)}"]
+        for device in sub.devices:
+            if isinstance(device, circuit.Mos):
+                nets = f"{device.d} {device.g} {device.s} {device.b} {device.model}"
+            else:
+                nets = f"{device.p} {device.m} {device.body} rppd"
+            lines.append(f"X{device.name} {nets} {device_text(device.size)}")
+        lines += [f"{instance.name} {' '.join(instance.nets)} {instance.cell}" for instance in sub.instances]
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
 
 
 def changed(sizes, item):

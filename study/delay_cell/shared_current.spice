@@ -1,5 +1,6 @@
 * Shared-current delay cell: study netlist of vernier_core
-* written by study/delay_cell/shared_current.py from shared_current.template and shared_core.toml
+* written by study/delay_cell/shared_current.py from shared_core.toml
+
 .subckt vernier_core start stop enable tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5 tap_s6 tap_s7 tap_f0 tap_f1 tap_f2 tap_f3 tap_f4 tap_f5 tap_f6 tap_f7 vdda vssa
 xbias vbn vbp vcn vdda vssa vdl_bias
 xring_s start enable tap_s0 tap_s1 tap_s2 tap_s3 tap_s4 tap_s5 tap_s6 tap_s7 vbn vcn vdda vssa vdl_ring_s
@@ -7,23 +8,19 @@ xring_f stop enable tap_f0 tap_f1 tap_f2 tap_f3 tap_f4 tap_f5 tap_f6 tap_f7 vbn 
 .ends
 
 .subckt vdl_bias vbn vbp vcn vdda vssa
-* beta multiplier
 XMN1 vbn vbn vssa vssa sg13_lv_nmos w=10u l=10u ng=2 m=1
 XMN2 vbp vbn nr vssa sg13_lv_nmos w=40u l=10u ng=8 m=1
 XMP3 vbp vbp vdda vdda sg13_lv_pmos w=18u l=8u ng=4 m=1
 XMP4 vbn vbp vdda vdda sg13_lv_pmos w=18u l=8u ng=4 m=1
 XR1 nr vssa vssa rppd w=0.5u l=19.4u m=1 b=0
-* start-up
 XMPU su vssa vdda vdda sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 XMNU su vbn vssa vssa sg13_lv_nmos w=3u l=0.3u ng=1 m=1
 XMNK vbp su vssa vssa sg13_lv_nmos w=2u l=0.3u ng=1 m=1
-* cascode line
 XMP5 vcn vbp vdda vdda sg13_lv_pmos w=18u l=8u ng=4 m=1
 XMNC vcn vcn vssa vssa sg13_lv_nmos w=3u l=10u ng=1 m=1
 .ends
 
-.subckt vdl_ring_s launch enable tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbn vcn vdda vssa
-* launch gate and closing NOR
+.subckt vdl_ring_f launch enable tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbn vcn vdda vssa
 XMNA1 na launch nx vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMNA2 nx enable vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPA1 na launch vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -32,15 +29,12 @@ XMNO1 n0i na vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-* the ring's own filters on vbn and vcn, so that its handovers do not reach the other ring
 XRB vbn vbnr vssa rppd w=0.5u l=3.6u m=1 b=0
 XRC vcn vcnr vssa rppd w=0.5u l=19.4u m=1 b=0
 XMCC vssa vcnr vssa vssa sg13_lv_nmos w=10u l=12u ng=1 m=1
-* shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbnr vssa vssa sg13_lv_nmos w=140u l=10u ng=16 m=1
+XMNS ns vbnr vssa vssa sg13_lv_nmos w=143.66u l=10u ng=16 m=1
 XMNK tn vcnr ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
-* bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XMBL db vbnr vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
 XMCD vssa db vssa vssa sg13_lv_nmos w=20u l=12u ng=2 m=1
@@ -54,8 +48,7 @@ xc6 tap5 tap6 tn db enable vdda vssa vdl_cell
 xc7 tap6 tap7 tn db enable vdda vssa vdl_cell
 .ends
 
-.subckt vdl_ring_f launch enable tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbn vcn vdda vssa
-* launch gate and closing NOR
+.subckt vdl_ring_s launch enable tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbn vcn vdda vssa
 XMNA1 na launch nx vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMNA2 nx enable vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPA1 na launch vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -64,15 +57,12 @@ XMNO1 n0i na vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNO2 n0i tap7 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPO1 n0i tap7 po vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPO2 po na vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-* the ring's own filters on vbn and vcn, so that its handovers do not reach the other ring
 XRB vbn vbnr vssa rppd w=0.5u l=3.6u m=1 b=0
 XRC vcn vcnr vssa rppd w=0.5u l=19.4u m=1 b=0
 XMCC vssa vcnr vssa vssa sg13_lv_nmos w=10u l=12u ng=1 m=1
-* shared NMOS current, cascoded, dumped to vdda while the ring is held
-XMNS ns vbnr vssa vssa sg13_lv_nmos w=143.66u l=10u ng=16 m=1
+XMNS ns vbnr vssa vssa sg13_lv_nmos w=140u l=10u ng=16 m=1
 XMNK tn vcnr ns vssa sg13_lv_nmos w=16u l=0.5u ng=2 m=1
 XMND vdda na tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
-* bridge node db, with a bleed so that it sits at its running level while the ring is held
 XMNDD db db vdda vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XMBL db vbnr vssa vssa sg13_lv_nmos w=20u l=10u ng=2 m=1
 XMCD vssa db vssa vssa sg13_lv_nmos w=20u l=12u ng=2 m=1
@@ -87,12 +77,10 @@ xc7 tap6 tap7 tn db enable vdda vssa vdl_cell
 .ends
 
 .subckt vdl_cell in tap tn db enable vdda vssa
-* ax and act are high while in and a late copy of tap differ, that is while the cell's edge is in flight
 XMNX1 ax in tapc vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPX1 ax inb tapc vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNX2 ax inb tapd vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPX2 ax in tapd vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* late copies of the tap, so that act falls after the next cell's act has risen
 XMNC1 tapc tap vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPC1 tapc tap vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMNC2 tapd tapc vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -103,22 +91,17 @@ XMNA2 act axb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XMPA2 act axb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMNV inb in vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMPV inb in vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* the ring's current discharges sn from act rising until the sensing PMOS trips
 XMNI2 sn dnb a vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 XMNI1 a act tn vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
-* once the sensing PMOS has tripped, the current flows from the ring's bridge node db until act falls
 XMNBR a dn2 db vssa sg13_lv_nmos w=16u l=0.13u ng=2 m=1
 XMPP sn ax vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-* sensing PMOS; dn is held low while the cell is idle and floats while its edge is in flight
 XMPR dn sn vdda vdda sg13_lv_pmos w=40u l=0.4u ng=4 m=1
 XMNZ dn axb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* load capacitor of sn
 XMCS vssa sn vssa vssa sg13_lv_nmos w=10u l=7.83u ng=1 m=1
 XMND dnb dn vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPD dnb dn vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMNE dn2 dnb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPE2 dn2 dnb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-* latch: tapb takes the complement of in while dn2 is high, and holds it otherwise
 XMNL1 tapb in l1 vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNL2 l1 dn2 vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPL1 tapb in l2 vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
@@ -127,7 +110,6 @@ XMNK1 tapb tap k1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMNK2 k1 dnb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPK1 tapb tap k2 vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMPK2 k2 dn2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-* enable low holds the tap low
 XMPE tapb enable vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMNB tap tapb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPB tap tapb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1

@@ -298,7 +298,7 @@ The model leaves out the dip of tn in the gap between dnb cutting sn off and
 dn2 opening the bridge.
 
 `python3 study/delay_cell/shared_current.py` writes the study netlist of the
-core from `shared_current.template` and the sizing file, and runs it at
+core from the sizing file through `avelo_vernier/circuit.py`, and runs it at
 corners (`--points`), with STOP delayed (`--stop-delays`), across handovers
 (`--steps`) and with one device group mismatched at a time (`--breakdown`).
 `--size cell.sense_p=40/0.4/4` changes one device for a run and leaves the
