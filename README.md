@@ -383,6 +383,10 @@ architecture plan:
 | dt >= START lap, or no STOP | 255 | set |
 | STOP before START | 0 | clear |
 
+The first row holds only while one START lap exceeds the full scale; the
+present extracted core does not meet this, so from one START lap on it reads
+255 with overflow.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip image
@@ -439,7 +443,7 @@ and both polarity deltas by less than 0.2 ps on the extracted core at tt, 27 C (
 
 | port | direction | function |
 |---|---|---|
-| `start`, `stop` | in | launch the slow and the fast ring, rising edge |
+| `start`, `stop` | in | high launches the slow (fast) ring and keeps it running; hold it high until the code is read, because a low ends the run within that lap and a pulse shorter than one stage launches nothing |
 | `enable` | in | low holds both rings with all taps low |
 | `tap_s0` to `tap_s7` | out | buffered taps of the slow (START) ring |
 | `tap_f0` to `tap_f7` | out | buffered taps of the fast (STOP) ring |
